@@ -1,5 +1,6 @@
 CADBAS channel gain and -3 dB points
 
+.include $ROOT/spice/cadbas_ota_wells.spice
 .include $ROOT/spice/cadbas_stage.spice
 
 vdd vdd 0 {vdd}

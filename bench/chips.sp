@@ -1,5 +1,6 @@
 CADBAS whole circuit slicing the preamble and 32 Manchester chips at 1 mV
 
+.include $ROOT/spice/cadbas_ota_wells.spice
 .include $ROOT/spice/cadbas_stage.spice
 .include $ROOT/spice/cadbas.spice
 

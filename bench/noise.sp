@@ -1,5 +1,6 @@
 CADBAS input-referred noise, 200 Hz to 4 kHz
 
+.include $ROOT/spice/cadbas_ota_wells.spice
 .include $ROOT/spice/cadbas_stage.spice
 
 vdd vdd 0 {vdd}

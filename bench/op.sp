@@ -1,5 +1,7 @@
 CADBAS operating point, headroom and input well current
 
+.include $ROOT/spice/cadbas_ota_wells.spice
+
 vdd vdd 0 {vdd}
 iref vdd iref 50n
 xbias vdd 0 iref vcm vbp vgp ib1 ib2 ib3 ib4 ib5 cadbas_bias
@@ -9,6 +11,7 @@ xbias vdd 0 iref vcm vbp vgp ib1 ib2 ib3 ib4 ib5 cadbas_bias
 * current is read from a source current or from the drop across rfb
 vinp inp 0 dc {vdd/2}
 xdut vdd 0 inp inn out vbp vgp iref cadbas_ota
+xwells inp inn 0 cadbas_ota_wells
 rfb out inn 1e9
 cfb inn 0 1
 cload out 0 2p

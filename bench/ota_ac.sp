@@ -1,5 +1,7 @@
 CADBAS OTA open-loop gain into 2 pF
 
+.include $ROOT/spice/cadbas_ota_wells.spice
+
 vdd vdd 0 {vdd}
 iref vdd iref 50n
 xbias vdd 0 iref vcm vbp vgp ib1 ib2 ib3 ib4 ib5 cadbas_bias
@@ -7,6 +9,7 @@ xbias vdd 0 iref vcm vbp vgp ib1 ib2 ib3 ib4 ib5 cadbas_bias
 * DC feedback through a corner near 1e-10 Hz
 vin inp 0 dc {vdd/2} ac 1
 xdut vdd 0 inp inn out vbp vgp iref cadbas_ota
+xwells inp inn 0 cadbas_ota_wells
 rfb out inn 1e9
 cfb inn 0 1
 cload out 0 2p

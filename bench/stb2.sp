@@ -1,5 +1,6 @@
 CADBAS stage 2 loop gain, Tian's method
 
+.include $ROOT/spice/cadbas_ota_wells.spice
 .include $ROOT/spice/cadbas_stage.spice
 
 vdd vdd 0 {vdd}

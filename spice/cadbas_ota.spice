@@ -20,14 +20,6 @@ xm1b fa vgp tail inn sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=4 as=9.4 ad=7.2 p
 xm2a fb vgp tail inp sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=4 as=9.4 ad=7.2 ps=61.9 pd=41.4 ; inp side, unit 1
 xm2b fb vgp tail inp sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=4 as=9.4 ad=7.2 ps=61.9 pd=41.4 ; unit 2
 
-* INPUT WELLS
-* one n-well to substrate diode for each unit's own well, 5 um by 11 um; it gives the well's
-* capacitance and its leakage to the substrate
-xd1a vss inn sky130_fd_pr__model__parasitic__diode_pd2nw area=55 perim=32
-xd1b vss inn sky130_fd_pr__model__parasitic__diode_pd2nw area=55 perim=32
-xd2a vss inp sky130_fd_pr__model__parasitic__diode_pd2nw area=55 perim=32
-xd2b vss inp sky130_fd_pr__model__parasitic__diode_pd2nw area=55 perim=32
-
 * FOLDING MIRROR
 * self-cascode nMOS pair; the pair currents enter at the inner nodes fa and fb, which sit 55 to
 * 75 mV above vss (op), so the pair keeps its drain headroom at 0.54 V

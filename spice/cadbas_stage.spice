@@ -63,6 +63,7 @@ xcc4 inp vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 * AMPLIFIER
 * out and fb are one net in use; the stability benches break the loop between them
 xota vdd vss inp inn out vbp vgp vbn0 cadbas_ota
+xwells inp inn vss cadbas_ota_wells                      ; the OTA's input wells, sized from the drawn cell
 
 * WIRE ESTIMATES
 cwinn inn vss 10f
