@@ -17,7 +17,12 @@ rclk clkd clk 10k
 rdet det in 100k
 cdet in 0 5p
 
-xdut vdd 0 in iref clk chip cadbas
+* RESET
+* The controller holds rst low through 10 kOhm once the channel has started.
+vrst rstd 0 0
+rrst rstd rst 10k
+
+xdut vdd 0 in iref clk rst chip cadbas
 cchip chip 0 5f
 
 * TIME-STEP MARKS

@@ -11,8 +11,8 @@ vmid a 0 {vdd/2}
 vsweep b a 0
 vstage b bstage 0
 vavg b bavg 0
-xpr a bstage ib1 vdd 0 cadbas_pr
-xavg vdd 0 bavg a ib5 cadbas_avg
+xpr a bstage ib1 0 vdd 0 cadbas_pr
+xavg vdd 0 bavg a ib5 0 cadbas_avg
 
 * SWEEP
 .dc vsweep -0.1 0.1 0.002

@@ -1,4 +1,4 @@
-.subckt cadbas_stage vdd vss in out fb vcm vbp vgp vbn0 ibf ibc
+.subckt cadbas_stage vdd vss in out fb vcm vbp vgp vbn0 ibf ibc rst
 
 * INPUT CAPACITOR
 * Cin is 40 unit cells and Cf is 4, for a gain of -10
@@ -50,11 +50,11 @@ xcf1 fb inn sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 xcf2 fb inn sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 xcf3 fb inn sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 xcf4 fb inn sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-xrf inn fb ibf vdd vss cadbas_pr
+xrf inn fb ibf rst vdd vss cadbas_pr
 
 * NON-INVERTING INPUT
 * vcm reaches inp through a pseudo-resistor and a 1 pF low-pass, which filters the bias noise
-xrc vcm inp ibc vdd vss cadbas_pr
+xrc vcm inp ibc rst vdd vss cadbas_pr
 xcc1 inp vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 xcc2 inp vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 xcc3 inp vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
