@@ -1,12 +1,15 @@
 CONFIG := signoff/cadbas.toml
 CORNER ?= tt
 TCLSH ?= tclsh
+MAGIC ?= magic
+PYTHON_EXE ?= python3
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: all sources test signoff clean
+.PHONY: all sources layout picture test signoff clean
 
-all: sources
+all: sources layout
 	signoff sim $(CONFIG) chips --corner $(CORNER) | grep -E '^chips|chip_errors|idd_ua|margin_mv'
 
 sources: bench/chips_source.inc bench/chips_steps.inc
@@ -17,10 +20,22 @@ bench/chips_source.inc: bench/chips_source.tcl
 bench/chips_steps.inc: bench/chips_steps.tcl
 	$(TCLSH) bench/chips_steps.tcl
 
+# OTA LAYOUT
+# Writes build/gds/cadbas_ota.gds and the input-well diode cell build/layout/cadbas_ota_wells.spice
+# Magic exits 0 after a script error, so the outputs are removed first and checked after.
+layout:
+	mkdir -p build
+	rm -f build/gds/cadbas_ota.gds build/layout/cadbas_ota_wells.spice
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/cadbas_ota.tcl </dev/null >build/magic_layout.log 2>&1 || { cat build/magic_layout.log; exit 1; }
+	@test -s build/gds/cadbas_ota.gds && test -s build/layout/cadbas_ota_wells.spice || { cat build/magic_layout.log; echo "layout/cadbas_ota.tcl failed" >&2; exit 1; }
+
+picture: layout
+	$(PYTHON_EXE) layout/picture.py build/gds/cadbas_ota.gds doc/cadbas_ota_layout.png
+
 test: sources
 	$(TCLSH) tests/run.tcl
 
-signoff: sources
+signoff: sources layout
 	signoff run $(CONFIG)
 
 clean:

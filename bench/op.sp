@@ -10,7 +10,8 @@ xbias vdd 0 iref vcm vbp vgp ib1 ib2 ib3 ib4 ib5 cadbas_bias
 * inp sits on a source and inn is held by a 1 GOhm feedback path, so each input well's net
 * current is read from a source current or from the drop across rfb
 vinp inp 0 dc {vdd/2}
-xdut vdd 0 inp inn out vbp vgp iref cadbas_ota
+vdd_ota vdd_ota 0 {vdd}
+xdut vdd_ota 0 inp inn out vbp vgp iref cadbas_ota
 xwells inp inn 0 cadbas_ota_wells
 rfb out inn 1e9
 cfb inn 0 1
@@ -70,19 +71,16 @@ let vcm_err_mv = 1000*(v(vcm) - v(vdd)/2)
 let well_inn_pa = 1e12*well_inn
 let well_inp_pa = 1e12*well_inp
 let pr_r_op_gohm = 1e-9*r_pr
-let idd_ua = -1e6*i(vdd)
+let idd_ua = -1e6*(i(vdd) + i(vdd_ota))
 
-* pMOS drain currents against their copies of the 50 nA master
+* Currents. The OTA may be its extraction, whose devices are renumbered, so its current is read
+* from its own supply source (tail, folding sources and load: 0.95 uA by design).
+let idd_ota_na = -1e9*i(vdd_ota)
 let id_master_na = 1e9*@m.xbias.xp0a.msky130_fd_pr__pfet_01v8_lvt[id]
-let id_tail_na = 1e9*@m.xdut.xm5a.msky130_fd_pr__pfet_01v8_lvt[id]
-let id_pair_unit_na = 1e9*@m.xdut.xm1a.msky130_fd_pr__pfet_01v8_lvt[id]
-let id_fold_a_na = 1e9*@m.xdut.xm8a.msky130_fd_pr__pfet_01v8_lvt[id]
-let id_fold_b_na = 1e9*@m.xdut.xm9a.msky130_fd_pr__pfet_01v8_lvt[id]
-let id_load_na = 1e9*@m.xdut.xm7a.msky130_fd_pr__pfet_01v8_lvt[id]
 let id_ib_na = 1e9*@m.xbias.xi1a.msky130_fd_pr__pfet_01v8_lvt[id]
 let id_vcm_na = 1e9*@m.xbias.xv0.msky130_fd_pr__pfet_01v8_lvt[id]
 let id_replica_na = 1e9*@m.xbias.xr0.msky130_fd_pr__pfet_01v8_lvt[id]
-print id_master_na id_tail_na id_pair_unit_na id_fold_a_na id_fold_b_na id_load_na id_ib_na id_vcm_na id_replica_na
+print idd_ota_na id_master_na id_ib_na id_vcm_na id_replica_na
 print v(vcm) v(vgp) v(vbp) v(xdut.tail) v(xdut.fa) v(xdut.fb) v(xdut.o1) v(xdut.o1x) v(out) v(inn) v(ib1)
 print vsd_tail vsd_fa vsd_fb vsd_fold_a vsd_fold_b vsd_load vsd_ib
 print tail_vsd_mv fwd_mv pmos_vsd_min_mv master_sink_vds_mv vcm_err_mv well_inn_pa well_inp_pa pr_r_op_gohm well_budget idd_ua

@@ -1,60 +1,54 @@
 .subckt cadbas_ota vdd vss inp inn out vbp vgp vbn0
 
 * JUNCTIONS
-* as/ad are 0.29 um outer and 0.36 um inner strips, ps/pd their edges with the gate edge; the pair
-* has its drains on the two inner strips, because at ff_hot the drain sidewall, reverse biased by
-* 0.25 V, leaks into the input well while the source junction sits near zero bias
+* as/ad and ps/pd are those of the layout, where every contact strip is 0.29 um wide and each
+* strip's perimeter includes its gate edges, as Magic extracts it. Sources are on the outer strips
+* and every second one. The pair so has its drains on the two inner strips, because at ff_hot the
+* drain sidewall, reverse biased by 0.25 V, leaks into the input well while the source junction
+* sits near zero bias.
 
 * TAIL
 * 0.5 uA from the pMOS master; the tail is drawn at half the master's lengths to save area, and
 * short devices carry about 1.4 times their squares' share, so 7 squares-units make 10
-xm5a t5 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=224 l=1 nf=28 as=65 ad=65 ps=464 pd=464         ; 7x the squares of xp0a
-xm5b tail vbp t5 vdd sky130_fd_pr__pfet_01v8_lvt w=448 l=0.5 nf=56 as=130 ad=130 ps=928 pd=928     ; 7x the squares of xp0b
+xm5a t5 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=224 l=1 nf=28 as=34.8 ad=32.48 ps=248.7 pd=232.1         ; 7x the squares of xp0a
+xm5b tail vbp t5 vdd sky130_fd_pr__pfet_01v8_lvt w=448 l=0.5 nf=56 as=67.28 ad=64.96 ps=480.8 pd=464.2     ; 7x the squares of xp0b
 
 * INPUT PAIR
 * bulk-driven: each unit is in its own n-well, which is the input node; the gates sit on vgp from
 * the bias replica, so the tail rests a few mV below the wells when hot. Two units a side keep the
 * well and junction leakage at ff_hot within what the feedback pseudo-resistor carries.
-xm1a fa vgp tail inn sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=4 as=9.4 ad=7.2 ps=61.9 pd=41.4 ; 80 squares at 125 nA, works with the gate at vss at ss_cold
-xm1b fa vgp tail inn sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=4 as=9.4 ad=7.2 ps=61.9 pd=41.4 ; unit 2 of the inn side
-xm2a fb vgp tail inp sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=4 as=9.4 ad=7.2 ps=61.9 pd=41.4 ; inp side, unit 1
-xm2b fb vgp tail inp sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=4 as=9.4 ad=7.2 ps=61.9 pd=41.4 ; unit 2
+xm1a fa vgp tail inn sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=4 as=8.7 ad=5.8 ps=61.74 pd=41.16 ; 80 squares at 125 nA, works with the gate at vss at ss_cold
+xm1b fa vgp tail inn sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=4 as=8.7 ad=5.8 ps=61.74 pd=41.16 ; unit 2 of the inn side
+xm2a fb vgp tail inp sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=4 as=8.7 ad=5.8 ps=61.74 pd=41.16 ; inp side, unit 1
+xm2b fb vgp tail inp sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=4 as=8.7 ad=5.8 ps=61.74 pd=41.16 ; unit 2
 
 * FOLDING MIRROR
 * self-cascode nMOS pair; the pair currents enter at the inner nodes fa and fb, which sit 55 to
 * 75 mV above vss (op), so the pair keeps its drain headroom at 0.54 V
-xm3a fa o1x vss vss sky130_fd_pr__nfet_01v8_lvt w=112 l=2 nf=4 as=32.4 ad=32.4 ps=234 pd=234     ; 7 reference units, 350 nA
-xm3b o1x o1x fa vss sky130_fd_pr__nfet_01v8_lvt w=224 l=1 nf=8 as=65 ad=65 ps=458 pd=458  ; cascode of the diode side, 4x the squares of xm3a
-xm4a fb o1x vss vss sky130_fd_pr__nfet_01v8_lvt w=112 l=2 nf=4 as=32.4 ad=32.4 ps=234 pd=234     ; matches xm3a
-xm4b o1 o1x fb vss sky130_fd_pr__nfet_01v8_lvt w=224 l=1 nf=8 as=65 ad=65 ps=458 pd=458   ; matches xm3b; its source fb takes C2
+xm3a fa o1x vss vss sky130_fd_pr__nfet_01v8_lvt w=112 l=2 nf=4 as=24.36 ad=16.24 ps=169.7 pd=113.2     ; 7 reference units, 350 nA
+xm3b o1x o1x fa vss sky130_fd_pr__nfet_01v8_lvt w=224 l=1 nf=8 as=40.6 ad=32.48 ps=282.9 pd=226.3  ; cascode of the diode side, 4x the squares of xm3a
+xm4a fb o1x vss vss sky130_fd_pr__nfet_01v8_lvt w=112 l=2 nf=4 as=24.36 ad=16.24 ps=169.7 pd=113.2     ; matches xm3a
+xm4b o1 o1x fb vss sky130_fd_pr__nfet_01v8_lvt w=224 l=1 nf=8 as=40.6 ad=32.48 ps=282.9 pd=226.3   ; matches xm3b; its source fb takes C2
 
 * FOLDING SOURCES
-xm8a p8 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=128 l=2 nf=8 as=37.2 ad=37.2 ps=266 pd=266       ; 2 master units, 100 nA
-xm8b o1x vbp p8 vdd sky130_fd_pr__pfet_01v8_lvt w=256 l=1 nf=16 as=74.2 ad=74.2 ps=530 pd=530 ; self-cascode top, 4x the squares of the lower half
-xm9a p9 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=192 l=2 nf=12 as=55.6 ad=55.6 ps=398 pd=398      ; 3 units, 150 nA: xm8 plus the xm11 branch
-xm9b o1 vbp p9 vdd sky130_fd_pr__pfet_01v8_lvt w=384 l=1 nf=24 as=111 ad=111 ps=796 pd=796 ; self-cascode top, 4x the squares of the lower half
+xm8a p8 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=128 l=2 nf=8 as=23.2 ad=18.56 ps=162.9 pd=130.3       ; 2 master units, 100 nA
+xm8b o1x vbp p8 vdd sky130_fd_pr__pfet_01v8_lvt w=256 l=1 nf=16 as=41.76 ad=37.12 ps=293.2 pd=260.6 ; self-cascode top, 4x the squares of the lower half
+xm9a p9 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=192 l=2 nf=12 as=32.48 ad=27.84 ps=228.1 pd=195.5      ; 3 units, 150 nA: xm8 plus the xm11 branch
+xm9b o1 vbp p9 vdd sky130_fd_pr__pfet_01v8_lvt w=384 l=1 nf=24 as=60.32 ad=55.68 ps=423.5 pd=391 ; self-cascode top, 4x the squares of the lower half
 
 * COMPENSATION BRANCH
 * common-gate xm11b feeds o1 from its source c, which takes C1 and is off the signal path
-xm11a c vbn0 vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=1 as=2.32 ad=2.32 ps=16.6 pd=16.6    ; 1 reference unit, 50 nA
-xm11b o1 vbn0 c vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=2 as=4.64 ad=4.64 ps=33.2 pd=33.2  ; common-gate device, 4x the squares of xm11a as in the reference
+xm11a c vbn0 vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=1 as=2.32 ad=2.32 ps=16.58 pd=16.58    ; 1 reference unit, 50 nA
+xm11b o1 vbn0 c vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=2 as=4.64 ad=2.32 ps=33.16 pd=16.58  ; common-gate device, 4x the squares of xm11a as in the reference
 xc1 out c sky130_fd_pr__cap_mim_m3_1 w=11 l=11                                                   ; C1, two units for 0.5 pF: one unit each left stage 1 at 45 degrees
 xc1b out c sky130_fd_pr__cap_mim_m3_1 w=11 l=11                                                  ; second unit of C1
 xc2 out fb sky130_fd_pr__cap_mim_m3_1 w=11 l=11                                                  ; C2, two units for 0.5 pF
 xc2b out fb sky130_fd_pr__cap_mim_m3_1 w=11 l=11                                                 ; second unit of C2
 
 * SECOND STAGE
-xm6a n6 o1 vss vss sky130_fd_pr__nfet_01v8_lvt w=64 l=2 nf=4 as=18.6 ad=18.6 ps=133 pd=133     ; 4 reference units, 200 nA
-xm6b out o1 n6 vss sky130_fd_pr__nfet_01v8_lvt w=128 l=1 nf=8 as=37.2 ad=37.2 ps=266 pd=266    ; self-cascode top, 4x the squares of xm6a
-xm7a p7 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=256 l=2 nf=16 as=74.2 ad=74.2 ps=530 pd=530     ; 4 master units, 200 nA
-xm7b out vbp p7 vdd sky130_fd_pr__pfet_01v8_lvt w=512 l=1 nf=32 as=148 ad=148 ps=1.06e+03 pd=1.06e+03 ; self-cascode top, 4x the squares of the lower half
-
-* WIRE ESTIMATES
-* a few tens of um of routing on each high-impedance node
-cwo1 o1 vss 10f
-cwfa fa vss 5f
-cwfb fb vss 5f
-cwc c vss 3f
-cwout out vss 10f
+xm6a n6 o1 vss vss sky130_fd_pr__nfet_01v8_lvt w=64 l=2 nf=4 as=13.92 ad=9.28 ps=97.74 pd=65.16     ; 4 reference units, 200 nA
+xm6b out o1 n6 vss sky130_fd_pr__nfet_01v8_lvt w=128 l=1 nf=8 as=23.2 ad=18.56 ps=162.9 pd=130.3    ; self-cascode top, 4x the squares of xm6a
+xm7a p7 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=256 l=2 nf=16 as=41.76 ad=37.12 ps=293.2 pd=260.6     ; 4 master units, 200 nA
+xm7b out vbp p7 vdd sky130_fd_pr__pfet_01v8_lvt w=512 l=1 nf=32 as=78.88 ad=74.24 ps=553.9 pd=521.3 ; self-cascode top, 4x the squares of the lower half
 
 .ends cadbas_ota

@@ -1,0 +1,371 @@
+snap internal
+units microns
+cellname rename (UNNAMED) cadbas_ota
+load cadbas_ota
+
+# Coordinates are in um on the 5 nm grid. Every device is a generator cell whose origin is its
+# centre; the script straps its fingers, takes each terminal out on a metal2 bar to a metal3
+# trunk of its net, and joins the two buses with metal4.
+
+# GEOMETRY
+set grid_gap 2.0      ;# between device bounding boxes, above the 1.27 um n-well spacing
+set mim_gap 3.0       ;# leaves room for the top-plate wire above each MIM
+set trunk_pitch 1.0
+set diff_pitch 0.29   ;# contact strip, so finger pitch is l + 0.29
+
+proc snap5 {v} {
+    return [format %.3f [expr {round($v * 200.0) / 200.0}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [snap5 $x1] [snap5 $y1] [snap5 $x2] [snap5 $y2]
+    paint $layer
+}
+
+# VIAS
+# Enclosures as the kit's own via procedures draw them.
+proc via1 {x y} {
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    rect m2 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
+    rect m1 [expr {$x - 0.18}] [expr {$y - 0.13}] [expr {$x + 0.18}] [expr {$y + 0.13}]
+}
+
+proc via2 {x y} {
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    rect m2 [expr {$x - 0.14}] [expr {$y - 0.19}] [expr {$x + 0.14}] [expr {$y + 0.19}]
+    rect m3 [expr {$x - 0.19}] [expr {$y - 0.165}] [expr {$x + 0.19}] [expr {$y + 0.165}]
+}
+
+proc via3 {x y} {
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect m4 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
+    rect m3 [expr {$x - 0.21}] [expr {$y - 0.16}] [expr {$x + 0.21}] [expr {$y + 0.16}]
+}
+
+# BUSES
+# A bus is a row of metal3 trunks, one a net, to the right of its column. Each trunk is drawn
+# at the end over the span of its taps.
+proc bus {name x0 nets} {
+    global trunk trunk_pitch
+    set x $x0
+    foreach net $nets {
+        set trunk($name,$net) $x
+        set x [expr {$x + $trunk_pitch}]
+    }
+    return [expr {$x - $trunk_pitch + 0.2}]
+}
+
+proc tap {bus net y} {
+    global taps
+    lappend taps($bus,$net) $y
+}
+
+# Metal2 bar from x0 to the trunk of net, at height y
+proc bar {bus net x0 y} {
+    global trunk
+    set xt $trunk($bus,$net)
+    rect m2 [expr {$x0 - 0.13}] [expr {$y - 0.18}] [expr {$xt + 0.14}] [expr {$y + 0.18}]
+    via2 $xt $y
+    tap $bus $net $y
+}
+
+# Metal4 wire from x0 to the trunk of net, at height y
+proc wire4 {bus net x0 y} {
+    global trunk
+    set xt $trunk($bus,$net)
+    rect m4 $x0 [expr {$y - 0.25}] [expr {$xt + 0.165}] [expr {$y + 0.25}]
+    via3 $xt $y
+    tap $bus $net $y
+}
+
+proc draw_trunks {} {
+    global trunk taps
+    foreach key [array names taps] {
+        set ys [lsort -real $taps($key)]
+        set x $trunk($key)
+        rect m3 [expr {$x - 0.2}] [expr {[lindex $ys 0] - 0.3}] [expr {$x + 0.2}] [expr {[lindex $ys end] + 0.3}]
+    }
+}
+
+# Metal4 link between the trunks of one net on the two buses
+proc link {net y} {
+    global trunk
+    via3 $trunk(P,$net) $y
+    via3 $trunk(N,$net) $y
+    rect m4 $trunk(P,$net) [expr {$y - 0.2}] $trunk(N,$net) [expr {$y + 0.2}]
+    tap P $net $y
+    tap N $net $y
+}
+
+# DEVICES
+# Places a generator cell with its bounding box's right edge at x and bottom at y, and returns
+# the box.
+proc place {gencell name parameters x y} {
+    box values 0 0 0 0
+    magic::gencell $gencell $name {*}$parameters
+    select clear
+    select cell $name
+    box select
+    lassign [box values] x1 y1 x2 y2
+    set width [expr {$x2 - $x1}]
+    set height [expr {$y2 - $y1}]
+    move to [snap5 [expr {$x - $width}]] [snap5 $y]
+    select clear
+    return [list [expr {$x - $width}] $y $x [expr {$y + $height}]]
+}
+
+# Draws one MOS and records its geometry: centre, finger width, length, fingers, the distance
+# from the centre to the gate contact rows and to the right-hand tap of the guard ring.
+proc mos {name model w l nf x y} {
+    global device diff_pitch
+    if {[string match *pfet* $model]} {
+        set gate_row 0.32
+    } else {
+        set gate_row 0.275
+    }
+    set parameters [dict merge [sky130::${model}_defaults] \
+        [list w $w l $l nf $nf guard 1 viagr 100]]
+    set bbox [place sky130::$model $name $parameters $x $y]
+    lassign $bbox x1 y1 x2 y2
+    set pitch [expr {$l + $diff_pitch}]
+    set core [expr {$nf * $pitch + $diff_pitch}]
+    set device($name) [dict create cx [expr {($x1 + $x2) / 2.0}] cy [expr {($y1 + $y2) / 2.0}] \
+        w $w l $l nf $nf pitch $pitch \
+        gate [expr {$w / 2.0 + $gate_row}] \
+        guard [expr {($core + 0.85) / 2.0}] bbox $bbox]
+    return $bbox
+}
+
+proc geometry {name key} {
+    global device
+    return [dict get $device($name) $key]
+}
+
+proc stripe_x {name k} {
+    set nf [geometry $name nf]
+    return [expr {[geometry $name cx] + ($k - $nf / 2.0) * [geometry $name pitch]}]
+}
+
+proc gate_x {name i} {
+    set nf [geometry $name nf]
+    return [expr {[geometry $name cx] + ($i - ($nf - 1) / 2.0) * [geometry $name pitch]}]
+}
+
+# Metal1 straps over the top and bottom gate contacts. Returns the x of the last gate.
+proc strap_gates {name} {
+    set nf [geometry $name nf]
+    set cy [geometry $name cy]
+    set first [gate_x $name 0]
+    set last [gate_x $name [expr {$nf - 1}]]
+    foreach side {1 -1} {
+        set y [expr {$cy + $side * [geometry $name gate]}]
+        rect m1 [expr {$first - 0.23}] [expr {$y - 0.115}] [expr {$last + 0.23}] [expr {$y + 0.115}]
+    }
+    return $last
+}
+
+# Via1 on every contact strip of one parity (0: the outer strips and every second one)
+proc tap_stripes {name parity y} {
+    set nf [geometry $name nf]
+    for {set k $parity} {$k <= $nf} {incr k 2} {
+        via1 [stripe_x $name $k] $y
+    }
+    return [stripe_x $name $parity]
+}
+
+# A plain device: source on the outer strips, drain on the others, bulk on the guard ring
+proc wire_mos {bus name source drain gate bulk} {
+    set cy [geometry $name cy]
+    set quarter [expr {[geometry $name w] / 4.0}]
+
+    set xg [strap_gates $name]
+    set yg [expr {$cy + [geometry $name gate]}]
+    via1 $xg $yg
+    bar $bus $gate $xg $yg
+
+    set ys [expr {$cy + $quarter}]
+    bar $bus $source [tap_stripes $name 0 $ys] $ys
+    set yd [expr {$cy - $quarter}]
+    bar $bus $drain [tap_stripes $name 1 $yd] $yd
+
+    set xb [expr {[geometry $name cx] + [geometry $name guard]}]
+    via1 $xb $cy
+    bar $bus $bulk $xb $cy
+}
+
+# Column of devices, right-aligned at x, bottom up from y
+proc column {bus x y items} {
+    global grid_gap
+    foreach item $items {
+        lassign $item name model w l nf source drain gate bulk
+        set bbox [mos $name $model $w $l $nf $x $y]
+        wire_mos $bus $name $source $drain $gate $bulk
+        set y [expr {[lindex $bbox 3] + $grid_gap}]
+    }
+    return $y
+}
+
+# MIM unit right-aligned at x with its bottom at y. The bottom plate comes up to a metal4 strip
+# on the cell's right edge; the top-plate wire leaves over the cell's top to clear that strip.
+proc mim {bus name top bottom x y} {
+    set parameters [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] {w 11 l 11}]
+    lassign [place sky130::sky130_fd_pr__cap_mim_m3_1 $name $parameters $x $y] x1 y1 x2 y2
+    set cx [expr {($x1 + $x2) / 2.0}]
+    set cy [expr {($y1 + $y2) / 2.0}]
+    wire4 $bus $bottom [expr {$cx + 5.93}] $cy
+    set ytop [expr {$cy + 6.45}]
+    rect m4 [expr {$cx + 3.5}] [expr {$cy + 5.0}] [expr {$cx + 4.5}] [expr {$ytop + 0.25}]
+    wire4 $bus $top [expr {$cx + 3.5}] $ytop
+    return $y2
+}
+
+# PLACEMENT
+# Column P holds the pMOS and the MIMs, column N the nMOS; each has its bus on its right.
+set pair_width 4.83
+set column_p 48.0
+set bus_p [expr {$column_p + 2.0}]
+set bus_p_end [bus P $bus_p {vdd vbp t5 tail vgp inn inp fa fb p8 o1x p9 o1 p7 out c}]
+set column_n [expr {$bus_p_end + 16.0}]
+set bus_n_end [bus N [expr {$column_n + 2.0}] {vss o1x fa fb o1 c vbn0 n6 out}]
+
+# INPUT PAIR
+# Common centroid A B B A (A on inn, B on inp) with a dummy at each end. Every unit has its own
+# n-well, tapped by its guard ring to its input, 2 um from the next well. The dummies sit on vdd
+# so that both outer units see a well beside them as the inner ones do.
+set pair_row {dummy_w vdd xm1a inn xm2a inp xm2b inp xm1b inn dummy_e vdd}
+set units [expr {[llength $pair_row] / 2}]
+set x [expr {$column_p - ($units - 1) * ($pair_width + $grid_gap)}]
+set y 0.0
+set wells {}
+foreach {name well} $pair_row {
+    set bbox [mos $name sky130_fd_pr__pfet_01v8_lvt 10 0.5 4 $x $y]
+    if {$well ne "vdd"} {
+        lappend wells $name $well $bbox
+    }
+    set x [expr {$x + $pair_width + $grid_gap}]
+}
+set row_top [expr {[lindex $bbox 3] + $grid_gap}]
+
+set cy [geometry xm1a cy]
+set row_gate [expr {$cy + [geometry xm1a gate]}]
+set row_left [expr {[geometry dummy_w cx] - 3.0}]
+foreach {name well} $pair_row {
+    set xg [strap_gates $name]
+    set xb [expr {[geometry $name cx] + [geometry $name guard]}]
+    if {$well eq "vdd"} {
+        # dummy: strips, gates and guard ring joined on the bottom strap, all on vdd
+        set ybottom [expr {$cy - [geometry $name gate]}]
+        rect m1 [expr {[stripe_x $name 0] - 0.115}] [expr {$ybottom - 0.115}] \
+            $xb [expr {$ybottom + 0.115}]
+        for {set k 0} {$k <= 4} {incr k} {
+            set xs [stripe_x $name $k]
+            rect m1 [expr {$xs - 0.115}] $ybottom [expr {$xs + 0.115}] [expr {$cy - 4.0}]
+        }
+        via1 $xb $ybottom
+        continue
+    }
+    via1 $xg $row_gate
+    tap_stripes $name 0 [expr {$cy + 3.6}]
+    if {$well eq "inn"} {
+        tap_stripes $name 1 [expr {$cy + 1.8}]
+        via1 $xb [expr {$cy - 1.8}]
+    } else {
+        tap_stripes $name 1 $cy
+        via1 $xb [expr {$cy - 3.6}]
+    }
+}
+bar P vgp $row_left $row_gate
+bar P tail $row_left [expr {$cy + 3.6}]
+bar P fa $row_left [expr {$cy + 1.8}]
+bar P fb $row_left $cy
+bar P inn $row_left [expr {$cy - 1.8}]
+bar P inp $row_left [expr {$cy - 3.6}]
+bar P vdd $row_left [expr {$cy - [geometry dummy_w gate]}]
+
+# PMOS COLUMN
+# name model w l nf source drain gate bulk, w per finger
+set y [column P $column_p $row_top {
+    {xm5b sky130_fd_pr__pfet_01v8_lvt 8 0.5 56 t5 tail vbp vdd}
+    {xm5a sky130_fd_pr__pfet_01v8_lvt 8 1 28 vdd t5 vbp vdd}
+    {xm8a sky130_fd_pr__pfet_01v8_lvt 16 2 8 vdd p8 vbp vdd}
+    {xm8b sky130_fd_pr__pfet_01v8_lvt 16 1 16 p8 o1x vbp vdd}
+    {xm9a sky130_fd_pr__pfet_01v8_lvt 16 2 12 vdd p9 vbp vdd}
+    {xm9b sky130_fd_pr__pfet_01v8_lvt 16 1 24 p9 o1 vbp vdd}
+    {xm7a sky130_fd_pr__pfet_01v8_lvt 16 2 16 vdd p7 vbp vdd}
+    {xm7b sky130_fd_pr__pfet_01v8_lvt 16 1 32 p7 out vbp vdd}
+}]
+set links_from $y
+
+# COMPENSATION
+# C1 (out to c) and C2 (out to fb), two 11 um units each, top plate on out
+set y [expr {$y + 1.0}]
+foreach {name bottom} {xc2 fb xc2b fb xc1 c xc1b c} {
+    set y [expr {[mim P $name out $bottom $column_p $y] + $mim_gap}]
+}
+
+# NMOS COLUMN
+set column_top [column N $column_n 0.0 {
+    {xm3a sky130_fd_pr__nfet_01v8_lvt 28 2 4 vss fa o1x vss}
+    {xm3b sky130_fd_pr__nfet_01v8_lvt 28 1 8 fa o1x o1x vss}
+    {xm4a sky130_fd_pr__nfet_01v8_lvt 28 2 4 vss fb o1x vss}
+    {xm4b sky130_fd_pr__nfet_01v8_lvt 28 1 8 fb o1 o1x vss}
+    {xm11a sky130_fd_pr__nfet_01v8_lvt 8 1 1 vss c vbn0 vss}
+    {xm11b sky130_fd_pr__nfet_01v8_lvt 8 0.5 2 c o1 vbn0 vss}
+    {xm6a sky130_fd_pr__nfet_01v8_lvt 16 2 4 vss n6 o1 vss}
+    {xm6b sky130_fd_pr__nfet_01v8_lvt 16 1 8 n6 out o1 vss}
+}]
+
+# BUS LINKS
+set y [expr {$links_from - 8.0}]
+foreach net {fa fb o1x o1 c out} {
+    link $net $y
+    set y [expr {$y - 1.0}]
+}
+draw_trunks
+
+# LABELS
+# Ports in the schematic's order, then the inner nets that the testbenches probe
+set ports {vdd vss inp inn out vbp vgp vbn0}
+set inner {tail fa fb o1 o1x c t5 p7 p8 p9 n6}
+set index 0
+foreach net [concat $ports $inner] {
+    if {[info exists trunk(P,$net)]} {
+        set bus P
+    } else {
+        set bus N
+    }
+    set ys [lsort -real $taps($bus,$net)]
+    set x $trunk($bus,$net)
+    set y [expr {([lindex $ys 0] + [lindex $ys end]) / 2.0}]
+    box values [snap5 [expr {$x - 0.15}]] [snap5 [expr {$y - 0.15}]] [snap5 [expr {$x + 0.15}]] [snap5 [expr {$y + 0.15}]]
+    label $net center metal3
+    if {[lsearch $ports $net] >= 0} {
+        port make [incr index]
+    }
+}
+
+# OUTPUT
+file mkdir build/gds build/layout
+gds write build/gds/cadbas_ota.gds
+
+# Input well diodes, one a drawn well, sized from the well's rectangle
+set out [open build/layout/cadbas_ota_wells.spice w]
+puts $out "* Written by layout/cadbas_ota.tcl from the drawn input wells of cadbas_ota"
+puts $out ".subckt cadbas_ota_wells inp inn vss"
+puts $out ""
+puts $out "* INPUT WELLS"
+puts $out "* Magic extracts no n-well to substrate diode, so each pair unit's own well is placed here."
+foreach {name net bbox} $wells {
+    lassign $bbox x1 y1 x2 y2
+    set width [expr {$x2 - $x1}]
+    set height [expr {$y2 - $y1}]
+    set area [format %.4g [expr {$width * $height}]]
+    set perimeter [format %.4g [expr {2.0 * ($width + $height)}]]
+    puts $out [format "xd%s vss %s sky130_fd_pr__model__parasitic__diode_pd2nw area=%s perim=%s ; %.2f um by %.2f um" \
+        [string range $name 2 end] $net $area $perimeter $width $height]
+}
+puts $out ""
+puts $out ".ends cadbas_ota_wells"
+close $out
+
+quit -noprompt
