@@ -3,11 +3,8 @@ units microns
 cellname rename (UNNAMED) cadbas_ota
 load cadbas_ota
 
-# Coordinates are in um on the 5 nm grid. Every device is a generator cell whose origin is its
-# centre; the script straps its fingers, takes each terminal out on a metal2 bar to a metal3
-# trunk of its net, and joins the two buses with metal4.
-
 # GEOMETRY
+# Coordinates are in um and are rounded to Magic's 5 nm grid.
 set grid_gap 2.0      ;# between device bounding boxes, above the 1.27 um n-well spacing
 set mim_gap 3.0       ;# leaves room for the top-plate wire above each MIM
 set trunk_pitch 1.0
@@ -43,8 +40,9 @@ proc via3 {x y} {
 }
 
 # BUSES
-# A bus is a row of metal3 trunks, one a net, to the right of its column. Each trunk is drawn
-# at the end over the span of its taps.
+# Each terminal leaves its device on a metal2 bar to a metal3 trunk of its net. A bus is the
+# row of trunks to the right of a device column, and the two buses are joined in metal4. Each
+# trunk is drawn last, over the span of its taps.
 proc bus {name x0 nets} {
     global trunk trunk_pitch
     set x $x0
@@ -118,6 +116,7 @@ proc place {gencell name parameters x y} {
 # from the centre to the gate contact rows and to the right-hand tap of the guard ring.
 proc mos {name model w l nf x y} {
     global device diff_pitch
+    # gate contact rows and guard ring spacing as the generator draws them
     if {[string match *pfet* $model]} {
         set gate_row 0.32
     } else {
@@ -221,7 +220,7 @@ proc mim {bus name top bottom x y} {
 
 # PLACEMENT
 # Column P holds the pMOS and the MIMs, column N the nMOS; each has its bus on its right.
-set pair_width 4.83
+set pair_width 4.83   ;# n-well of a W = 10 um, four-finger unit as the generator draws it
 set column_p 48.0
 set bus_p [expr {$column_p + 2.0}]
 set bus_p_end [bus P $bus_p {vdd vbp t5 tail vgp inn inp fa fb p8 o1x p9 o1 p7 out c}]
@@ -232,12 +231,19 @@ set bus_n_end [bus N [expr {$column_n + 2.0}] {vss o1x fa fb o1 c vbn0 n6 out}]
 # Common centroid A B B A (A on inn, B on inp) with a dummy at each end. Every unit has its own
 # n-well, tapped by its guard ring to its input, 2 um from the next well. The dummies sit on vdd
 # so that both outer units see a well beside them as the inner ones do.
-set pair_row {dummy_w vdd xm1a inn xm2a inp xm2b inp xm1b inn dummy_e vdd}
-set units [expr {[llength $pair_row] / 2}]
+set pair_row {
+    dummy_w vdd vdd
+    xm1a fa inn
+    xm2a fb inp
+    xm2b fb inp
+    xm1b fa inn
+    dummy_e vdd vdd
+}
+set units [expr {[llength $pair_row] / 3}]
 set x [expr {$column_p - ($units - 1) * ($pair_width + $grid_gap)}]
 set y 0.0
 set wells {}
-foreach {name well} $pair_row {
+foreach {name drain well} $pair_row {
     set bbox [mos $name sky130_fd_pr__pfet_01v8_lvt 10 0.5 4 $x $y]
     if {$well ne "vdd"} {
         lappend wells $name $well $bbox
@@ -246,15 +252,17 @@ foreach {name well} $pair_row {
 }
 set row_top [expr {[lindex $bbox 3] + $grid_gap}]
 
+# Bars across the row, by height above the row's centre
 set cy [geometry xm1a cy]
-set row_gate [expr {$cy + [geometry xm1a gate]}]
 set row_left [expr {[geometry dummy_w cx] - 3.0}]
-foreach {name well} $pair_row {
+set row_bars [dict create vgp [geometry xm1a gate] tail 3.6 fa 1.8 fb 0.0 inn -1.8 inp -3.6 \
+    vdd [expr {-[geometry xm1a gate]}]]
+foreach {name drain well} $pair_row {
     set xg [strap_gates $name]
     set xb [expr {[geometry $name cx] + [geometry $name guard]}]
     if {$well eq "vdd"} {
         # dummy: strips, gates and guard ring joined on the bottom strap, all on vdd
-        set ybottom [expr {$cy - [geometry $name gate]}]
+        set ybottom [expr {$cy + [dict get $row_bars vdd]}]
         rect m1 [expr {[stripe_x $name 0] - 0.115}] [expr {$ybottom - 0.115}] \
             $xb [expr {$ybottom + 0.115}]
         for {set k 0} {$k <= 4} {incr k} {
@@ -264,23 +272,14 @@ foreach {name well} $pair_row {
         via1 $xb $ybottom
         continue
     }
-    via1 $xg $row_gate
-    tap_stripes $name 0 [expr {$cy + 3.6}]
-    if {$well eq "inn"} {
-        tap_stripes $name 1 [expr {$cy + 1.8}]
-        via1 $xb [expr {$cy - 1.8}]
-    } else {
-        tap_stripes $name 1 $cy
-        via1 $xb [expr {$cy - 3.6}]
-    }
+    via1 $xg [expr {$cy + [dict get $row_bars vgp]}]
+    tap_stripes $name 0 [expr {$cy + [dict get $row_bars tail]}]
+    tap_stripes $name 1 [expr {$cy + [dict get $row_bars $drain]}]
+    via1 $xb [expr {$cy + [dict get $row_bars $well]}]
 }
-bar P vgp $row_left $row_gate
-bar P tail $row_left [expr {$cy + 3.6}]
-bar P fa $row_left [expr {$cy + 1.8}]
-bar P fb $row_left $cy
-bar P inn $row_left [expr {$cy - 1.8}]
-bar P inp $row_left [expr {$cy - 3.6}]
-bar P vdd $row_left [expr {$cy - [geometry dummy_w gate]}]
+dict for {net height} $row_bars {
+    bar P $net $row_left [expr {$cy + $height}]
+}
 
 # PMOS COLUMN
 # name model w l nf source drain gate bulk, w per finger
@@ -304,7 +303,7 @@ foreach {name bottom} {xc2 fb xc2b fb xc1 c xc1b c} {
 }
 
 # NMOS COLUMN
-set column_top [column N $column_n 0.0 {
+column N $column_n 0.0 {
     {xm3a sky130_fd_pr__nfet_01v8_lvt 28 2 4 vss fa o1x vss}
     {xm3b sky130_fd_pr__nfet_01v8_lvt 28 1 8 fa o1x o1x vss}
     {xm4a sky130_fd_pr__nfet_01v8_lvt 28 2 4 vss fb o1x vss}
@@ -313,7 +312,7 @@ set column_top [column N $column_n 0.0 {
     {xm11b sky130_fd_pr__nfet_01v8_lvt 8 0.5 2 c o1 vbn0 vss}
     {xm6a sky130_fd_pr__nfet_01v8_lvt 16 2 4 vss n6 o1 vss}
     {xm6b sky130_fd_pr__nfet_01v8_lvt 16 1 8 n6 out o1 vss}
-}]
+}
 
 # BUS LINKS
 set y [expr {$links_from - 8.0}]
