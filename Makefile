@@ -21,13 +21,14 @@ bench/chips_steps.inc: bench/chips_steps.tcl
 	$(TCLSH) bench/chips_steps.tcl
 
 # OTA LAYOUT
-# Writes build/gds/cadbas_ota.gds and the input-well diode cell build/layout/cadbas_ota_wells.spice
+# Writes build/gds/cadbas_ota.gds, its extraction build/layout/cadbas_ota.spice and the input-well
+# diode cell build/layout/cadbas_ota_wells.spice
 # Magic exits 0 after a script error, so the outputs are removed first and checked after.
 layout:
 	mkdir -p build
-	rm -f build/gds/cadbas_ota.gds build/layout/cadbas_ota_wells.spice
+	rm -f build/gds/cadbas_ota.gds build/layout/cadbas_ota.spice build/layout/cadbas_ota_wells.spice
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/cadbas_ota.tcl </dev/null >build/magic_layout.log 2>&1 || { cat build/magic_layout.log; exit 1; }
-	@test -s build/gds/cadbas_ota.gds && test -s build/layout/cadbas_ota_wells.spice || { cat build/magic_layout.log; echo "layout/cadbas_ota.tcl failed" >&2; exit 1; }
+	@test -s build/gds/cadbas_ota.gds && test -s build/layout/cadbas_ota.spice && test -s build/layout/cadbas_ota_wells.spice || { cat build/magic_layout.log; echo "layout/cadbas_ota.tcl failed" >&2; exit 1; }
 
 picture: layout
 	$(PYTHON_EXE) layout/picture.py build/gds/cadbas_ota.gds doc/cadbas_ota_layout.png

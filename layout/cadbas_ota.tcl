@@ -367,4 +367,31 @@ puts $out ""
 puts $out ".ends cadbas_ota_wells"
 close $out
 
+# EXTRACTION
+# Magic gives each input well an area capacitance to the substrate (120 aF/um2), but the wells
+# cell already carries that junction as the kit's diode. The capacitors from inn and inp to vss
+# are dropped from the extracted netlist so that the well is counted once.
+extract path build/layout
+extract all
+ext2spice lvs
+ext2spice hierarchy off
+ext2spice subcircuit top on
+ext2spice cthresh 0
+ext2spice -p build/layout -o build/layout/cadbas_ota_magic.spice
+
+set in [open build/layout/cadbas_ota_magic.spice]
+set out [open build/layout/cadbas_ota.spice w]
+set dropped 0.0
+foreach line [split [string trimright [read $in] \n] \n] {
+    if {[regexp {^C\S* (\S+) (\S+) ([0-9.eE+-]+)f} $line -> a b value]
+            && [lsort [list $a $b]] in {{inn vss} {inp vss}}} {
+        set dropped [expr {$dropped + $value}]
+        continue
+    }
+    puts $out $line
+}
+close $in
+close $out
+puts "input well capacitance left out of the extraction: $dropped fF"
+
 quit -noprompt
