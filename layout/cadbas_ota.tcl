@@ -371,11 +371,13 @@ close $out
 # Magic gives each input well an area capacitance to the substrate (120 aF/um2), but the wells
 # cell already carries that junction as the kit's diode. The capacitors from inn and inp to vss
 # are dropped from the extracted netlist so that the well is counted once.
+# The cell is flattened first, because ext2spice with hierarchy off lumps each net's junction
+# area onto one of its devices, whatever that device's bulk.
+flatten cadbas_ota_flat
+load cadbas_ota_flat
 extract path build/layout
 extract all
 ext2spice lvs
-ext2spice hierarchy off
-ext2spice subcircuit top on
 ext2spice cthresh 0
 ext2spice -p build/layout -o build/layout/cadbas_ota_magic.spice
 
@@ -383,6 +385,7 @@ set in [open build/layout/cadbas_ota_magic.spice]
 set out [open build/layout/cadbas_ota.spice w]
 set dropped 0.0
 foreach line [split [string trimright [read $in] \n] \n] {
+    regsub {^\.subckt cadbas_ota_flat } $line {.subckt cadbas_ota } line
     if {[regexp {^C\S* (\S+) (\S+) ([0-9.eE+-]+)f} $line -> a b value]
             && [lsort [list $a $b]] in {{inn vss} {inp vss}}} {
         set dropped [expr {$dropped + $value}]
