@@ -73,8 +73,9 @@ let well_inp_pa = 1e12*well_inp
 let pr_r_op_gohm = 1e-9*r_pr
 let idd_ua = -1e6*(i(vdd) + i(vdd_ota))
 
-* Currents. The OTA may be its extraction, whose devices are renumbered, so its current is read
-* from its own supply source (tail, folding sources and load: 0.95 uA by design).
+* CURRENTS
+* The OTA's devices are renumbered in its extraction, so its current is read from its own supply
+* (tail, folding sources and load, 0.95 uA by design).
 let idd_ota_na = -1e9*i(vdd_ota)
 let id_master_na = 1e9*@m.xbias.xp0a.msky130_fd_pr__pfet_01v8_lvt[id]
 let id_ib_na = 1e9*@m.xbias.xi1a.msky130_fd_pr__pfet_01v8_lvt[id]
