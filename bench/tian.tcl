@@ -187,21 +187,29 @@ for {set k [expr {$anchor - 1}]} {$k >= 0} {incr k -1} {
 
 # CROSSOVER
 
+# ugf_hz and pm_deg are read where |T| falls through 1 with the least margin (180 degrees plus
+# the phase), which is the usual crossover when there is only one. pm_min_deg takes every
+# crossing of 1, rising ones on a plateau too, at 180 degrees less the magnitude of the phase, so
+# a lead past +180 degrees counts as negative like a lag past -180 degrees.
 set crossings {}
+set margins {}
 for {set k 0} {$k < $count - 1} {incr k} {
-    set above [lindex $magnitudes $k]
-    set below [lindex $magnitudes $k+1]
-    if {$above < 1.0 || $below >= 1.0} {
+    set left [lindex $magnitudes $k]
+    set right [lindex $magnitudes $k+1]
+    if {($left < 1.0) == ($right < 1.0)} {
         continue
     }
-    set high [expr {log10($above)}]
-    set low [expr {log10($below)}]
+    set high [expr {log10($left)}]
+    set low [expr {log10($right)}]
     set fraction [expr {$high/($high - $low)}]
     set fa [expr {log10([lindex $frequencies $k])}]
     set fb [expr {log10([lindex $frequencies $k+1])}]
     set ugf [expr {10.0**($fa + $fraction*($fb - $fa))}]
     set phase [expr {[lindex $phases $k] + $fraction*([lindex $phases $k+1] - [lindex $phases $k])}]
-    lappend crossings [list $ugf [expr {180.0 + $phase}]]
+    lappend margins [expr {180.0 - abs($phase)}]
+    if {$left >= 1.0} {
+        lappend crossings [list $ugf [expr {180.0 + $phase}]]
+    }
 }
 if {![llength $crossings]} {
     set first [expr {20.0*log10([lindex $magnitudes 0])}]
@@ -210,11 +218,40 @@ if {![llength $crossings]} {
               [lindex $frequencies 0] [lindex $frequencies end] $first $last]
 }
 lassign [lindex [lsort -real -index 1 $crossings] 0] ugf margin
+set margin_least [tcl::mathfunc::min {*}$margins]
+
+# GAIN MARGIN
+
+# gm_db is the least of -20 log10 |T| where the unwrapped phase passes an odd multiple of 180
+# degrees, either way. A crossing where |T| > 1 gives a negative figure, so a conditionally
+# stable loop fails a minimum on it. A real loop always reaches -180 degrees somewhere, so a phase
+# that never gets there means the sweep stops too early, and the script fails rather than guess.
+set gains {}
+for {set k 0} {$k < $count - 1} {incr k} {
+    set pa [lindex $phases $k]
+    set pb [lindex $phases $k+1]
+    if {floor(($pa + 180.0)/360.0) == floor(($pb + 180.0)/360.0)} {
+        continue
+    }
+    set target [expr {360.0*floor((max($pa, $pb) + 180.0)/360.0) - 180.0}]
+    set fraction [expr {($target - $pa)/($pb - $pa)}]
+    set ga [expr {log10([lindex $magnitudes $k])}]
+    set gb [expr {log10([lindex $magnitudes $k+1])}]
+    lappend gains [expr {-20.0*($ga + $fraction*($gb - $ga))}]
+}
+if {![llength $gains]} {
+    set lowest [tcl::mathfunc::min {*}$phases]
+    set highest [tcl::mathfunc::max {*}$phases]
+    fail [format "the phase stays between %.1f and %.1f degrees from %g to %g Hz, so the gain margin\
+                  is not seen (extend the sweep)" $lowest $highest [lindex $frequencies 0] [lindex $frequencies end]]
+}
 
 # FIGURES
 
 puts [format "ugf_hz = %.6g" $ugf]
 puts [format "pm_deg = %.6g" $margin]
+puts [format "pm_min_deg = %.6g" $margin_least]
+puts [format "gm_db = %.6g" [tcl::mathfunc::min {*}$gains]]
 puts [format "dc_loop_db = %.6g" [expr {20.0*log10([lindex $magnitudes 0])}]]
 if {[llength $crossings] > 1} {
     puts "crossings = [llength $crossings]"

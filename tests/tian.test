@@ -124,8 +124,8 @@ proc log_sweep {start stop per_decade} {
 
 # LOOP MODELS
 
-# same element values as tests/cases/tian_loop.cir
-proc two_pole_ports {gain frequency} {
+# same element values and delay as tests/cases/tian_loop.cir
+proc two_pole_ports {gain delay frequency} {
     set omega [expr {2*$::pi*$frequency}]
     set r1 1e6
     set c1 [expr {1/(2*$::pi*100*$r1)}]
@@ -134,10 +134,19 @@ proc two_pole_ports {gain frequency} {
     set rx 60e3
     set cx [expr {(1/$r2 + 1/$rx)/(2*$::pi*100e3) - $c2}]
     set first [cdiv [list [expr {100e-6*$r1}] 0.0] [list 1.0 [expr {$omega*$r1*$c1}]]]
+    set lag [cpolar 1.0 [expr {-360.0*$frequency*$delay}]]
     list [list [expr {1/$r2}] [expr {$omega*$c2}]] \
          [list [expr {1/$rx}] [expr {$omega*$cx}]] \
-         [cmul [list [expr {$gain*500e-6}] 0.0] $first] \
+         [cmul [cmul [list [expr {$gain*500e-6}] 0.0] $first] $lag] \
          {0.0 0.0}
+}
+
+proc two_pole_loop {gain delay what frequency} {
+    set f $frequency
+    if {$what eq "magnitude"} {
+        return [expr {1000.0*$gain/(hypot(1, $f/100.0)*hypot(1, $f/100e3))}]
+    }
+    expr {-(atan($f/100.0) + atan($f/100e3))*180/$::pi - 360.0*$f*$delay}
 }
 
 proc ports_for {loop frequency} {
@@ -193,6 +202,38 @@ proc lag_loop {what frequency} {
     expr {-(atan($f/0.3) + 4*atan($f/20e3))*180/$::pi}
 }
 
+proc delayed {delay loop what frequency} {
+    set value [{*}$loop $what $frequency]
+    if {$what eq "magnitude"} {
+        return $value
+    }
+    expr {$value - 360.0*$frequency*$delay}
+}
+
+# One pole at 10 Hz with its crossover at 10 kHz, bent by Gaussian bumps over log f (dB for
+# |T|, degrees for the phase) and a delay. It need not be causal, because the probe model takes
+# any T.
+proc bump {height center width frequency} {
+    set x [expr {(log10($frequency) - $center)/$width}]
+    expr {$height*exp(-$x*$x)}
+}
+
+proc shaped_loop {gain_bumps phase_bumps delay what frequency} {
+    set f $frequency
+    if {$what eq "magnitude"} {
+        set db 0.0
+        foreach shape $gain_bumps {
+            set db [expr {$db + [bump {*}$shape $f]}]
+        }
+        return [expr {1e3/hypot(1, $f/10.0)*10.0**($db/20.0)}]
+    }
+    set degrees [expr {-atan($f/10.0)*180/$::pi - 360.0*$f*$delay}]
+    foreach shape $phase_bumps {
+        set degrees [expr {$degrees + [bump {*}$shape $f]}]
+    }
+    return $degrees
+}
+
 proc low_loop {what frequency} {
     if {$what eq "magnitude"} {
         return [expr {0.5/hypot(1, $frequency/100.0)}]
@@ -202,40 +243,67 @@ proc low_loop {what frequency} {
 
 # EXACT ANSWERS
 
-proc two_pole_answer {gain} {
-    set a0 [expr {1000.0*$gain}]
-    set f1 100.0
-    set f2 100e3
-    set a [expr {1/($f1*$f1*$f2*$f2)}]
-    set b [expr {1/($f1*$f1) + 1/($f2*$f2)}]
-    set c [expr {1 - $a0*$a0}]
-    set ugf [expr {sqrt((-$b + sqrt($b*$b - 4*$a*$c))/(2*$a))}]
-    set pm [expr {180 - (atan($ugf/$f1) + atan($ugf/$f2))*180/$::pi}]
-    set dc [expr {20*log10($a0/(hypot(1, 10/$f1)*hypot(1, 10/$f2)))}]
-    list $ugf $pm $dc
+# Crossings of an analytic loop, bracketed on a fine grid and refined by bisection: where |T|
+# passes 1 (frequency, phase, falling or not) and where the phase passes an odd multiple of 180
+# degrees (frequency, |T|).
+proc refine {test low high} {
+    set side [{*}$test $low]
+    for {set step 0} {$step < 60} {incr step} {
+        set middle [expr {sqrt($low*$high)}]
+        if {[{*}$test $middle] == $side} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return $low
 }
 
-# Crossings of an analytic loop, bracketed on a fine grid and refined by bisection.
+proc below_unity {loop frequency} {
+    expr {[{*}$loop magnitude $frequency] < 1.0}
+}
+
+proc phase_turn {loop frequency} {
+    expr {floor(([{*}$loop phase $frequency] + 180.0)/360.0)}
+}
+
 proc loop_crossings {loop start stop} {
-    set found {}
+    set unity {}
+    set turns {}
     set grid [log_sweep $start $stop 2000]
     for {set k 0} {$k < [llength $grid] - 1} {incr k} {
         set low [lindex $grid $k]
         set high [lindex $grid $k+1]
-        if {[{*}$loop magnitude $low] < 1.0 || [{*}$loop magnitude $high] >= 1.0} {
-            continue
+        if {[below_unity $loop $low] != [below_unity $loop $high]} {
+            set f [refine [list below_unity $loop] $low $high]
+            lappend unity [list $f [{*}$loop phase $f] [below_unity $loop $high]]
         }
-        for {set step 0} {$step < 60} {incr step} {
-            set middle [expr {sqrt($low*$high)}]
-            if {[{*}$loop magnitude $middle] >= 1.0} {
-                set low $middle
-            } else {
-                set high $middle
-            }
+        if {[phase_turn $loop $low] != [phase_turn $loop $high]} {
+            set f [refine [list phase_turn $loop] $low $high]
+            lappend turns [list $f [{*}$loop magnitude $f]]
         }
-        lappend found [list $low [expr {180.0 + [{*}$loop phase $low]}]]
     }
-    return $found
+    list $unity $turns
+}
+
+# The figures that bench/tian.tcl must print for an analytic loop swept from start to stop.
+proc loop_answer {loop start stop} {
+    lassign [loop_crossings $loop $start $stop] unity turns
+    set falling {}
+    set margins {}
+    foreach crossing $unity {
+        lassign $crossing frequency phase falls
+        lappend margins [expr {180.0 - abs($phase)}]
+        if {$falls} {
+            lappend falling [list $frequency [expr {180.0 + $phase}]]
+        }
+    }
+    lassign [lindex [lsort -real -index 1 $falling] 0] ugf pm
+    set gains [lmap turn $turns {expr {-20*log10([lindex $turn 1])}}]
+    dict create ugf_hz $ugf pm_deg $pm pm_min_deg [tcl::mathfunc::min {*}$margins] \
+        gm_db [tcl::mathfunc::min {*}$gains] \
+        dc_loop_db [expr {20*log10([{*}$loop magnitude $start])}] \
+        unity $unity turns $turns
 }
 
 # RUNNING THE SCRIPT
@@ -244,15 +312,25 @@ proc run_tian {args} {
     run_script $::script {*}$args
 }
 
-proc judged {result ugf pm dc} {
+set tolerances {ugf_hz 1e-3 pm_deg 0.1 pm_min_deg 0.1 gm_db 0.05 dc_loop_db 0.01}
+
+# ugf_hz is held to a relative tolerance, the others to absolute ones.
+proc judged {result answer {names {ugf_hz pm_deg pm_min_deg gm_db dc_loop_db}}} {
     set values [figures $result]
-    if {[dict size $values] < 3} {
-        return [list [dict get $result status] [dict get $result errors]]
+    set judgement [list [dict get $result status] [dict keys $values]]
+    foreach name $names {
+        if {![dict exists $values $name]} {
+            lappend judgement "$name missing: [dict get $result errors]"
+            continue
+        }
+        set expected [dict get $answer $name]
+        set tolerance [dict get $::tolerances $name]
+        if {$name eq "ugf_hz"} {
+            set tolerance [expr {$tolerance*$expected}]
+        }
+        lappend judgement [near [dict get $values $name] $expected $tolerance]
     }
-    list [dict get $result status] [dict keys $values] \
-        [near [dict get $values ugf_hz] $ugf [expr {1e-3*$ugf}]] \
-        [near [dict get $values pm_deg] $pm 0.1] \
-        [near [dict get $values dc_loop_db] $dc 0.01]
+    return $judgement
 }
 
 proc rewrite {name lines} {
@@ -272,101 +350,136 @@ proc file_lines {name} {
 set sweep [log_sweep 10 10e6 200]
 set short_sweep [log_sweep 10 1e6 200]
 set documented [dict get $orientations documented]
-set plain_files [write_probe plain $sweep {two_pole_ports 1.0} $documented]
+
+# The 100 ns delay takes the phase through -180 degrees near 390 kHz, 24 dB below unity.
+set delay 100e-9
+set plain_files [write_probe plain $sweep [list two_pole_ports 1.0 $delay] $documented]
+set plain_answer [loop_answer [list two_pole_loop 1.0 $delay] 10 10e6]
 
 # KNOWN ANSWERS
 
-test tian-1.1 {two-pole loop with loads at both sides gives the exact crossover} -body {
-    judged [run_tian {*}$plain_files] {*}[two_pole_answer 1.0]
-} -result {0 {ugf_hz pm_deg dc_loop_db} ok ok ok}
+test tian-1.1 {two-pole loop with loads at both sides gives the exact figures} -body {
+    judged [run_tian {*}$plain_files] $plain_answer
+} -result {0 {ugf_hz pm_deg pm_min_deg gm_db dc_loop_db} ok ok ok ok ok}
 
 test tian-1.2 {probe mirrored to the driver side gives the same loop gain} -body {
-    set files [write_probe mirrored $sweep {two_pole_ports 1.0} [dict get $orientations mirrored]]
-    judged [run_tian {*}$files] {*}[two_pole_answer 1.0]
-} -result {0 {ugf_hz pm_deg dc_loop_db} ok ok ok}
+    set files [write_probe mirrored $sweep [list two_pole_ports 1.0 $delay] [dict get $orientations mirrored]]
+    judged [run_tian {*}$files] $plain_answer
+} -result {0 {ugf_hz pm_deg pm_min_deg gm_db dc_loop_db} ok ok ok ok ok}
 
-test tian-1.3 {twice the forward gain moves the crossover to its exact value} -body {
-    set files [write_probe double $sweep {two_pole_ports 2.0} $documented]
+test tian-1.3 {twice the forward gain moves the crossover and takes 6.02 dB off the gain margin} -body {
+    set files [write_probe double $sweep [list two_pole_ports 2.0 $delay] $documented]
     set double [figures [run_tian {*}$files]]
     set single [figures [run_tian {*}$plain_files]]
-    lassign [two_pole_answer 2.0] ugf pm dc
-    list [near [dict get $double ugf_hz] $ugf [expr {1e-3*$ugf}]] \
-         [near [dict get $double pm_deg] $pm 0.1] \
-         [near [dict get $double dc_loop_db] $dc 0.01] \
-         [expr {[dict get $double ugf_hz] > 1.3*[dict get $single ugf_hz]}]
-} -result {ok ok ok 1}
+    list {*}[lrange [judged [run_tian {*}$files] [loop_answer [list two_pole_loop 2.0 $delay] 10 10e6]] 2 end] \
+         [expr {[dict get $double ugf_hz] > 1.3*[dict get $single ugf_hz]}] \
+         [near [expr {[dict get $single gm_db] - [dict get $double gm_db]}] [expr {20*log10(2)}] 0.01] \
+         [expr {[dict get $single gm_db] > 20}]
+} -result {ok ok ok ok ok 1 ok 1}
 
-test tian-1.4 {phase is unwrapped past -180 degrees, so an unstable loop has a negative margin} -body {
+test tian-1.4 {phase is unwrapped past -180 degrees, so an unstable loop has negative margins} -body {
     set files [write_probe unstable $short_sweep {ports_for three_pole_loop} $documented]
-    lassign [lindex [loop_crossings three_pole_loop 10 1e6] 0] ugf pm
-    set dc [expr {20*log10([three_pole_loop magnitude 10])}]
-    list {*}[judged [run_tian {*}$files] $ugf $pm $dc] [expr {$pm < -30}]
-} -result {0 {ugf_hz pm_deg dc_loop_db} ok ok ok 1}
+    set answer [loop_answer three_pole_loop 10 1e6]
+    list {*}[judged [run_tian {*}$files] $answer] \
+         [expr {[dict get $answer pm_deg] < -30}] [expr {[dict get $answer gm_db] < -10}]
+} -result {0 {ugf_hz pm_deg pm_min_deg gm_db dc_loop_db} ok ok ok ok ok 1 1}
 
+# The delay takes the phase through -180 degrees near 10 MHz. The gain margin is not judged on
+# a grid this coarse.
 test tian-1.5 {coarse grid is interpolated on logarithmic axes} -body {
-    set files [write_probe coarse [log_sweep 1.3 13e6 5] {ports_for one_pole_loop} $documented]
-    set ugf [expr {10.0*sqrt(1e8 - 1)}]
-    set pm [expr {180.0 + [one_pole_loop phase $ugf]}]
-    judged [run_tian {*}$files] $ugf $pm [expr {20*log10([one_pole_loop magnitude 1.3])}]
-} -result {0 {ugf_hz pm_deg dc_loop_db} ok ok ok}
+    set loop {delayed 25e-9 one_pole_loop}
+    set files [write_probe coarse [log_sweep 1.3 13e6 5] [list ports_for $loop] $documented]
+    judged [run_tian {*}$files] [loop_answer $loop 1.3 13e6] {ugf_hz pm_deg pm_min_deg dc_loop_db}
+} -result {0 {ugf_hz pm_deg pm_min_deg gm_db dc_loop_db} ok ok ok ok}
 
+# The rising crossing near 2 Hz has a lead past +180 degrees, so pm_min_deg is negative there,
+# and the phase passes +180 degrees near 6 Hz with |T| above 1.
 test tian-1.6 {phase is anchored at the first point near 0 degrees, not at the first point} -body {
     set files [write_probe high_pass [log_sweep 1 10e6 200] {ports_for high_pass_loop} $documented]
-    set exact [loop_crossings high_pass_loop 1 10e6]
-    lassign [lindex $exact 0] ugf pm
-    set start [high_pass_loop phase 1]
-    set dc [expr {20*log10([high_pass_loop magnitude 1])}]
-    list [llength $exact] [expr {$start > 200}] {*}[judged [run_tian {*}$files] $ugf $pm $dc]
-} -result {1 1 0 {ugf_hz pm_deg dc_loop_db} ok ok ok}
-
-test tian-1.8 {phase is anchored where |T| exceeds 1, not far above crossover} -body {
-    set files [write_probe lagging [log_sweep 1 10e6 100] {ports_for lag_loop} $documented]
-    set exact [loop_crossings lag_loop 1 10e6]
-    lassign [lindex $exact 0] ugf pm
-    set start [lag_loop phase 1]
-    set dc [expr {20*log10([lag_loop magnitude 1])}]
-    list [llength $exact] [expr {$start < -45}] [expr {[lag_loop phase 10e6] < -360}] \
-         {*}[judged [run_tian {*}$files] $ugf $pm $dc]
-} -result {1 1 1 0 {ugf_hz pm_deg dc_loop_db} ok ok ok}
+    set answer [loop_answer high_pass_loop 1 10e6]
+    list [llength [dict get $answer unity]] [expr {[high_pass_loop phase 1] > 200}] \
+         [expr {[dict get $answer pm_min_deg] < -50}] [expr {[dict get $answer gm_db] < -20}] \
+         {*}[judged [run_tian {*}$files] $answer]
+} -result {2 1 1 1 0 {ugf_hz pm_deg pm_min_deg gm_db dc_loop_db} ok ok ok ok ok}
 
 test tian-1.7 {absolute paths are read as given} -body {
     set env(SIGNOFF_DIR) [file join $scratch nowhere]
     set result [run_tian {*}[lmap name $plain_files {file join $scratch $name}]]
     set env(SIGNOFF_DIR) $scratch
-    judged $result {*}[two_pole_answer 1.0]
-} -result {0 {ugf_hz pm_deg dc_loop_db} ok ok ok}
+    judged $result $plain_answer
+} -result {0 {ugf_hz pm_deg pm_min_deg gm_db dc_loop_db} ok ok ok ok ok}
+
+test tian-1.8 {phase is anchored where |T| exceeds 1, not far above crossover} -body {
+    set files [write_probe lagging [log_sweep 1 10e6 100] {ports_for lag_loop} $documented]
+    set answer [loop_answer lag_loop 1 10e6]
+    list [llength [dict get $answer unity]] [expr {[lag_loop phase 1] < -45}] \
+         [expr {[lag_loop phase 10e6] < -360}] {*}[judged [run_tian {*}$files] $answer]
+} -result {1 1 1 0 {ugf_hz pm_deg pm_min_deg gm_db dc_loop_db} ok ok ok ok ok}
 
 # ORIENTATION
 
 test tian-2.1 {reversed probe voltage source is refused} -body {
-    refused [run_tian {*}[write_probe reversed_v $sweep {two_pole_ports 1.0} [dict get $orientations reversed_v]]]
+    set ports [list two_pole_ports 1.0 $delay]
+    refused [run_tian {*}[write_probe reversed_v $sweep $ports [dict get $orientations reversed_v]]]
 } -result {1 {} 1}
 
 test tian-2.2 {reversed probe current source is refused} -body {
-    refused [run_tian {*}[write_probe reversed_i $sweep {two_pole_ports 1.0} [dict get $orientations reversed_i]]]
+    set ports [list two_pole_ports 1.0 $delay]
+    refused [run_tian {*}[write_probe reversed_i $sweep $ports [dict get $orientations reversed_i]]]
 } -result {1 {} 1}
 
 # SEVERAL CROSSINGS
 
-test tian-3.1 {two crossings, the lower one with less margin} -body {
-    set files [write_probe notch $short_sweep {ports_for {notch_loop 0.0}} $documented]
-    set exact [loop_crossings {notch_loop 0.0} 10 1e6]
-    lassign [lindex $exact 0] ugf pm
-    set dc [expr {20*log10([notch_loop 0.0 magnitude 10])}]
-    set result [run_tian {*}$files]
-    list [llength $exact] [expr {$pm < [lindex $exact 1 1] - 30}] \
-         {*}[judged $result $ugf $pm $dc] [dict get [figures $result] crossings]
-} -result {2 1 0 {ugf_hz pm_deg dc_loop_db crossings} ok ok ok 2}
+# Margin at each crossing of unity, in frequency order.
+proc unity_margins {answer} {
+    lmap crossing [dict get $answer unity] {
+        expr {round(180.0 - abs([lindex $crossing 1]))}
+    }
+}
 
-test tian-3.2 {two crossings, the upper one with less margin} -body {
-    set files [write_probe notch_delay $short_sweep {ports_for {notch_loop 3e-6}} $documented]
-    set exact [loop_crossings {notch_loop 3e-6} 10 1e6]
-    lassign [lindex $exact 1] ugf pm
-    set dc [expr {20*log10([notch_loop 3e-6 magnitude 10])}]
+test tian-3.1 {two falling crossings, the lower one with less margin} -body {
+    set loop {notch_loop 0.3e-6}
+    set files [write_probe notch $short_sweep [list ports_for $loop] $documented]
+    set answer [loop_answer $loop 10 1e6]
     set result [run_tian {*}$files]
-    list [llength $exact] [expr {$pm < [lindex $exact 0 1] - 10}] \
-         {*}[judged $result $ugf $pm $dc] [dict get [figures $result] crossings]
-} -result {2 1 0 {ugf_hz pm_deg dc_loop_db crossings} ok ok ok 2}
+    list [unity_margins $answer] {*}[judged $result $answer] [dict get [figures $result] crossings]
+} -result {{40 140 97} 0 {ugf_hz pm_deg pm_min_deg gm_db dc_loop_db crossings} ok ok ok ok ok 2}
+
+test tian-3.2 {two falling crossings, the upper one with less margin} -body {
+    set loop {notch_loop 3e-6}
+    set files [write_probe notch_delay $short_sweep [list ports_for $loop] $documented]
+    set answer [loop_answer $loop 10 1e6]
+    set result [run_tian {*}$files]
+    list [unity_margins $answer] {*}[judged $result $answer] [dict get [figures $result] crossings]
+} -result {{24 115 10} 0 {ugf_hz pm_deg pm_min_deg gm_db dc_loop_db crossings} ok ok ok ok ok 2}
+
+# A 14 dB bump near 40 kHz holds |T| near unity from 12 to 47 kHz, where it crosses three times.
+set plateau {{14 4.6 0.35}}
+
+test tian-3.3 {plateau with the phase falling, least margin at the last crossing} -body {
+    set loop [list shaped_loop $plateau {{-70 5.0 0.6}} 1e-7]
+    set files [write_probe plateau_falling $sweep [list ports_for $loop] $documented]
+    set answer [loop_answer $loop 10 10e6]
+    set result [run_tian {*}$files]
+    list [unity_margins $answer] {*}[judged $result $answer] [dict get [figures $result] crossings]
+} -result {{83 76 36} 0 {ugf_hz pm_deg pm_min_deg gm_db dc_loop_db crossings} ok ok ok ok ok 2}
+
+test tian-3.4 {plateau with the phase rising, least margin at the first crossing} -body {
+    set loop [list shaped_loop $plateau {{-80 4.0 0.5} {60 5.0 0.4}} 1e-7]
+    set files [write_probe plateau_rising $sweep [list ports_for $loop] $documented]
+    set answer [loop_answer $loop 10 10e6]
+    set result [run_tian {*}$files]
+    list [unity_margins $answer] {*}[judged $result $answer] [dict get [figures $result] crossings]
+} -result {{12 27 106} 0 {ugf_hz pm_deg pm_min_deg gm_db dc_loop_db crossings} ok ok ok ok ok 2}
+
+test tian-3.5 {plateau with the least margin where |T| rises back through 1} -body {
+    set loop [list shaped_loop $plateau {{-50 4.23 0.1}} 1e-7]
+    set files [write_probe plateau_dip $sweep [list ports_for $loop] $documented]
+    set answer [loop_answer $loop 10 10e6]
+    set values [figures [run_tian {*}$files]]
+    list [unity_margins $answer] [judged [run_tian {*}$files] $answer] \
+         [expr {[dict get $values pm_min_deg] < [dict get $values pm_deg] - 30}]
+} -result {{86 39 88} {0 {ugf_hz pm_deg pm_min_deg gm_db dc_loop_db crossings} ok ok ok ok ok} 1}
 
 # REFUSED INPUT
 
@@ -454,10 +567,10 @@ proc deck_text {} {
     return $text
 }
 
-test tian-5.1 {ngspice deck with the documented probe gives the exact crossover} -body {
+test tian-5.1 {ngspice deck with the documented probe gives the exact figures} -body {
     simulate [deck_text]
-    judged [run_tian tian_run1.txt tian_run2.txt] {*}[two_pole_answer 1.0]
-} -result {0 {ugf_hz pm_deg dc_loop_db} ok ok ok}
+    judged [run_tian tian_run1.txt tian_run2.txt] $plain_answer
+} -result {0 {ugf_hz pm_deg pm_min_deg gm_db dc_loop_db} ok ok ok ok ok}
 
 test tian-5.2 {ngspice deck with the probe voltage source reversed is refused} -body {
     set text [deck_text]
@@ -465,5 +578,53 @@ test tian-5.2 {ngspice deck with the probe voltage source reversed is refused} -
     simulate $reversed
     list [expr {$reversed ne $text}] {*}[refused [run_tian tian_run1.txt tian_run2.txt]]
 } -result {1 1 {} 1}
+
+# GAIN MARGIN
+
+# Phase crossings of -180 degrees, frequency and |T| in dB, in frequency order.
+proc phase_gains {answer} {
+    lmap turn [dict get $answer turns] {
+        format "%.2g %.1f" [lindex $turn 0] [expr {20*log10([lindex $turn 1])}]
+    }
+}
+
+test tian-6.1 {two dips of the phase past -180 degrees, the lower one nearer unity} -body {
+    set loop {shaped_loop {} {{-100 5.0 0.15} {-100 6.0 0.15}} 0}
+    set files [write_probe dips_lower $sweep [list ports_for $loop] $documented]
+    set answer [loop_answer $loop 10 10e6]
+    list [phase_gains $answer] {*}[judged [run_tian {*}$files] $answer]
+} -result {{{8.9e+04 -19.0} {1.1e+05 -21.0} {8.9e+05 -39.0} {1.1e+06 -41.0}} 0 {ugf_hz pm_deg pm_min_deg gm_db dc_loop_db} ok ok ok ok ok}
+
+test tian-6.2 {two dips of the phase past -180 degrees, the upper one nearer unity} -body {
+    set loop {shaped_loop {{30 6.0 0.15}} {{-100 5.0 0.15} {-100 6.0 0.15}} 0}
+    set files [write_probe dips_upper $sweep [list ports_for $loop] $documented]
+    set answer [loop_answer $loop 10 10e6]
+    list [phase_gains $answer] {*}[judged [run_tian {*}$files] $answer]
+} -result {{{8.9e+04 -19.0} {1.1e+05 -21.0} {8.9e+05 -12.0} {1.1e+06 -14.0}} 0 {ugf_hz pm_deg pm_min_deg gm_db dc_loop_db} ok ok ok ok ok}
+
+test tian-6.3 {phase past -180 degrees where |T| is above 1 gives a negative gain margin} -body {
+    set loop {shaped_loop {} {{-110 3.5 0.1}} 1e-7}
+    set files [write_probe conditional $sweep [list ports_for $loop] $documented]
+    set answer [loop_answer $loop 10 10e6]
+    set values [figures [run_tian {*}$files]]
+    list [phase_gains $answer] {*}[judged [run_tian {*}$files] $answer] \
+         [expr {[dict get $values pm_deg] > 80}]
+} -result {{{2.9e+03 10.9} {3.5e+03 9.1} {2.5e+06 -48.0}} 0 {ugf_hz pm_deg pm_min_deg gm_db dc_loop_db} ok ok ok ok ok 1}
+
+test tian-6.4 {phase that never reaches -180 degrees within the sweep is refused} -body {
+    set files [write_probe no_delay $sweep {two_pole_ports 1.0 0.0} $documented]
+    set result [run_tian {*}$files]
+    list {*}[refused $result] [regexp {extend the sweep} [dict get $result errors]]
+} -result {1 {} 1 1}
+
+test tian-6.5 {value that is not a number at the phase crossing is refused} -body {
+    set frequency [lindex [dict get $plain_answer turns] 0 0]
+    set lines [file_lines [lindex $plain_files 0]]
+    set index [lsearch -real -sorted -bisect [lmap line [lrange $lines 1 end] {lindex $line 0}] $frequency]
+    set row [lindex $lines $index+1]
+    lset row 3 nan
+    lset lines $index+1 " [join $row {  }]"
+    refused [run_tian [rewrite nan_run1.txt $lines] [lindex $plain_files 1]]
+} -result {1 {} 1}
 
 cleanupTests
