@@ -4,7 +4,7 @@ TCLSH ?= tclsh
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: all sources test signoff clean
+.PHONY: all sources test signoff crossings clean
 
 all: sources
 	signoff sim $(CONFIG) chips --corner $(CORNER) | grep -E '^chips|chip_errors|idd_ua|margin_mv'
@@ -22,6 +22,9 @@ test: sources
 
 signoff: sources
 	signoff run $(CONFIG)
+
+crossings: sources
+	$(TCLSH) bench/crossings.tcl --jobs 2
 
 clean:
 	rm -rf build spec
