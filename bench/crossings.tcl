@@ -169,9 +169,10 @@ proc list_table {title header rows} {
 }
 
 # One table for a bench: its run status, the figures of its rows and every other figure it
-# printed, then its rows. Counts of failures go to the caller's variable tally.
-proc bench_table {bench label crossings runs config tallyName} {
+# printed, then its rows. Failures are counted in the caller's tally and listed in its findings.
+proc bench_table {bench label crossings runs config tallyName findingsName} {
     upvar $tallyName tally
+    upvar $findingsName findings
 
     set rows {}
     set figures {}
@@ -206,6 +207,7 @@ proc bench_table {bench label crossings runs config tallyName} {
         set status [dict get $runs $corner status]
         if {$status ne "ran"} {
             dict incr tally failed_runs
+            lappend findings "$bench at $corner: $status"
         }
         lappend line $status
     }
@@ -220,6 +222,7 @@ proc bench_table {bench label crossings runs config tallyName} {
             } else {
                 lappend line missing
                 dict incr tally missing_figures
+                lappend findings "$bench at $corner: $figure missing"
             }
         }
         lappend body $line
@@ -236,6 +239,7 @@ proc bench_table {bench label crossings runs config tallyName} {
             if {![dict exists $judged $name]} {
                 lappend line "not judged"
                 dict incr tally unjudged_rows
+                lappend findings "$bench at $corner: row $name not judged"
                 continue
             }
             lassign [dict get $judged $name] status detail
@@ -245,6 +249,7 @@ proc bench_table {bench label crossings runs config tallyName} {
             }
             if {$word ne "met"} {
                 dict incr tally missed_rows
+                lappend findings "$bench at $corner: row $name $word$held, $detail"
             }
             lappend line "$word$held"
         }
@@ -272,12 +277,18 @@ proc corner_table {config crossings} {
 proc write_note {path config crossings logs command revision tallyName} {
     upvar $tallyName tally
     set tables {}
+    set findings {}
     foreach {bench label} $::benches {
         set runs {}
         foreach corner $crossings {
             dict set runs $corner [read_run $logs $bench $corner]
         }
-        lappend tables {*}[bench_table $bench $label $crossings $runs $config tally]
+        lappend tables {*}[bench_table $bench $label $crossings $runs $config tally findings]
+    }
+    if {[llength $findings]} {
+        set findings [lmap finding $findings {cell "- $finding"}]
+    } else {
+        set findings [list "Every run ran and every row was met."]
     }
 
     set lines [list \
@@ -315,6 +326,11 @@ proc write_note {path config crossings logs command revision tallyName} {
         ".. code-block:: sh" \
         "" \
         "   $command" \
+        "" \
+        "Failures and missed rows" \
+        "------------------------" \
+        "" \
+        {*}$findings \
         "" \
         "Results" \
         "-------" \

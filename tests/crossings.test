@@ -84,6 +84,15 @@ proc table_of {result title} {
     return $rows
 }
 
+proc findings_of {result} {
+    set channel [open [dict get $result note] r]
+    set lines [split [read $channel] \n]
+    close $channel
+    set start [expr {[lsearch -exact $lines "Failures and missed rows"] + 3}]
+    set end [expr {[lsearch -exact $lines "Results"] - 2}]
+    lrange $lines $start $end
+}
+
 proc row_of {result title name} {
     foreach row [table_of $result $title] {
         if {[lindex $row 0] eq $name} {
@@ -136,6 +145,17 @@ test crossings-1.5 {row held at fewer corners is marked with them where missed} 
 test crossings-1.6 {corner table comes from the configuration} -body {
     table_of [report [good_runs corners]] Crossings
 } -result {{Crossing Process {Supply (V)} {Temperature (C)} Resistors Capacitors} {ss_hot ss 0.54 70 high high} {ff_low_supply ff 0.54 70 low low} {ss_passives_low ss 0.54 0 low low} {ff_passives_high ff 0.66 70 high high}}
+
+test crossings-1.7 {findings say when every run ran and every row was met} -body {
+    findings_of [report [good_runs quiet]]
+} -result {{Every run ran and every row was met.}}
+
+test crossings-1.8 {findings list each failure and missed row with its figure} -body {
+    set logs [good_runs listed]
+    write_run $logs op ff_low_supply [op_output ff_low_supply 88.2 -11.5] 1
+    write_run $logs stb2 ss_hot "SIGNOFF ERROR: ngspice stopped\n" 2
+    findings_of [report $logs]
+} -result {{- op at ff_low_supply: row tail_headroom missed, 88.2 mV (at least 100)} {- stb2 at ss_hot: failed, exit 2: SIGNOFF ERROR: ngspice stopped} {- stb2 at ss_hot: gm_db missing} {- stb2 at ss_hot: ugf_hz missing} {- stb2 at ss_hot: pm_deg missing} {- stb2 at ss_hot: pm_min_deg missing} {- stb2 at ss_hot: dc_loop_db missing} {- stb2 at ss_hot: row stage2_gm not judged}}
 
 # FAILURES
 

@@ -351,7 +351,7 @@ set sweep [log_sweep 10 10e6 200]
 set short_sweep [log_sweep 10 1e6 200]
 set documented [dict get $orientations documented]
 
-# The 100 ns delay takes the phase through -180 degrees near 390 kHz, 24 dB below unity.
+# The 100 ns delay takes the phase through -180 degrees near 400 kHz, 24 dB below unity.
 set delay 100e-9
 set plain_files [write_probe plain $sweep [list two_pole_ports 1.0 $delay] $documented]
 set plain_answer [loop_answer [list two_pole_loop 1.0 $delay] 10 10e6]
