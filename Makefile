@@ -7,7 +7,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: all sources layout picture test signoff clean
+.PHONY: all sources layout picture test signoff crossings clean
 
 all: sources layout
 	signoff sim $(CONFIG) chips --corner $(CORNER) | grep -E '^chips|chip_errors|idd_ua|margin_mv'
@@ -38,6 +38,9 @@ test: sources
 
 signoff: sources layout
 	signoff run $(CONFIG)
+
+crossings: sources
+	$(TCLSH) bench/crossings.tcl --jobs 2
 
 clean:
 	rm -rf build spec
