@@ -26,11 +26,11 @@ cchip chip 0 5f
 .control
 set wr_singlescale
 set wr_vecnames
-save v(clk) v(chip) v(xdut.out) v(xdut.avg) i(vdd)
+save v(clk) v(chip) v(xdut.out) v(xdut.avg) v(xdut.xsl.outp) v(xdut.xsl.outn) v(xdut.xsl.gatep) v(xdut.xsl.gaten) i(vdd)
 tran 0.5u 23.2m 0 2u
 meas tran idd_avg avg i(vdd) from=7m to=23m
 let idd_ua = -1e6*idd_avg
 print idd_ua
-wrdata chips.txt v(clk) v(chip) v(xdut.out) v(xdut.avg)
+wrdata chips.txt v(clk) v(chip) v(xdut.out) v(xdut.avg) v(xdut.xsl.outp) v(xdut.xsl.outn) v(xdut.xsl.gatep) v(xdut.xsl.gaten)
 .endc
 .end

@@ -5,7 +5,7 @@ proc fail {message} {
 
 proc usage {} {
     fail "usage: tclsh bench/chips_judge.tcl --file F --pattern BITS --first T0 --chip TC --vdd V\
-          \[--edge fall|rise\] \[--delay TD\]"
+          \[--delay TD\]"
 }
 
 proc data_path {name} {
@@ -48,9 +48,9 @@ proc sample {times values t} {
 if {[llength $argv] % 2} {
     usage
 }
-set options {--edge fall --delay 60e-6}
+set options {--delay 60e-6}
 foreach {key value} $argv {
-    if {$key ni {--file --pattern --first --chip --vdd --edge --delay}} {
+    if {$key ni {--file --pattern --first --chip --vdd --delay}} {
         fail "unknown option $key"
     }
     dict set options $key $value
@@ -70,17 +70,14 @@ set first [expr {double([dict get $options --first])}]
 set chip [expr {double([dict get $options --chip])}]
 set vdd [expr {double([dict get $options --vdd])}]
 set delay [expr {double([dict get $options --delay])}]
-set edge [dict get $options --edge]
 if {![regexp {^[01]+$} $pattern]} {
     fail "pattern '$pattern' is not a string of 0 and 1"
 }
 if {$chip <= 0 || $vdd <= 0 || $delay < 0} {
     fail "--chip and --vdd must be positive and --delay must not be negative"
 }
-if {$edge ni {fall rise}} {
-    fail "--edge must be fall or rise, not '$edge'"
-}
 set threshold [expr {$vdd/2}]
+set start_level [expr {0.95*$vdd}]
 
 # WAVEFORMS
 
@@ -91,9 +88,11 @@ if {[catch {open $path r} channel]} {
 set text [read $channel]
 close $channel
 
+set columns {time clock latched out avg outp outn gatep gaten}
+set width [llength $columns]
 set header {}
 set number 0
-foreach column {time clock latched out avg} {
+foreach column $columns {
     set $column {}
 }
 foreach line [split $text \n] {
@@ -103,74 +102,125 @@ foreach line [split $text \n] {
         continue
     }
     if {![llength $header]} {
-        if {[llength $fields] != 5 || [lindex $fields 0] ne "time"} {
-            fail "$path: header '[join $fields]' is not time, v(clk), v(chip), v(out), v(avg)\
-                  (wrdata with wr_singlescale and wr_vecnames)"
+        if {[llength $fields] != $width || [lindex $fields 0] ne "time"} {
+            fail "$path: header '[join $fields]' is not time, v(clk), v(chip), v(out), v(avg), v(outp),\
+                  v(outn), v(gatep), v(gaten) (wrdata with wr_singlescale and wr_vecnames)"
         }
         set header $fields
         continue
     }
-    if {[llength $fields] != 5} {
-        fail "$path line $number: [llength $fields] fields, expected 5"
+    if {[llength $fields] != $width} {
+        fail "$path line $number: [llength $fields] fields, expected $width"
     }
     foreach field $fields {
         if {![is_number $field]} {
             fail "$path line $number: '$field' is not a number"
         }
     }
-    lassign $fields t c q o a
-    if {[llength $time] && $t < [lindex $time end]} {
-        fail "$path line $number: time $t runs backwards"
+    if {[llength $time] && [lindex $fields 0] < [lindex $time end]} {
+        fail "$path line $number: time [lindex $fields 0] runs backwards"
     }
-    lappend time $t
-    lappend clock $c
-    lappend latched $q
-    lappend out $o
-    lappend avg $a
+    foreach column $columns field $fields {
+        lappend $column $field
+    }
 }
 if {[llength $time] < 2} {
     fail "$path: [llength $time] time points, too few to judge"
 }
 set last [lindex $time end]
 
+proc crossing {values k level} {
+    set t0 [lindex $::time $k]
+    set before [lindex $values $k]
+    set after [lindex $values $k+1]
+    expr {$t0 + ($level - $before)/($after - $before)*([lindex $::time $k+1] - $t0)}
+}
+
 # CLOCK EDGES
+# An evaluate edge starts where clk falls through 95 % of vdd, before the tail conducts at any
+# corner, and is placed in its chip by the vdd/2 crossing. Evaluate ends where clk rises
+# through vdd/2.
 
 set edges {}
+set start {}
 for {set k 0} {$k < [llength $time] - 1} {incr k} {
     set before [lindex $clock $k]
     set after [lindex $clock $k+1]
-    if {$edge eq "fall"} {
-        set crossed [expr {$before >= $threshold && $after < $threshold}]
-    } else {
-        set crossed [expr {$before < $threshold && $after >= $threshold}]
+    if {$before >= $start_level && $after < $start_level} {
+        set start [crossing $clock $k $start_level]
     }
-    if {$crossed} {
-        set t0 [lindex $time $k]
-        lappend edges [expr {$t0 + ($threshold - $before)/($after - $before)*([lindex $time $k+1] - $t0)}]
+    if {$before >= $threshold && $after < $threshold && $start ne ""} {
+        lappend edges [list $start [crossing $clock $k $threshold]]
+        set start {}
     }
 }
 
+# The decision is the first instant after the edge at which the latch nodes outp and outn stand
+# vdd/2 apart. The reset holds both low, so this holds at every edge, whether or not chip moves.
+proc separation {t} {
+    expr {abs([sample $::time $::outp $t] - [sample $::time $::outn $t])}
+}
+
+proc decision {from} {
+    set t0 $from
+    set before [separation $from]
+    set k [expr {max([lsearch -sorted -real -bisect $::time $from], 0)}]
+    for {} {$k < [llength $::time] - 1} {incr k} {
+        set t1 [lindex $::time $k+1]
+        if {$t1 <= $from} {
+            continue
+        }
+        if {[lindex $::clock $k] < $::threshold && [lindex $::clock $k+1] >= $::threshold} {
+            return {}
+        }
+        set after [expr {abs([lindex $::outp $k+1] - [lindex $::outn $k+1])}]
+        if {$after > $::threshold} {
+            return [expr {$t0 + ($::threshold - $before)/($after - $before)*($t1 - $t0)}]
+        }
+        set t0 $t1
+        set before $after
+    }
+    return {}
+}
+
+proc difference {plus minus t} {
+    expr {[sample $::time $plus $t] - [sample $::time $minus $t]}
+}
+
 # CHIPS
+# Margins are read at the decision and signed by the expected chip. The kick is the change of
+# out - avg from the start of the edge to the decision, largest in magnitude over the chips.
 
 set errors 0
 set margin {}
+set pair_margin {}
+set kick {}
 for {set index 0} {$index < [string length $pattern]} {incr index} {
-    set start [expr {$first + $index*$chip}]
-    set centre [expr {$start + $chip/2}]
+    set begin [expr {$first + $index*$chip}]
+    set centre [expr {$begin + $chip/2}]
     set nearest {}
     foreach candidate $edges {
-        if {$nearest eq "" || abs($candidate - $centre) < abs($nearest - $centre)} {
+        if {$nearest eq "" || abs([lindex $candidate 1] - $centre) < abs([lindex $nearest 1] - $centre)} {
             set nearest $candidate
         }
     }
-    if {$nearest eq "" || abs($nearest - $centre) > $chip/4} {
-        set direction [dict get {fall falling rise rising} $edge]
-        fail [format "no %s clock edge in the middle half of chip %d (%.6g s to %.6g s)" \
-                  $direction $index [expr {$centre - $chip/4}] [expr {$centre + $chip/4}]]
+    if {$nearest eq "" || abs([lindex $nearest 1] - $centre) > $chip/4} {
+        fail [format "no falling clock edge in the middle half of chip %d (%.6g s to %.6g s)" \
+                  $index [expr {$centre - $chip/4}] [expr {$centre + $chip/4}]]
     }
-    set at [expr {$nearest + $delay}]
+    lassign $nearest start middle
+    set at [expr {$middle + $delay}]
     if {$at > $last} {
         fail [format "record ends at %.6g s, before chip %d is sampled at %.6g s" $last $index $at]
+    }
+    if {[separation $start] > $threshold} {
+        fail [format "the latch nodes are apart at the edge of chip %d (%.6g s), so it was not reset" \
+                  $index $start]
+    }
+    set decided_at [decision $start]
+    if {$decided_at eq ""} {
+        fail [format "the slicer does not decide in the evaluate phase of chip %d (edge at %.6g s)" \
+                  $index $middle]
     }
 
     set expected [string index $pattern $index]
@@ -178,10 +228,18 @@ for {set index 0} {$index < [string length $pattern]} {incr index} {
     if {$decided != $expected} {
         incr errors
     }
-    set difference [expr {[sample $time $out $nearest] - [sample $time $avg $nearest]}]
-    set value [expr {1000.0*($expected ? $difference : -$difference)}]
+    set sign [expr {$expected ? 1000.0 : -1000.0}]
+    set value [expr {$sign*[difference $out $avg $decided_at]}]
     if {$margin eq "" || $value < $margin} {
         set margin $value
+    }
+    set value [expr {$sign*[difference $gatep $gaten $decided_at]}]
+    if {$pair_margin eq "" || $value < $pair_margin} {
+        set pair_margin $value
+    }
+    set change [expr {1000.0*abs([difference $out $avg $decided_at] - [difference $out $avg $start])}]
+    if {$kick eq "" || $change > $kick} {
+        set kick $change
     }
 }
 
@@ -189,4 +247,6 @@ for {set index 0} {$index < [string length $pattern]} {incr index} {
 
 puts "chip_errors = $errors"
 puts [format "margin_mv = %.6g" $margin]
+puts [format "kick_mv = %.6g" $kick]
+puts [format "pair_margin_mv = %.6g" $pair_margin]
 puts "chips_judged = [string length $pattern]"

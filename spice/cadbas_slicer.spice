@@ -6,11 +6,42 @@
 xtail tail clk vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=1 nf=1
 + ad=0.87 as=0.87 pd=6.58 ps=6.58                   $ full-supply drive, sized for leakage
 
+* INPUT ISOLATION
+* Equal series resistance and local capacitance at both inputs make the pair's kick common mode
+* at the decision. It reaches out and avg only afterwards, through the resistors, and has
+* settled before the next edge. The resistors carry no DC current. Note that the kit's model
+* of this resistor is noiseless in ngspice, and its kT/C of about 50 uV at the gates is left out.
+xrp1 inp rp1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=67.5     ; 0.5 MOhm, four give 3 to 4 us with the gates
+xrp2 rp1 rp2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=67.5     ; as xrp1
+xrp3 rp2 rp3 vss sky130_fd_pr__res_xhigh_po w=0.35 l=67.5     ; as xrp1
+xrp4 rp3 gatep vss sky130_fd_pr__res_xhigh_po w=0.35 l=67.5   ; as xrp1
+xrn1 inn rn1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=67.5     ; matched to xrp1
+xrn2 rn1 rn2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=67.5     ; matched to xrp2
+xrn3 rn2 rn3 vss sky130_fd_pr__res_xhigh_po w=0.35 l=67.5     ; matched to xrp3
+xrn4 rn3 gaten vss sky130_fd_pr__res_xhigh_po w=0.35 l=67.5   ; matched to xrp4
+xcp1 gatep vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11           ; four units, 1 pF, keep the gates' kick near 15 mV
+xcp2 gatep vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11           ; as xcp1
+xcp3 gatep vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11           ; as xcp1
+xcp4 gatep vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11           ; as xcp1
+xcn1 gaten vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11           ; matched to xcp1
+xcn2 gaten vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11           ; matched to xcp2
+xcn3 gaten vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11           ; matched to xcp3
+xcn4 gaten vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11           ; matched to xcp4
+
 * INPUT PAIR
-xpa da inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=280 l=0.5 nf=40
+xpa da gatep tail vdd sky130_fd_pr__pfet_01v8_lvt w=280 l=0.5 nf=40
 + ad=40.6 as=42.63 pd=291.6 ps=306.18                 $ 140 um2 for 1.7 mV sigma, W/L 560 for drive at ss_cold
-xpb db inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=280 l=0.5 nf=40
+xpb db gaten tail vdd sky130_fd_pr__pfet_01v8_lvt w=280 l=0.5 nf=40
 + ad=40.6 as=42.63 pd=291.6 ps=306.18                 $ matched to xpa
+
+* NEUTRALISATION
+* Copies of the pair with source and drain on clk take back the charge that the pair's channel
+* gives its gate, so the hold on avg keeps no step through evaluate. Being the same device in the
+* opposite phase, they follow the pair over the corners. They add 0.3 to 1.4 pF to clk.
+xda clk gatep clk vdd sky130_fd_pr__pfet_01v8_lvt w=280 l=0.5 nf=40
++ ad=40.6 as=42.63 pd=291.6 ps=306.18                 $ same size as xpa, for the same channel charge
+xdb clk gaten clk vdd sky130_fd_pr__pfet_01v8_lvt w=280 l=0.5 nf=40
++ ad=40.6 as=42.63 pd=291.6 ps=306.18                 $ matched to xda
 
 * REGENERATIVE LATCH
 xla outn outp da vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 nf=1

@@ -90,34 +90,112 @@ proc clock_points {stop period} {
     return $points
 }
 
-# Slicer model that decides on each falling clock edge and latches 5 us later
-proc latch_points {clock offset} {
-    set points [list {0.0 0.0}]
+# Falling and rising clock instants, and the data chip judged at each falling edge or -1
+proc clock_edges {clock} {
+    set edges {}
+    foreach {high low rising risen} [lrange $clock 1 end] {
+        set fall [expr {[lindex $high 0] + 100e-9}]
+        set index [expr {($fall - $::fall_offset - $::first)/$::chip}]
+        set judged -1
+        if {abs($index - round($index)) < 1e-6 && round($index) >= 0} {
+            set judged [expr {int(round($index))}]
+        }
+        lappend edges [list $fall [expr {[lindex $rising 0] + 100e-9}] $judged]
+    }
+    return $edges
+}
+
+proc option_at {options key judged default} {
+    set values [dict get $options $key]
+    if {$judged >= 0 && [dict exists $values $judged]} {
+        return [dict get $values $judged]
+    }
+    return $default
+}
+
+# Slicer model: at each falling edge the latch nodes part at the decision instant and chip
+# follows 1 us later. The reset pulls outp and outn low while clk is high.
+proc slicer_points {edges offset options} {
+    set chip [list {0.0 0.0}]
+    set plus [list {0.0 0.0}]
+    set minus [list {0.0 0.0}]
     set state 0.0
-    foreach point $clock {
-        lassign $point t value
-        if {$value != 0.0 || [pwl_value $clock [expr {$t - 200e-9}]] == 0.0} {
+    for {set k 0} {$k < [llength $edges]} {incr k} {
+        lassign [lindex $edges $k] fall rise judged
+        set next [lindex $edges $k+1 2]
+        set decide [option_at $options late $judged [dict get $options decide]]
+        set decided [expr {[pwl_value $offset $fall] > 0 ? $::vdd : 0.0}]
+        if {[option_at $options silent $judged 0]} {
             continue
         }
-        set fall [expr {$t - 100e-9}]
-        set decided [expr {[pwl_value $offset $fall] > 0 ? $::vdd : 0.0}]
-        lappend points [list [expr {$fall + 5e-6}] $state] [list [expr {$fall + 6e-6}] $decided]
+        set winner [expr {$decided > 0 ? "plus" : "minus"}]
+        set t [expr {$fall + $decide}]
+        lappend $winner [list [expr {$t - 100e-9}] 0.0] [list [expr {$t + 100e-9}] $::vdd]
+        lappend chip [list $t $state] [list [expr {$t + 1e-6}] $decided]
         set state $decided
+        if {$next eq "" || ![option_at $options held $next 0]} {
+            lappend $winner [list $rise $::vdd] [list [expr {$rise + 50e-9}] 0.0]
+        } else {
+            lappend $winner [list [expr {[lindex $edges $k+1 0] + 1e-6}] $::vdd]
+        }
+    }
+    list $chip $plus $minus
+}
+
+# Kick added to out - avg: it ramps from the middle of the edge to the decision and holds
+# through evaluate.
+proc kick_points {edges options} {
+    set points [list {0.0 0.0}]
+    foreach edge $edges {
+        lassign $edge fall rise judged
+        set size [dict get $options every]
+        if {$judged >= 0} {
+            set size [option_at $options kicks $judged 0.0]
+        }
+        if {$size == 0} {
+            continue
+        }
+        set decide [option_at $options late $judged [dict get $options decide]]
+        lappend points [list $fall 0.0] [list [expr {$fall + $decide}] $size] \
+                       [list $rise $size] [list [expr {$rise + 100e-9}] 0.0]
+    }
+    return $points
+}
+
+# Difference between the pair's gates and out - avg, held over the judged edge
+proc pair_points {edges options} {
+    set points [list {0.0 0.0}]
+    foreach edge $edges {
+        lassign $edge fall rise judged
+        set extra [option_at $options pair $judged 0.0]
+        if {$extra == 0} {
+            continue
+        }
+        lappend points [list [expr {$fall - 20e-6}] 0.0] [list [expr {$fall - 19e-6}] $extra] \
+                       [list $rise $extra] [list [expr {$rise + 1e-6}] 0.0]
     }
     return $points
 }
 
 # Writes a record like wrdata's. Options: stop (clock held high after it), period (of the
-# clock), end (record end), swap (out and avg exchanged), columns (how many to keep).
+# clock), end (record end), swap (out and avg exchanged), columns (how many to keep), decide
+# (decision delay after the edge), every (kick in mV at edges that judge no chip) and, by data chip, kicks
+# (kick at its edge), late (its decision delay), pair (gate difference added), silent (no
+# decision) and held (latch not reset before its edge).
 proc write_record {name changes args} {
-    set options [dict merge [dict create stop 1.0 period 125e-6 end $::record_end swap 0 columns 5] $args]
+    set defaults [dict create stop 1.0 period 125e-6 end $::record_end swap 0 columns 9 \
+                      decide 5e-6 every 0.0 kicks {} late {} pair {} silent {} held {}]
+    set options [dict merge $defaults $args]
     set offset [offsets $changes]
     set clock [clock_points [dict get $options stop] [dict get $options period]]
-    set latch [latch_points $clock $offset]
+    set edges [clock_edges $clock]
+    lassign [slicer_points $edges $offset $options] latch plus minus
+    set kick [kick_points $edges $options]
+    set pair [pair_points $edges $options]
     set average [list {0.0 0.300} [list $::record_end 0.302]]
 
     set times {}
-    foreach waveform [list $offset $clock $latch] {
+    foreach waveform [list $offset $clock $latch $plus $minus $kick $pair] {
         foreach point $waveform {
             lappend times [lindex $point 0]
         }
@@ -137,15 +215,18 @@ proc write_record {name changes args} {
     }
     set times [lsort -real -unique $kept]
 
-    set vectors [lrange {time v(clk) v(chip) v(out) v(avg)} 0 [dict get $options columns]-1]
+    set vectors {time v(clk) v(chip) v(out) v(avg) v(outp) v(outn) v(gatep) v(gaten)}
+    set vectors [lrange $vectors 0 [dict get $options columns]-1]
     set rows [list [join [lmap vector $vectors {format " %-15s" $vector}] ""]]
     foreach t $times {
         set reference [pwl_value $average $t]
-        set channel [expr {$reference + 1e-3*[pwl_value $offset $t]}]
+        set channel [expr {$reference + 1e-3*([pwl_value $offset $t] + [pwl_value $kick $t])}]
         if {[dict get $options swap]} {
             lassign [list $reference $channel] channel reference
         }
-        set values [list $t [pwl_value $clock $t] [pwl_value $latch $t] $channel $reference]
+        set gate [expr {$channel + 1e-3*[pwl_value $pair $t]}]
+        set values [list $t [pwl_value $clock $t] [pwl_value $latch $t] $channel $reference \
+                        [pwl_value $plus $t] [pwl_value $minus $t] $gate $reference]
         set values [lrange $values 0 [dict get $options columns]-1]
         lappend rows [join [lmap value $values {format " %.8e" $value}] " "]
     }
@@ -168,11 +249,21 @@ proc judge {file args} {
 
 proc judged {result errors margin} {
     set values [figures $result]
-    if {[dict size $values] < 3} {
+    if {[dict size $values] < 5} {
         return [list [dict get $result status] [dict get $result errors]]
     }
     list [dict get $result status] [dict keys $values] [dict get $values chip_errors] \
         [near [dict get $values margin_mv] $margin 1e-4] [dict get $values chips_judged]
+}
+
+# Kick, margin and margin at the pair's gates, each against its expected value
+proc kicked {result margin kick pair} {
+    set values [figures $result]
+    if {[dict get $result status] != 0 || [dict size $values] < 5} {
+        return [list [dict get $result status] [dict get $result errors]]
+    }
+    list [dict get $values chip_errors] [near [dict get $values margin_mv] $margin 1e-3] \
+        [near [dict get $values kick_mv] $kick 1e-3] [near [dict get $values pair_margin_mv] $pair 1e-3]
 }
 
 proc file_lines {name} {
@@ -199,51 +290,100 @@ set clean [write_record clean.txt $weak_early]
 
 test chips-1.1 {clean burst, worst chip early} -body {
     list [string index $data 2] [string index $data 28] {*}[judged [judge $clean] 0 12.0]
-} -result {0 1 0 {chip_errors margin_mv chips_judged} 0 ok 32}
+} -result {0 1 0 {chip_errors margin_mv kick_mv pair_margin_mv chips_judged} 0 ok 32}
 
 test chips-1.2 {clean burst, worst chip late} -body {
     judged [judge [write_record late.txt $weak_late]] 0 12.0
-} -result {0 {chip_errors margin_mv chips_judged} 0 ok 32}
+} -result {0 {chip_errors margin_mv kick_mv pair_margin_mv chips_judged} 0 ok 32}
 
 test chips-1.3 {pattern with one chip flipped counts one error and a negative margin} -body {
     set flipped [string replace $data 5 5 [expr {![string index $data 5]}]]
     judged [judge $clean --pattern $flipped] 1 -50.0
-} -result {0 {chip_errors margin_mv chips_judged} 1 ok 32}
+} -result {0 {chip_errors margin_mv kick_mv pair_margin_mv chips_judged} 1 ok 32}
 
 test chips-1.4 {chip decided on the wrong side counts one error} -body {
     set wrong [dict merge $weak_early {20 {7.0 7.0}}]
     list [string index $data 20] {*}[judged [judge [write_record wrong.txt $wrong]] 1 -7.0]
-} -result {0 0 {chip_errors margin_mv chips_judged} 1 ok 32}
+} -result {0 0 {chip_errors margin_mv kick_mv pair_margin_mv chips_judged} 1 ok 32}
 
 test chips-1.5 {out and avg exchanged turn every margin negative} -body {
     judged [judge [write_record swapped.txt $weak_early swap 1]] 0 -50.0
-} -result {0 {chip_errors margin_mv chips_judged} 0 ok 32}
+} -result {0 {chip_errors margin_mv kick_mv pair_margin_mv chips_judged} 0 ok 32}
 
 test chips-1.6 {file name is read from SIGNOFF_DIR and an absolute path as given} -body {
     set env(SIGNOFF_DIR) [file join $scratch nowhere]
     set result [judge [file join $scratch $clean]]
     set env(SIGNOFF_DIR) $scratch
     judged $result 0 12.0
-} -result {0 {chip_errors margin_mv chips_judged} 0 ok 32}
+} -result {0 {chip_errors margin_mv kick_mv pair_margin_mv chips_judged} 0 ok 32}
 
 # CLOCK EDGE AND SAMPLE DELAY
 
-# The slow chip is still below avg at the second falling edge and above it from the third.
-test chips-2.1 {slow chip judged on falling edges} -body {
-    set file [write_record slow.txt $slow]
-    judged [judge $file] 0 [margin_at $slow 9 $fall_offset]
-} -result {0 {chip_errors margin_mv chips_judged} 0 ok 32}
+set decide 5e-6
 
-test chips-2.2 {slow chip judged on rising edges gives an error} -body {
+# The slow chip is still below avg at the second falling edge and above it from the third.
+test chips-2.1 {slow chip judged on falling edges, its margin read at the decision} -body {
     set file [write_record slow.txt $slow]
-    set margin [margin_at $slow 9 $rise_offset]
-    list [expr {$margin < [margin_at $slow 9 $fall_offset] - 5}] {*}[judged [judge $file --edge rise] 1 $margin]
-} -result {1 0 {chip_errors margin_mv chips_judged} 1 ok 32}
+    judged [judge $file] 0 [margin_at $slow 9 [expr {$fall_offset + $decide}]]
+} -result {0 {chip_errors margin_mv kick_mv pair_margin_mv chips_judged} 0 ok 32}
+
+test chips-2.2 {slow chip read at the decision and not at the edge} -body {
+    set file [write_record slow_late.txt $slow late {9 40e-6}]
+    set margin [margin_at $slow 9 [expr {$fall_offset + 40e-6}]]
+    set at_edge [margin_at $slow 9 $fall_offset]
+    set kick [expr {$margin - [margin_at $slow 9 [expr {$fall_offset - 90e-9}]]}]
+    list [expr {$margin > $at_edge + 3}] {*}[kicked [judge $file] $margin $kick $margin]
+} -result {1 0 ok ok ok}
 
 test chips-2.3 {sampling before the latch settles reads the earlier decision} -body {
     set file [write_record slow.txt $slow]
-    judged [judge $file --delay 2e-6] 1 [margin_at $slow 9 $fall_offset]
-} -result {0 {chip_errors margin_mv chips_judged} 1 ok 32}
+    judged [judge $file --delay 2e-6] 1 [margin_at $slow 9 [expr {$fall_offset + $decide}]]
+} -result {0 {chip_errors margin_mv kick_mv pair_margin_mv chips_judged} 1 ok 32}
+
+# KICK
+
+test chips-5.1 {kick toward the threshold on a 0 chip} -body {
+    kicked [judge [write_record kick_up.txt $weak_early kicks {2 4.0}]] 8.0 4.0 8.0
+} -result {0 ok ok ok}
+
+test chips-5.2 {kick away from the threshold on a 0 chip} -body {
+    kicked [judge [write_record kick_down.txt $weak_early kicks {2 -4.0}]] 16.0 4.0 16.0
+} -result {0 ok ok ok}
+
+test chips-5.3 {kick toward the threshold on a 1 chip} -body {
+    kicked [judge [write_record kick_one.txt $weak_early kicks {28 -7.5}]] 10.5 7.5 10.5
+} -result {0 ok ok ok}
+
+test chips-5.4 {larger kick first} -body {
+    kicked [judge [write_record kicks_first.txt $weak_early kicks {2 -3.5 28 1.5}]] 15.5 3.5 15.5
+} -result {0 ok ok ok}
+
+test chips-5.5 {larger kick last} -body {
+    kicked [judge [write_record kicks_last.txt $weak_early kicks {2 1.5 28 -3.5}]] 10.5 3.5 10.5
+} -result {0 ok ok ok}
+
+test chips-5.6 {kicks at edges that judge no chip are left out} -body {
+    kicked [judge [write_record kicks_between.txt $weak_early every 6.0 kicks {2 1.0 28 -1.0}]] 11.0 1.0 11.0
+} -result {0 ok ok ok}
+
+test chips-5.7 {kick after an early decision is not counted} -body {
+    set file [write_record kick_early.txt $weak_early decide 0.2e-6 late {28 30e-6} kicks {28 -5.0}]
+    kicked [judge $file] 12.0 5.0 12.0
+} -result {0 ok ok ok}
+
+# PAIR GATES
+
+test chips-6.1 {gates closer than out and avg on a 0 chip} -body {
+    kicked [judge [write_record pair_zero.txt $weak_early pair {2 3.0}]] 12.0 0.0 9.0
+} -result {0 ok ok ok}
+
+test chips-6.2 {gates closer than out and avg on a 1 chip, worst of the two} -body {
+    kicked [judge [write_record pair_one.txt $weak_early pair {2 1.0 28 -10.0}]] 12.0 0.0 8.0
+} -result {0 ok ok ok}
+
+test chips-6.3 {gates closer on the other chip} -body {
+    kicked [judge [write_record pair_other.txt $weak_early pair {2 5.0 28 -1.0}]] 12.0 0.0 7.0
+} -result {0 ok ok ok}
 
 # SLIPS BY A FACTOR OF TWO
 
@@ -314,8 +454,28 @@ test chips-4.9 {pattern with a character other than 0 and 1 is refused} -body {
     refused [judge $clean --pattern 10x1]
 } -result {1 {} 1}
 
-test chips-4.10 {unknown edge name is refused} -body {
-    refused [judge $clean --edge both]
+test chips-4.10 {option that is no longer read is refused} -body {
+    refused [judge $clean --edge fall]
+} -result {1 {} 1}
+
+test chips-4.12 {record without the gaten column is refused} -body {
+    refused [judge [write_record eight.txt $weak_early columns 8]]
+} -result {1 {} 1}
+
+test chips-4.13 {garbled latch node is refused} -body {
+    set lines [file_lines $clean]
+    set row [lindex $lines 900]
+    lset row 5 nan
+    lset lines 900 [join $row " "]
+    refused [judge [rewrite garbled_latch.txt $lines]]
+} -result {1 {} 1}
+
+test chips-4.14 {slicer that does not decide at a judged edge is refused} -body {
+    refused [judge [write_record silent.txt $weak_early silent {11 1}]]
+} -result {1 {} 1}
+
+test chips-4.15 {latch not reset before a judged edge is refused} -body {
+    refused [judge [write_record held.txt $weak_early held {17 1}]]
 } -result {1 {} 1}
 
 test chips-4.11 {time running backwards is refused} -body {
