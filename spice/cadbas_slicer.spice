@@ -19,7 +19,7 @@ xrn1 inn rn1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=67.5     ; matched to xrp1
 xrn2 rn1 rn2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=67.5     ; matched to xrp2
 xrn3 rn2 rn3 vss sky130_fd_pr__res_xhigh_po w=0.35 l=67.5     ; matched to xrp3
 xrn4 rn3 gaten vss sky130_fd_pr__res_xhigh_po w=0.35 l=67.5   ; matched to xrp4
-xcp1 gatep vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11           ; four units, 1 pF, keep the gates' kick near 15 mV
+xcp1 gatep vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11           ; four units, 1 pF, keep the kick on out - avg under 2 mV
 xcp2 gatep vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11           ; as xcp1
 xcp3 gatep vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11           ; as xcp1
 xcp4 gatep vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11           ; as xcp1
