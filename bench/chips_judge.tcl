@@ -156,7 +156,7 @@ for {set k 0} {$k < [llength $time] - 1} {incr k} {
 }
 
 # The decision is the first instant after the edge at which the latch nodes outp and outn stand
-# vdd/2 apart. The reset holds both low, so this holds at every edge, whether or not chip moves.
+# vdd/2 apart. Both are low in reset, so every edge has one, whether or not chip moves.
 proc separation {t} {
     expr {abs([sample $::time $::outp $t] - [sample $::time $::outn $t])}
 }

@@ -16,7 +16,6 @@ set off_slots 6
 set preamble 10101010
 set record_end 23.1e-3
 set fall_offset 280e-6 ;# falling edge nearest the chip centre
-set rise_offset 217.5e-6
 
 proc manchester {bits} {
     string map {1 10 0 01} $bits
