@@ -10,11 +10,11 @@ SHELL := /bin/bash
 .PHONY: all sources layout picture test signoff crossings clean
 
 all: sources layout
-	signoff sim $(CONFIG) chips --corner $(CORNER) | grep -E '^chips|chip_errors|idd_ua|margin_mv'
+	signoff sim $(CONFIG) chips --corner $(CORNER) --samples 0 | grep -E '^chips |chip_errors|idd_ua|margin_mv|kick_mv'
 
-sources: bench/chips_source.inc bench/chips_steps.inc
+sources: bench/chips_source.inc bench/startup_source.inc bench/chips_steps.inc
 
-bench/chips_source.inc: bench/chips_source.tcl
+bench/chips_source.inc bench/startup_source.inc &: bench/chips_source.tcl
 	$(TCLSH) bench/chips_source.tcl
 
 bench/chips_steps.inc: bench/chips_steps.tcl
@@ -39,7 +39,7 @@ test: sources
 signoff: sources layout
 	signoff run $(CONFIG)
 
-crossings: sources
+crossings: sources layout
 	$(TCLSH) bench/crossings.tcl --jobs 2
 
 clean:

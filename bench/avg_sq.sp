@@ -2,8 +2,8 @@ Threshold averager under the preamble square
 
 vdd vdd 0 {vdd}
 iref vdd iref 50n
-xbias vdd 0 iref vcm vbp vgp ib1 ib2 ib3 ib4 ib5 cadbas_bias
-xavg vdd 0 in out ib5 0 cadbas_avg
+xbias vdd 0 iref vcm vbp vgp ib1 ib2 ib3 cadbas_bias
+xavg vdd 0 in out ib3 0 cadbas_avg
 
 * INPUT
 * Carrier-off level with a 10 mV step for the small-signal time constant, then the

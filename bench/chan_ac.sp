@@ -13,15 +13,15 @@ vdet det 0 dc {vdd/2} ac 1
 rdet det in 100k
 cdet in 0 5p
 
-xbias vdd 0 iref vcm vbp vgp ib1 ib2 ib3 ib4 ib5 cadbas_bias
-xs1 vdd 0 in s1 s1 vcm vbp vgp iref ib1 ib2 0 cadbas_stage
-xs2 vdd 0 s1 out out vcm vbp vgp iref ib3 ib4 0 cadbas_stage
-xavg vdd 0 out avg ib5 0 cadbas_avg
+xbias vdd 0 iref vcm vbp vgp ib1 ib2 ib3 cadbas_bias
+xs1 vdd 0 in s1 s1 vcm vbp vgp iref ib1 0 cadbas_stage first=1
+xs2 vdd 0 s1 out out vcm vbp vgp iref ib2 0 cadbas_stage
+xavg vdd 0 out avg ib3 0 cadbas_avg
 xsl vdd 0 out avg clk chip cadbas_slicer
 
 .control
 op
-print v(s1) v(out) v(xs1.inn) v(xs1.inp) v(xs2.inn) v(xs2.inp) v(vcm) i(vdd)
+print v(s1) v(out) v(xs1.inn) v(xs2.inn) v(vcm) i(vdd)
 ac dec 20 1m 1meg
 let gain = vdb(out)
 meas ac gain_1k_db find gain at=1k

@@ -62,4 +62,4 @@ proc write_source {name idle ramp title} {
 }
 
 write_source chips_source.inc 3e-3 0 "3 ms idle"
-write_source startup_source.inc 6e-3 10e-6 "supply and carrier-off level ramped in 10 us, 6 ms idle"
+write_source startup_source.inc 10e-3 10e-6 "supply and carrier-off level ramped in 10 us, 10 ms idle"

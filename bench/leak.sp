@@ -1,4 +1,4 @@
-CADBAS net junction current into each stage input, read across its pseudo-resistor
+CADBAS net junction current into each summing node, read across its pseudo-resistor
 
 .include $ROOT/spice/cadbas_ota_wells.spice
 .include $ROOT/spice/cadbas_stage.spice
@@ -13,10 +13,10 @@ vdet det 0 dc {vdd/2}
 rdet det in 100k
 cdet in 0 5p
 
-xbias vdd 0 iref vcm vbp vgp ib1 ib2 ib3 ib4 ib5 cadbas_bias
-xs1 vdd 0 in s1 s1 vcm vbp vgp iref ib1 ib2 0 cadbas_stage
-xs2 vdd 0 s1 out out vcm vbp vgp iref ib3 ib4 0 cadbas_stage
-xavg vdd 0 out avg ib5 0 cadbas_avg
+xbias vdd 0 iref vcm vbp vgp ib1 ib2 ib3 cadbas_bias
+xs1 vdd 0 in s1 s1 vcm vbp vgp iref ib1 0 cadbas_stage first=1
+xs2 vdd 0 s1 out out vcm vbp vgp iref ib2 0 cadbas_stage
+xavg vdd 0 out avg ib3 0 cadbas_avg
 xsl vdd 0 out avg clk chip cadbas_slicer
 
 * BUDGET
@@ -28,15 +28,13 @@ xsl vdd 0 out avg clk chip cadbas_slicer
 op
 let vt = 8.617333e-5*(@rdet[temp] + 273.15)
 let inn1 = (v(s1) - v(xs1.inn))/(0.3*vt)
-let inp1 = (v(vcm) - v(xs1.inp))/(0.3*vt)
 let inn2 = (v(out) - v(xs2.inn))/(0.3*vt)
-let inp2 = (v(vcm) - v(xs2.inp))/(0.3*vt)
 let leak_budget = abs(inn1)
-foreach name inn1 inp1 inn2 inp2
+foreach name inn1 inn2
   if abs($name) > leak_budget
     let leak_budget = abs($name)
   end
 end
-print inn1 inp1 inn2 inp2 leak_budget
+print inn1 inn2 leak_budget
 .endc
 .end

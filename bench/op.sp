@@ -4,7 +4,7 @@ CADBAS operating point, headroom and input well current
 
 vdd vdd 0 {vdd}
 iref vdd iref 50n
-xbias vdd 0 iref vcm vbp vgp ib1 ib2 ib3 ib4 ib5 cadbas_bias
+xbias vdd 0 iref vcm vbp vgp ib1 ib2 ib3 cadbas_bias
 
 * OTA AS IN A STAGE
 * inp sits on a source and inn is held by a 1 GOhm feedback path, so each input well's net

@@ -4,7 +4,7 @@ CADBAS OTA open-loop gain into 2 pF
 
 vdd vdd 0 {vdd}
 iref vdd iref 50n
-xbias vdd 0 iref vcm vbp vgp ib1 ib2 ib3 ib4 ib5 cadbas_bias
+xbias vdd 0 iref vcm vbp vgp ib1 ib2 ib3 cadbas_bias
 
 * DC feedback through a corner near 1e-10 Hz
 vin inp 0 dc {vdd/2} ac 1

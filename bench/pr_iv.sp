@@ -2,7 +2,7 @@ Balanced pseudo-resistor I-V around mid-supply
 
 vdd vdd 0 {vdd}
 iref vdd iref 50n
-xbias vdd 0 iref vcm vbp vgp ib1 ib2 ib3 ib4 ib5 cadbas_bias
+xbias vdd 0 iref vcm vbp vgp ib1 ib2 ib3 cadbas_bias
 
 * STAGE ELEMENT AND AVERAGER, EACH ON THE BIAS OUTPUT IT HAS IN USE
 * The averager cell itself is swept from its input, with its output on the mid-supply source;
@@ -12,7 +12,7 @@ vsweep b a 0
 vstage b bstage 0
 vavg b bavg 0
 xpr a bstage ib1 0 vdd 0 cadbas_pr
-xavg vdd 0 bavg a ib5 0 cadbas_avg
+xavg vdd 0 bavg a ib3 0 cadbas_avg
 
 * SWEEP
 .dc vsweep -0.1 0.1 0.002

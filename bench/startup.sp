@@ -1,4 +1,4 @@
-CADBAS start-up from a cold supply, then the preamble and 32 Manchester chips at 1 mV
+CADBAS start-up from a cold supply, then the preamble at 10 ms and 32 Manchester chips at 1 mV
 
 .include $ROOT/spice/cadbas_ota_wells.spice
 .include $ROOT/spice/cadbas_stage.spice
@@ -10,8 +10,8 @@ vdd vdd 0 pwl(0 0 10u {vdd})
 iref vdd iref pwl(0 0 10u 50n)
 
 * RESET
-* Held high by the controller for 1 ms after the supply, released with a 200 ns edge
-vrst rstd 0 pwl(0 0 10u {vdd} 1m {vdd} 1.0002m 0)
+* Held high by the controller for 9 ms after the supply, released with a 200 ns edge
+vrst rstd 0 pwl(0 0 10u {vdd} 9m {vdd} 9.0002m 0)
 rrst rstd rst 10k
 
 * CLOCK
@@ -32,22 +32,22 @@ cchip chip 0 5f
 .control
 set wr_singlescale
 set wr_vecnames
-save v(clk) v(chip) v(xdut.out) v(xdut.avg) v(xdut.xs1.inn) v(xdut.xs1.inp) v(xdut.vcm) v(rst)
-tran 0.5u 26.2m 0 2u
+save v(clk) v(chip) v(xdut.out) v(xdut.avg) v(xdut.xsl.outp) v(xdut.xsl.outn) v(xdut.xsl.gatep) v(xdut.xsl.gaten) v(xdut.xs1.inn)
+tran 0.5u 30.2m 0 2u
 
 * SUMMING NODE SETTLING
 * The last time stage 1's summing node lies more than 5 mV from its level at the end of the record
 let inn = v(xdut.xs1.inn)
 let final = inn[length(inn)-1]
-let late = time*(abs(inn - final) > 5m)
+let late = time*(abs(inn - final) gt 5m)
 let settle_ms = 1e3*vecmax(late)
 print settle_ms
 
 * STEP AT RELEASE
-meas tran out_before find v(xdut.out) at=0.99m
-meas tran out_after find v(xdut.out) at=1.05m
+meas tran out_before find v(xdut.out) at=8.99m
+meas tran out_after find v(xdut.out) at=9.5m
 let release_step_mv = 1e3*(out_after - out_before)
 print release_step_mv
-wrdata startup.txt v(clk) v(chip) v(xdut.out) v(xdut.avg)
+wrdata startup.txt v(clk) v(chip) v(xdut.out) v(xdut.avg) v(xdut.xsl.outp) v(xdut.xsl.outn) v(xdut.xsl.gatep) v(xdut.xsl.gaten)
 .endc
 .end

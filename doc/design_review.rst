@@ -105,3 +105,81 @@ the schematic.
        well area and perimeter sits on every input and pseudo-resistor well. Extracted runs must
        keep it.
      - ``op`` row ``well_current_budget`` at every corner; ``chan_ac`` at ff_hot.
+
+Review of the first cut
+-----------------------
+
+The first cut met every transistor row on the schematic at the three corners. Its netlists and
+waveforms were then read, and runs beyond the rows showed the three faults F1 to F3. A reading of
+the plan for start-up, layout, model and logic added N1 to N3, each checked against the circuit
+in the same way.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - Supply ramped from 0 V in 10 us at tt, preamble and 32 chips 20 ms later: stage 1's inputs
+       sit near 0.08 V, stage 1's output at vdd and the channel output at 0 V for at least 40 ms,
+       and 16 of the 32 chips are wrong. The balanced elements carry a few pA, so the 11 pF
+       summing node needs about a second.
+     - high
+     - A reset input ``rst`` pulls the gate of every pseudo-resistor to vss through a
+       standard-threshold nFET, so the elements conduct 50 pA (stage 2, ss_cold) to nA instead of
+       a few pA. The + inputs sit on vcm, with no element of their own. Stage 1's element is W/L 8
+       and settles first. The reset must be held for 9 ms. ``startup`` gives 0 chip errors at
+       every corner with the preamble 10 ms after the supply.
+     - ``startup`` row ``startup_chips`` at every corner, with the summing node's settling time
+       and the step at out on release printed; the crossings.
+   * - F2
+     - Chips bench, every corner: each evaluate edge steps avg by up to +11.8 mV at ff_hot and holds
+       it through the decision, while out is kicked by 20 to 30 mV. The margin read at the edge
+       overstated the margin at the decision by up to 12 mV.
+     - high
+     - 2 MOhm of res_xhigh_po and 1 pF of MIM at each slicer input make the kick common mode at
+       the decision, and clocked copies of the pair take back the pair's channel charge. The judge
+       reads the margin at the decision instant, found from the latch nodes. ``kick_mv`` is 0.30,
+       0.38 and 1.77 mV at tt, ss_cold and ff_hot.
+     - ``chips`` rows ``chip_kick`` (at most 3 mV) and ``chip_margin`` (at least 15 mV at the
+       decision), every corner; ``tests/chips_judge.test``.
+   * - F3
+     - stb2 at every corner: the loop gain lies 3 to 8 dB below unity from 20 to 200 kHz while the
+       phase falls to -170 degrees, and the margin was read at the one crossing inside that
+       plateau.
+     - medium
+     - The loop-gain script prints the gain margin at every odd multiple of -180 degrees and the
+       smallest phase margin over all unity crossings. stb2 gives 18 to 19.6 dB of gain margin and
+       one crossing at every corner.
+     - ``stb1`` and ``stb2`` rows ``stage1_gm`` and ``stage2_gm`` (at least 10 dB), on the
+       extraction, every corner; ``tests/tian.test``.
+   * - N1
+     - A start-up switch on a summing node, + input, out or avg cannot be on at ss_cold with
+       0.27 V of drive and off at ff_hot within the pA that the elements carry.
+     - high
+     - No start-up device sits on those nodes. The reset acts on each element's gate only. The
+       + inputs sit on vcm, so no element and no small capacitor is left there.
+     - ``leak`` row ``stage_leak_budget`` (the net current into each summing node in place, with
+       the start-up devices off, at every corner); ``startup`` prints ``release_step_mv``.
+   * - N2
+     - A kick figure on avg alone passes a larger hold while out's kick stays, and added
+       capacitance on out loads stage 2.
+     - high
+     - The kick figure is the change of out - avg between the edge and the decision, and the cure
+       is at the slicer's inputs, with no capacitance on out or avg.
+     - ``chips`` row ``chip_kick``.
+   * - N3
+     - Drawing the OTA would blind the operating-point bench: the well diodes leave the cell, and
+       the extraction renumbers devices and names only labelled nets.
+     - high
+     - The well diodes are a cell of their own, written by the layout script from the drawn wells
+       (58.9 um2 and 34.0 um a unit against the 55 um2 and 32 um estimate) and held to the
+       committed copy by a rebuilt check. op, ota_ac and both stages place it. The inner nets are
+       labelled in the layout's top cell, and op reads the OTA's current from its own supply.
+       Magic gives each input well 16.4 fF to the substrate, which the project's extraction
+       leaves to the diode cell.
+     - ``op`` rows at every corner on the extraction; ``rebuilt`` of ``cadbas_ota.toml``.

@@ -115,6 +115,44 @@ same circuit gives 4.23 ms, over the 4 ms bound (``avg_sq``).
 Fix: the bench takes the ratio of the two increments, and ib5 is 1.5 times wider. The averager
 now gives 1.6 ms at tt, 3.5 ms at ss_cold and 1.3 ms at ff_hot.
 
+Slicer kick on the threshold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+At each evaluate edge the slicer pair's channel charge stepped avg by up to +14.8 mV at ff_hot
+and held it on the 4 pF hold through the decision, while out was kicked by 20 to 30 mV and
+recovered in a few us. Judged at the decision, the old slicer gave ``kick_mv`` = 5.19 mV and a
+margin of 31.1 mV at ff_hot, where the edge reading had given 35.1 mV (``chips`` run directly in
+ngspice with the new judge). Attempts, from a shortened whole-circuit deck (2.7 ms, 1 mV square):
+
+- Clocked copies of the pair alone gave 4.2 mV at ff_hot. The copies act at the clock edge, while
+  most of the pair's charge arrives with the drains after the decision.
+- 2 MOhm of isolation alone gave 0.09 to 0.34 mV, but the charge still reached avg after the
+  decision and held it 7.5 to 12.5 mV high through evaluate, and the gate difference moved by up
+  to 13 mV.
+- Isolation and copies without a local capacitor gave 3.0 mV, with gate steps up to 38 mV.
+
+Fix: 2 MOhm of res_xhigh_po and 1 pF of MIM at each slicer input, and copies of the pair with
+source and drain on clk. ``kick_mv`` is 0.30 mV at tt, 0.38 mV at ss_cold and 1.77 mV at ff_hot
+(``chips``), and avg's step 30 us after an edge is within 1.1 mV at every corner.
+
+Input-well capacitance counted twice
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Magic extracts no well diode but does extract each input well's capacitance to the substrate
+(8.65 fF a unit from the kit's 120 aF/um2), so the first extraction carried it beside the diode
+cell. The layout script now writes the project's own extraction without those capacitors
+(32.9 fF in all), and the diode cell sized from the drawn wells carries the capacitance once.
+
+Junction areas lumped on one device
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The first extraction with hierarchy off put each net's whole junction area on one device (ad =
+99.76 on a pair device), and ``well_budget`` rose to 6.64 at ff_hot (``op``). The cell is now
+flattened before extraction, and the figure is back to 0.82.
+
+Dummy gate via against the contact strip
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The via on each pair dummy's gate strap sat 0.10 um from the next contact strip, eight metal1
+spacing errors in DRC. Each dummy's strips, gates and guard ring are joined on the bottom strap,
+with one via on the guard ring.
+
 Measurement code
 ----------------
 
@@ -144,6 +182,13 @@ as the number 1, so the pattern came out 24 chips long.
 
 Fix: the pairs are appended as strings. A test holds the judge's pattern in the configuration
 to the generator's.
+
+Scratch folder of a test removed a project folder
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Run on its own from the project's root, a tcltest file makes the root its scratch folder, and
+its cleanup removed ``crossings/``, whose name matched the test's scratch folder. The crossings
+test now uses a scratch name that no project folder has. ``make test`` was never affected,
+because ``tests/run.tcl`` gives every file its own temporary folder.
 
 Bench slips
 ~~~~~~~~~~~

@@ -381,19 +381,77 @@ ext2spice lvs
 ext2spice cthresh 0
 ext2spice -p build/layout -o build/layout/cadbas_ota_magic.spice
 
+# FINGER MERGE
+# Magic writes one device a finger, which makes the whole-circuit transients eight times slower.
+# Fingers with the same gate, bulk, length and pair of diffusion nets are merged into one device
+# with their widths, finger count and each net's junction area and perimeter summed. Magic's own
+# merge keeps one finger's junctions times M and so moves area between the two input wells.
+proc spice_number {text} {
+    set scale {T 1e12 G 1e9 MEG 1e6 k 1e3 K 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
+    if {[regexp {^([-+0-9.eE]+)(MEG|[TGkKmunpf])?$} $text -> value suffix]} {
+        if {$suffix eq ""} {
+            return [expr {double($value)}]
+        }
+        return [expr {$value*[dict get $scale $suffix]}]
+    }
+    error "cannot read '$text' as a number"
+}
+
 set in [open build/layout/cadbas_ota_magic.spice]
-set out [open build/layout/cadbas_ota.spice w]
+set lines [split [string trimright [read $in] \n] \n]
+close $in
+
+set kept {}
+set order {}
 set dropped 0.0
-foreach line [split [string trimright [read $in] \n] \n] {
+foreach line $lines {
     regsub {^\.subckt cadbas_ota_flat } $line {.subckt cadbas_ota } line
     if {[regexp {^C\S* (\S+) (\S+) ([0-9.eE+-]+)f} $line -> a b value]
             && [lsort [list $a $b]] in {{inn vss} {inp vss}}} {
         set dropped [expr {$dropped + $value}]
         continue
     }
+    if {![regexp {^X\S+ (\S+) (\S+) (\S+) (\S+) (sky130_fd_pr__[np]fet\S*) (.*)$} $line -> drain gate source bulk model rest]} {
+        lappend kept $line
+        continue
+    }
+    set size [dict create]
+    foreach pair $rest {
+        lassign [split $pair =] key value
+        dict set size $key [spice_number $value]
+    }
+    set ends [lsort [list $drain $source]]
+    set key [list $model $gate $bulk [dict get $size l] {*}$ends]
+    if {![info exists merged($key)]} {
+        lappend order $key
+        set merged($key) [dict create w 0.0 nf 0 [lindex $ends 0] {0.0 0.0} [lindex $ends 1] {0.0 0.0}]
+    }
+    dict with merged($key) {
+        set w [expr {$w + [dict get $size w]}]
+        incr nf
+    }
+    foreach {net area perimeter} [list $drain ad pd $source as ps] {
+        lassign [dict get $merged($key) $net] a p
+        dict set merged($key) $net [list [expr {$a + [dict get $size $area]}] [expr {$p + [dict get $size $perimeter]}]]
+    }
+}
+
+set out [open build/layout/cadbas_ota.spice w]
+set index 0
+foreach line $kept {
+    if {[string match .ends* $line]} {
+        foreach key $order {
+            lassign $key model gate bulk length first second
+            lassign [dict get $merged($key) $first] ad pd
+            lassign [dict get $merged($key) $second] as ps
+            puts $out [format "Xm%d %s %s %s %s %s w=%.4g l=%.4g nf=%d ad=%.4g pd=%.4g as=%.4g ps=%.4g" \
+                           $index $first $gate $second $bulk $model [dict get $merged($key) w] $length \
+                           [dict get $merged($key) nf] $ad $pd $as $ps]
+            incr index
+        }
+    }
     puts $out $line
 }
-close $in
 close $out
 puts "input well capacitance left out of the extraction: $dropped fF"
 

@@ -5,7 +5,7 @@
 * replica gives about 0.1 nA of saturation current at the same source-gate voltage and
 * headroom. That current and a 4 pF hold keep the charge the pair's source node pumps
 * into out at each input edge to 0.9 to 3.4 mV of threshold shift over the corners (avg_sq).
-xpr in out ib rst vdd vss cadbas_pr wp=80 lp=2 nfp=20 wellarea=520 wellperim=100
+xpr in out ib rst vdd vss cadbas_pr wp=80 lp=2 nfp=20 wr=12 nfr=3 wellarea=520 wellperim=100
 
 * HOLD CAPACITOR
 xc1 out vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11 ; 0.24 pF unit

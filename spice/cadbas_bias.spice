@@ -1,4 +1,4 @@
-.subckt cadbas_bias vdd vss iref vcm vbp vgp ib1 ib2 ib3 ib4 ib5
+.subckt cadbas_bias vdd vss iref vcm vbp vgp ib1 ib2 ib3
 
 * JUNCTIONS
 * as/ad are 0.29 um strips on each finger, ps/pd the strip edges
@@ -39,16 +39,12 @@ xcgp vgp vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11                               
 
 * PSEUDO-RESISTOR BIAS
 * self-cascode copies of the master, so the elements keep their resistance at every corner;
-* ib1 to ib4 feed the stage elements with 2 nA each, ib5 the averager
-xi1a q1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.12 l=5 nf=1 as=1.48 ad=1.48 ps=10.8 pd=10.8       ; 2 nA sets 18 GOhm, which carries the input well leakage at ff_hot
+* ib1 and ib2 feed the stage elements with 2 nA each, ib3 the averager
+xi1a q1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.12 l=5 nf=1 as=1.48 ad=1.48 ps=10.8 pd=10.8       ; 2 nA sets 21 GOhm, which carries the input well leakage at ff_hot
 xi1b ib1 vbp q1 vdd sky130_fd_pr__pfet_01v8_lvt w=10.24 l=2.5 nf=2 as=2.97 ad=2.97 ps=21.6 pd=21.6   ; self-cascode top, 4x the squares of xi1a
 xi2a q2 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.12 l=5 nf=1 as=1.48 ad=1.48 ps=10.8 pd=10.8       ; as xi1a
 xi2b ib2 vbp q2 vdd sky130_fd_pr__pfet_01v8_lvt w=10.24 l=2.5 nf=2 as=2.97 ad=2.97 ps=21.6 pd=21.6   ; as xi1b
-xi3a q3 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.12 l=5 nf=1 as=1.48 ad=1.48 ps=10.8 pd=10.8       ; as xi1a
-xi3b ib3 vbp q3 vdd sky130_fd_pr__pfet_01v8_lvt w=10.24 l=2.5 nf=2 as=2.97 ad=2.97 ps=21.6 pd=21.6   ; as xi1b
-xi4a q4 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.12 l=5 nf=1 as=1.48 ad=1.48 ps=10.8 pd=10.8       ; as xi1a
-xi4b ib4 vbp q4 vdd sky130_fd_pr__pfet_01v8_lvt w=10.24 l=2.5 nf=2 as=2.97 ad=2.97 ps=21.6 pd=21.6   ; as xi1b
-xi5a q5 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.92 l=5 nf=1 as=0.56 ad=0.56 ps=4.42 pd=4.42       ; sets the averager's time constant, 1.6 ms at tt and 3.5 ms at ss_cold (avg_sq)
-xi5b ib5 vbp q5 vdd sky130_fd_pr__pfet_01v8_lvt w=3.84 l=2.5 nf=1 as=1.11 ad=1.11 ps=8.26 pd=8.26       ; self-cascode top, 4x the squares of xi5a
+xi3a q3 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.92 l=5 nf=1 as=0.56 ad=0.56 ps=4.42 pd=4.42       ; sets the averager's time constant, 1.6 ms at tt and 3.5 ms at ss_cold (avg_sq)
+xi3b ib3 vbp q3 vdd sky130_fd_pr__pfet_01v8_lvt w=3.84 l=2.5 nf=1 as=1.11 ad=1.11 ps=8.26 pd=8.26       ; self-cascode top, 4x the squares of xi3a
 
 .ends cadbas_bias

@@ -1,7 +1,7 @@
-.subckt cadbas_pr a b ib rst vdd vss wp=4 lp=8 nfp=1 wr=12 lr=1 nfr=3 wellarea=90 wellperim=40
+.subckt cadbas_pr a b ib rst vdd vss wp=4 lp=2 nfp=1 wr=60 lr=1 nfr=15 wellarea=25 wellperim=20
 
 * ELEMENT
-xpa a g s s sky130_fd_pr__pfet_01v8_lvt w={wp} l={lp} nf={nfp} as={0.29*wp} ad={0.29*wp} ps={0.58*nfp+2*wp} pd={0.58*nfp+2*wp} ; area for matching, well small enough that its leakage stays under the saturation current at ff_hot
+xpa a g s s sky130_fd_pr__pfet_01v8_lvt w={wp} l={lp} nf={nfp} as={0.29*wp} ad={0.29*wp} ps={0.58*nfp+2*wp} pd={0.58*nfp+2*wp} ; W/L 2 conducts 50 pA at ss_cold with the gate on vss; longer or wider devices leave the symmetry bound at ff_hot
 xpb b g s s sky130_fd_pr__pfet_01v8_lvt w={wp} l={lp} nf={nfp} as={0.29*wp} ad={0.29*wp} ps={0.58*nfp+2*wp} pd={0.58*nfp+2*wp} ; twin of xpa
 xwell vss s sky130_fd_pr__model__parasitic__diode_pd2nw area={wellarea} perim={wellperim} ; shared well of the pair
 

@@ -1,4 +1,4 @@
-.subckt cadbas_stage vdd vss in out fb vcm vbp vgp vbn0 ibf ibc rst
+.subckt cadbas_stage vdd vss in out fb vcm vbp vgp vbn0 ib rst first=0
 
 * INPUT CAPACITOR
 * Cin is 40 unit cells and Cf is 4, for a gain of -10
@@ -44,29 +44,24 @@ xcin39 in inn sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 xcin40 in inn sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 
 * FEEDBACK
-* Cf is 1 pF, so the 18 GOhm pseudo-resistor across it sets the high-pass near 9 Hz and can carry
-* the input well's leakage at ff_hot
+* Cf is 1 pF, so the 21 GOhm pseudo-resistor across it sets the high-pass near 8 Hz and can carry
+* the input well's leakage at ff_hot. Stage 1's element (first=1) is W/L 8 at about 8 GOhm: its
+* 10 mV swing needs no symmetry, and it carries 200 pA in reset at ss_cold, where stage 2's
+* W/L 2 element carries 50 pA, so stage 1 settles first and hands stage 2 a still input.
 xcf1 fb inn sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 xcf2 fb inn sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 xcf3 fb inn sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 xcf4 fb inn sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-xrf inn fb ibf rst vdd vss cadbas_pr
-
-* NON-INVERTING INPUT
-* vcm reaches inp through a pseudo-resistor and a 1 pF low-pass, which filters the bias noise
-xrc vcm inp ibc rst vdd vss cadbas_pr
-xcc1 inp vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-xcc2 inp vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-xcc3 inp vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-xcc4 inp vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xrf inn fb ib rst vdd vss cadbas_pr wp={first ? 8 : 4} lp={first ? 1 : 2} nfp={first ? 2 : 1} wr={first ? 240 : 60} nfr={first ? 30 : 15} wellarea={first ? 30 : 25} wellperim={first ? 22 : 20}
 
 * AMPLIFIER
-* out and fb are one net in use; the stability benches break the loop between them
-xota vdd vss inp inn out vbp vgp vbn0 cadbas_ota
-xwells inp inn vss cadbas_ota_wells                      ; the OTA's input wells, sized from the drawn cell
+* out and fb are one net in use; the stability benches break the loop between them. The +
+* input sits on vcm itself. A pseudo-resistor and low-pass there would take the release kick of
+* its own element onto a 1 pF node, which the stage amplifies by 11.
+xota vdd vss vcm inn out vbp vgp vbn0 cadbas_ota
+xwells vcm inn vss cadbas_ota_wells                      ; the OTA's input wells, sized from the drawn cell
 
 * WIRE ESTIMATES
 cwinn inn vss 10f
-cwinp inp vss 5f
 
 .ends cadbas_stage

@@ -168,6 +168,38 @@ test steps-1.3 {an argument is refused} -body {
     refused [run_script $steps_script extra]
 } -result {1 {} 1}
 
+# START-UP SOURCE
+
+set startup [file join $root bench startup_source.inc]
+
+test source-4.1 {the committed start-up source is what the generator writes} -body {
+    set fresh [generated $script startup_source.inc]
+    list [expr {$fresh eq [read_file $startup]}] [expr {$fresh eq [committed bench/startup_source.inc]}]
+} -result {1 1}
+
+test source-4.2 {the carrier-off level ramps from 0 V with the supply in 10 us} -body {
+    set points [source_points $startup]
+    list [near [level_at $points 0] 0.0 1e-9] [near [level_at $points 5e-6] 0.15 1e-6] \
+         [near [level_at $points 10e-6] 0.3 1e-9] [near [level_at $points 5e-3] 0.3 1e-9]
+} -result {ok ok ok ok}
+
+test source-4.3 {after 10 ms of idle the preamble and chips sit 1 mV above the carrier-off level} -body {
+    set points [source_points $startup]
+    set expected [string repeat 0 20]10101010[dict get [run_script $script --pattern] output]
+    set found {}
+    for {set k 0} {$k < [string length $expected]} {incr k} {
+        set step [expr {[level_at $points [expr {($k + 0.5)*0.5e-3}]] - 0.3}]
+        if {abs($step - 1e-3) < 1e-5} {
+            append found 1
+        } elseif {abs($step) < 1e-5} {
+            append found 0
+        } else {
+            append found ?
+        }
+    }
+    expr {$found eq $expected ? "ok" : $found}
+} -result ok
+
 # ARGUMENTS
 
 test source-3.1 {an unknown option is refused} -body {

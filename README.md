@@ -5,15 +5,32 @@ the envelope detector's OOK output, amplifies it by 40 dB in two AC-coupled capa
 stages built on bulk-driven OTAs, sets a slicing threshold with a pseudo-resistor averager and
 slices Manchester chips with a PMOS-input StrongARM comparator clocked at 8 kHz. Data arrive at
 1 kbit/s, so a chip lasts 0.5 ms and gets four slicer decisions. The circuit runs from 0.54 to
-0.66 V over 0 to 70 C and draws under 4 uA.
+0.66 V over 0 to 70 C and draws under 4 uA. The OTA is drawn in Magic, and both stages simulate
+its extraction.
 
 ```
  detector ──100k──┬── in ─┤Cin1├─┬─[OTA1]─┬─┤Cin2├─┬─[OTA2]─┬── out ─────────┬──────► slicer inp
  (bench)          5p             └─┤Cf1├──┘        └─┤Cf2├──┘                 │
                                  └─PR1────┘        └─PR2────┘                 └─PRa─┬─ avg ─► slicer inn
-                                                                                    Ca
+                          vcm ─► both + inputs                                      Ca
  iref ─► bias ─► OTA biases, pair gate replica, PR leg currents, vcm          clk ─► slicer ─► SR latch ─► chip
+ rst ──► gate of PR1, PR2 and PRa pulled to vss while high
 ```
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 0.54 to 0.66 V |
+| in | input | Detector output, through its own 100 kOhm and 5 pF |
+| iref | input | 50 nA reference, sunk by the IP from vdd |
+| clk | input | 8 kHz slicer clock at vdd level, low is evaluate |
+| rst | input | Start-up reset at vdd level. It must be high from the supply ramp for 9 ms, and low in use. |
+| chip | output | Sliced chip, held by the SR latch, changes after the falling clock edge |
+
+The reset pulls the gate of every pseudo-resistor to vss, so the elements conduct tens of pA to
+nA instead of a few pA and bring the summing nodes, stage outputs and the threshold to their
+operating points. No start-up device sits on a summing node, out or avg.
 
 ## Results
 
@@ -66,24 +83,30 @@ belong to the model, logic and flow, which are not built yet and stand in `signo
 
 | Command | What it does |
 |---|---|
-| `make` | Simulates the whole circuit at tt through `signoff sim` and prints chip errors, supply current and the smallest judged margin. |
+| `make` | Draws the OTA, then simulates the whole circuit at tt through `signoff sim` and prints chip errors, supply current, the smallest judged margin and the kick. |
 | `make test` | Runs the tests of the project's own measurement code and ends with `N passed, N failed`. |
+| `make layout` | Draws the OTA with Magic into build/gds, writes its extraction and the input-well diode cell into build/layout. |
+| `make picture` | Writes doc/cadbas_ota_layout.png from the built GDS. |
+| `make crossings` | Runs each block's shortest bench and the whole circuit at the four crossings outside CI and writes doc/crossings.rst. |
 
 `signoff` is a required tool. It runs every bench at the locked corners, holds each figure to
 the specification's limits and prints a verdict as its last line. Only a last line of
-`SIGNOFF PASS` means signed off. `.ci/run` installs what it needs, runs `make test`, runs
-`signoff run` on every configuration in `signoff/` and prints `signoff/pending`, the list of
-everything that is not met or not built yet.
+`SIGNOFF PASS` means signed off. `.ci/run` installs what it needs, draws the OTA, runs `make
+test`, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`, the
+list of everything that is not met or not built yet.
 
-Tools used: ngspice, Tcl 8.6 with tcltest, make and signoff, with the SKY130 PDK under
-`$PDK_ROOT`.
+Tools used: ngspice, Magic, Tcl 8.6 with tcltest, make and signoff, with the SKY130 PDK under
+`$PDK_ROOT`. `make picture` uses the klayout Python module of `$PYTHON_EXE`, because KLayout has
+no Tcl interface.
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
-| `spice/` | One block a file: bias, OTA, pseudo-resistor, gain stage, averager, slicer and the top. |
-| `bench/` | ngspice testbenches, the Tcl post scripts that measure loop gain and judge chips, and the generators of the chip source and of the time-step marks that the chips bench includes. |
-| `signoff/` | `cadbas.toml` (kind models), the locked `cadbas.limits.toml` and `pending`. |
-| `tests/` | tcltest tests of the measurement code, with their inputs in `tests/cases/`. |
-| `doc/` | The design review table and the design failures met so far. |
+| `spice/` | One block a file: bias, OTA, the OTA's input-well diodes (written by the layout script), pseudo-resistor, gain stage, averager, slicer and the top. |
+| `layout/` | The Magic Tcl script that draws and extracts the OTA, and the picture script. |
+| `bench/` | ngspice testbenches, the Tcl post scripts that measure loop gain and judge chips, the crossing runner, and the generators of the chip sources and of the time-step marks that the chips benches include. |
+| `signoff/` | `cadbas.toml` (kind models), `cadbas_ota.toml` (kind analog, the drawn OTA), the locked `cadbas.limits.toml` and `pending`. |
+| `crossings/` | The configuration that adds the four crossing corners to `cadbas.toml`. |
+| `tests/` | tcltest tests of the measurement code, with their inputs in `tests/cases/` and the deliberate-bug patches of the planted faults in `tests/faults/`. |
+| `doc/` | The design review table, the design failures, the crossing runs and the layout picture. |
