@@ -105,6 +105,17 @@ Figures in this entry are from ``slicer_dt`` and ``slicer_os``.
 - A 100 um2 pair gave 2.0 mV of offset sigma over 30 samples. The pair is 140 um2 a side and
   gives 1.72 mV.
 
+SR latch held at ss_cold under mismatch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+One of five fixed-seed mismatch samples of ``chips`` at ss_cold gave 16 chip errors with a 35 mV
+judged margin: the comparator decided, but chip never fell. The NOR's pull-down driven by the
+latch output was a minimum standard-threshold nFET, below its threshold at 0.54 V and 0 C, and
+the draw left it too weak to discharge chip within the evaluate phase. A hand run of that sample
+over 8 ms never flipped chip.
+
+Fix: the two pull-downs driven by the latch outputs are W = 2 um, L = 0.5 um. The same sample
+then flips chip at every decision (hand run, 8 ms).
+
 Averager time constant of 4.2 ms at ss_cold
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 The averager bench first fitted its time constant to the level 10 ms after a small step and took
@@ -152,6 +163,52 @@ Dummy gate via against the contact strip
 The via on each pair dummy's gate strap sat 0.10 um from the next contact strip, eight metal1
 spacing errors in DRC. Each dummy's strips, gates and guard ring are joined on the bottom strap,
 with one via on the guard ring.
+
+Start-up from a cold supply
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With the supply ramped from 0 V, stage 1's inputs sat near 0.08 V and the channel output at 0 V
+for at least 40 ms, and 16 of 32 chips were wrong. The balanced elements carry a few pA, and each
+stage must move about 0.3 pC through its element. Unless said otherwise, the figures below are
+from whole-circuit runs made directly in ngspice with the netlists of ``signoff sim startup``
+and its start-up file, 3 ms of reset, and no signal.
+
+- The gate of every element pulled to vss by a reset input, with the + input's element and 1 pF
+  low-pass as planned: after release the + input element's channel charge lifted stage 1's +
+  input by 2 to 13 mV over 3 ms, stage 1 amplified it by 11 and stage 2 went to the rail (tt).
+- The + inputs on vcm itself, no element there: at tt stage 1's feedback element gave s1 a
+  release step of -15 mV that relaxed over its 18 ms time constant, so out moved +125 mV and
+  drifted back at 10 mV/ms, faster than the averager follows. At ss_cold the element carried
+  about 10 pA with its gate on vss, and stage 1 stayed at the rail.
+- The element's well held on vcm through the release, so that the gate's charge went there:
+  this cut the stage's DC feedback, and out went to the rail.
+- A boost of the element bias currents in place of the gate pull-down kept the reset stable at
+  ff_hot, where the pulled elements of a few MOhm make the stage a unity-gain follower, but at
+  ss_cold the boosted loop could not pull the gates low enough and stage 1 did not settle.
+- Wider and shorter elements for more reset current (W/L 4 and above, ``pr_iv`` at the three
+  corners): forward over reverse current of 1.8 to 7.9 at ff_hot, or under 16 GOhm.
+- Elements of W = 4 um, L = 2 um with a five times wider replica (W/L 2, a quarter of the old
+  area): the release step of s1 fell to -4 mV at tt, but at ss_cold, even with 8 ms of reset,
+  stage 1 needed 7.5 ms and stage 2 was still at the rail 14 ms after the supply.
+
+Fix: the reset pulls every element's gate, the + inputs sit on vcm, the stage elements are W/L 2
+with stage 1's W/L 8 (its 10 mV swing needs no symmetry), and the reset is held 9 ms. ``startup``
+gives 0 chip errors at every corner with the preamble 10 ms after the supply (``signoff sim``,
+schematic with the extracted OTA).
+
+Extracted OTA eight times slower in transients
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Magic writes one device a finger, 259 devices for the OTA, and the chips bench took 77 s a ms
+(about half an hour a corner) against 10 s with the schematic. Magic's own parallel merge gave a
+device with one finger's junctions times M, which moved area from the inp well to the inn well
+(17.4 um2 of source junction on each became 23.2 and 11.6) and raised ``stage_leak_budget`` at
+ff_hot from 0.85 to 1.02. The layout script now merges the fingers itself and sums each net's
+junction area and perimeter (23 devices).
+
+Debug runs without the sign-off start-up file
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+ngspice run by hand on a deck that ``signoff sim`` wrote gave the stage element 10.2 GOhm where
+``pr_iv`` gives 18.5 GOhm, because the start-up file that sets ``ngbehavior=hsa`` was left out.
+Every hand run now carries that file, and the start-up figures above come from such runs only.
 
 Measurement code
 ----------------

@@ -76,8 +76,8 @@ xsp1 sa outn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58                   $ drives only chip, long for low leakage
 xsp2 chip chipb sa vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58                   $ as xsp1
-xsn1 chip outn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42               $ minimum size
+xsn1 chip outn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58                   $ W/L 4 flips chip within the evaluate phase at ss_cold under mismatch
 xsn2 chip chipb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42               $ minimum size
 
@@ -85,8 +85,8 @@ xqp1 sb outp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58                   $ mirror of xsp1, equal load on outp and outn
 xqp2 chipb chip sb vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58                   $ as xsp2
-xqn1 chipb outp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42               $ minimum size
+xqn1 chipb outp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58                   $ as xsn1
 xqn2 chipb chip vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42               $ minimum size
 
