@@ -315,7 +315,8 @@ proc write_note {path config crossings logs command revision tallyName} {
          these corners. The tables give each figure as printed and each row as signoff judged\
          it. A run that fails, crashes, prints no figures or was never made is listed as a\
          failure, a figure that a run did not print is marked missing, and a row that was not\
-         printed is marked not judged." \
+         printed is marked not judged. The runs take no mismatch samples, so the mismatch rows\
+         are not judged here." \
         "" \
         "Note that `signoff sim` judges every row at every corner it runs. A row that the\
          configuration holds at fewer corners is marked with them, and binds at a crossing only\
@@ -354,7 +355,7 @@ proc launch {bench} {
         finish $bench $corner "[dict get $::decks $bench] does not exist" missing
         return
     }
-    set command [list signoff sim $::config_path $bench --corner $corner]
+    set command [list signoff sim $::config_path $bench --corner $corner --samples 0]
     if {[catch {open "|$command 2>@1" r} channel]} {
         finish $bench $corner $channel "could not start: $channel"
         return

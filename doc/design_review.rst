@@ -5,8 +5,8 @@ The plan was reviewed before design by reviewers who had only the specification 
 Each finding below gives the failing case they showed, its severity, the fix we took and the run
 that now covers it. A second reading of the plan and the specification added findings S1 to S3.
 Each was checked against the circuit by the shortest simulation that shows it. Bench and row
-names are those of the sign-off configuration, and every figure quoted in the README comes from
-the schematic.
+names are those of the sign-off configuration. Figures in the first table come from the
+schematic of the first cut.
 
 .. list-table::
    :header-rows: 1
@@ -133,7 +133,7 @@ in the same way.
        standard-threshold nFET, so the elements conduct 50 pA (stage 2, ss_cold) to nA instead of
        a few pA. The + inputs sit on vcm, with no element of their own. Stage 1's element is W/L 8
        and settles first. The reset must be held for 9 ms. ``startup`` gives 0 chip errors at
-       every corner with the preamble 10 ms after the supply.
+       every corner with the preamble 10 ms after the supply (CI run of 126a345).
      - ``startup`` row ``startup_chips`` at every corner, with the summing node's settling time
        and the step at out on release printed; the crossings.
    * - F2
@@ -143,8 +143,8 @@ in the same way.
      - high
      - 2 MOhm of res_xhigh_po and 1 pF of MIM at each slicer input make the kick common mode at
        the decision, and clocked copies of the pair take back the pair's channel charge. The judge
-       reads the margin at the decision instant, found from the latch nodes. ``kick_mv`` is 0.30,
-       0.38 and 1.77 mV at tt, ss_cold and ff_hot.
+       reads the margin at the decision instant, found from the latch nodes. ``kick_mv`` is 0.32 to
+       1.76 mV over the corners (CI run of 126a345).
      - ``chips`` rows ``chip_kick`` (at most 3 mV) and ``chip_margin`` (at least 15 mV at the
        decision), every corner; ``tests/chips_judge.test``.
    * - F3
@@ -153,8 +153,8 @@ in the same way.
        plateau.
      - medium
      - The loop-gain script prints the gain margin at every odd multiple of -180 degrees and the
-       smallest phase margin over all unity crossings. stb2 gives 18 to 19.6 dB of gain margin and
-       one crossing at every corner.
+       smallest phase margin over all unity crossings. stb2 gives 18.3 to 19.5 dB of gain margin and
+       one crossing at every corner (CI run of 126a345, extracted OTA).
      - ``stb1`` and ``stb2`` rows ``stage1_gm`` and ``stage2_gm`` (at least 10 dB), on the
        extraction, every corner; ``tests/tian.test``.
    * - N1
@@ -183,3 +183,70 @@ in the same way.
        Magic gives each input well 16.4 fF to the substrate, which the project's extraction
        leaves to the diode cell.
      - ``op`` rows at every corner on the extraction; ``rebuilt`` of ``cadbas_ota.toml``.
+
+Review of the start-up change
+-----------------------------
+
+The start-up fix departs from the plan: a reset input pulls every element's gate to vss, the +
+inputs sit on vcm with no element or low-pass, and stage 1's element is W/L 8. A reviewer who had
+no part in it read the specification, the plan, the earlier findings and the changed netlists,
+worked the cases by hand and ran two simulations (stb1 and stb2 with rst held high at ff_hot, and
+``noise`` at ss_cold). The start-up runs named below are ``signoff sim startup`` at each corner.
+None of these findings is fixed yet, and each stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix proposed
+     - Covered by
+   * - C1
+     - ff_hot with rst high: each pulled element is a few hundred kOhm, the feedback factor rises
+       toward 1, and both stages lose their margins (stage 2 crosses at 51 kHz with -9 degrees
+       and -4.3 dB of gain margin). The start-up run shows a 40 kHz limit cycle of out and avg
+       between 222 and 406 mV until release, and a -70 mV step at release.
+     - high
+     - Raise each element's current by a fixed ratio of 100 to 300 through its bias in reset,
+       in place of grounding the gate, so that R Cf stays at 40 us or more at ff_hot. Add stb1
+       and stb2 runs with rst high at every corner.
+     - Not covered. ``startup`` passes at ff_hot, but from one release time only.
+   * - C2
+     - ss_cold: stage 1 settles first, its 0.27 V rise lifts stage 2's summing node through Cin2,
+       and stage 2's element (50 pA in reset) has not brought out to its level when reset ends
+       (out 93 mV at 8.9 ms, avg 134 mV at 10 ms against 274 and 290 mV in steady state). The
+       chips are still sliced with no error and a 39.8 mV margin.
+     - medium
+     - The scaled-current reset of C1 with at least 0.5 nA in stage 2 at ss_cold. The start-up
+       bench should print out and avg against their steady levels at release.
+     - ``startup`` (chip errors only); ``settle_ms`` watches stage 1 alone.
+   * - C3
+     - The + inputs take vcm's noise unfiltered. At ss_cold the divider carries 0.3 nA, its pole
+       near 4 kHz lies in band, and the two vcm diodes give 38.9 uV of the 55.0 uV
+       input-referred noise (7.7 uV of 42.0 uV at tt).
+     - medium
+     - A + input low-pass from an element matched to the feedback element with Cin + Cf (11 pF)
+       to vss, whose release kick cancels the summing node's to first order.
+     - ``noise`` (stretch row, printed at every corner).
+   * - C4
+     - vcm is vdd/2 in band, so supply ripple reaches the + inputs at half its size: 1 mV of
+       ripple gives about 50 mV at out against the 50 mV half swing.
+     - medium
+     - As C3. No bench applies supply ripple yet.
+     - Not covered.
+   * - C5
+     - The release step passes through stage 2's gain: out moves +25.6 mV at tt and +25.4 mV at
+       ss_cold within 0.5 ms of release, and the smallest start-up margins are 25.7, 39.8 and
+       19.0 mV (tt, ss_cold, ff_hot) against 34.6 to 35.7 mV in the chips runs.
+     - medium
+     - As C3, and a start-up margin row of at least 15 mV.
+     - ``startup`` prints ``release_step_mv`` and ``margin_mv``.
+
+The reviewer found no fault in the reset nFET's off leakage at ff_hot (tens of pA against the
+0.1 nA amplifier load, inside ``chan_f_low`` and ``stage_leak_budget``), in stage 1's W/L 8 element
+(high-pass near 20 Hz, about 1.6 uV of input noise), in vcm's DC loading at ss_cold, or in the
+coupling between the stages through vcm (1 to 2 mV at out, inside ``chip_kick``). Slow supply
+ramps, other reset timings, reset stability at tt and ss_cold by AC, the crossings, supply
+rejection by simulation and mismatch during start-up were not checked.

@@ -34,50 +34,66 @@ operating points. No start-up device sits on a summing node, out or avg.
 
 ## Results
 
-The table is spec/table.md of `signoff run signoff/cadbas.toml` as `.ci/run` ran it on a
-fresh clone of commit f01b6a9 on 2026-12-25, at the three locked corners (verdict SIGNOFF OPEN).
-Every figure comes from the schematic (pre-layout netlists with estimated junctions, well
-diodes and wire loads), as its status says; nothing is extracted yet. Rows with no figure
+The first table is spec/table.md of `signoff run signoff/cadbas.toml` as `.ci/run` ran it on a
+fresh clone of commit 126a345 on 2026-12-25, at the three locked corners (verdict SIGNOFF OPEN).
+In those runs the OTA in both stages, in `op` and in `ota_ac` is its extraction from the drawn
+layout, with the input-well diodes sized from the drawn wells, and every other block is its
+schematic with estimated junctions and wire loads. signoff words every row of this kind of
+configuration "on the schematic", also where the extracted OTA was simulated. Rows with no figure
 belong to the model, logic and flow, which are not built yet and stand in `signoff/pending`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| OTA DC gain into 2 pF, extracted | at least 60 | 68.748 | dB | ss_cold | 68.748 | 74.441 | met on the schematic |
-| Stage 1 loop-gain crossover, extracted | at least 10000 | 15367 | Hz | ss_cold | 15367 | 19149 | met on the schematic |
-| Stage 1 phase margin, extracted | at least 50 | 75.462 | deg | ff_hot | 75.462 | 79.785 | met on the schematic |
-| Stage 2 loop-gain crossover, extracted | at least 10000 | 17497 | Hz | ss_cold | 17497 | 21262 | met on the schematic |
-| Stage 2 phase margin, extracted | at least 50 | 98.25 | deg | tt | 98.25 | 99.887 | met on the schematic |
-| Channel gain at 1 kHz | at least 38, at most 42 | 39.917 | dB | ss_cold | 39.917 | 40 | met on the schematic |
-| Channel lower -3 dB point | at most 200 | 16.348 | Hz | ff_hot | 8.0787 | 16.348 | met on the schematic |
-| Channel upper -3 dB point | at least 4000 | 11898 | Hz | ss_cold | 11898 | 15760 | met on the schematic |
-| Slicer offset sigma, no trim, schematic | at most 6 | 1.7184 | mV | tt, sigma of 30 samples | 1.7184 | 1.7184 | met on the schematic |
+| OTA DC gain into 2 pF, extracted | at least 60 | 68.747 | dB | ss_cold | 68.747 | 74.443 | met on the schematic |
+| Stage 1 loop-gain crossover, extracted | at least 10000 | 16677 | Hz | ss_cold | 16677 | 20759 | met on the schematic |
+| Stage 1 phase margin, extracted | at least 50 | 70.083 | deg | ss_cold | 70.083 | 77.807 | met on the schematic |
+| Stage 2 loop-gain crossover, extracted | at least 10000 | 17546 | Hz | tt | 17546 | 20525 | met on the schematic |
+| Stage 2 phase margin, extracted | at least 50 | 100.65 | deg | ss_cold | 100.65 | 108.48 | met on the schematic |
+| Channel gain at 1 kHz | at least 38, at most 42 | 39.921 | dB | ss_cold | 39.921 | 40.013 | met on the schematic |
+| Channel lower -3 dB point | at most 200 | 32.834 | Hz | ff_hot | 16 | 32.834 | met on the schematic |
+| Channel upper -3 dB point | at least 4000 | 9793.4 | Hz | ss_cold | 9793.4 | 11958 | met on the schematic |
+| Slicer offset sigma, no trim, schematic | at most 6 | 1.5149 | mV | tt, sigma of 30 samples | 1.5149 | 1.5149 | met on the schematic |
 | Chip errors in 32 chips after the preamble at 1 mV, typical | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Chip errors in 32 chips after the preamble at 1 mV, every corner | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Supply current at 0.6 V, 27 C | at most 4 | 2.0468 | uA | tt | 2.0468 | 2.0468 | met on the schematic |
+| Supply current at 0.6 V, 27 C | at most 4 | 2.0413 | uA | tt | 2.0413 | 2.0413 | met on the schematic |
 | Model channel gain at 1 kHz against the transistors, magnitude of the difference | at most 1 |  | dB |  |  |  | not measured |
 | Chip recovery self-checking bench failures | at most 0 |  |  |  |  |  | not measured |
 | Outputs unknown after reset | at most 0 |  |  |  |  |  | not measured |
 | Routing and DRC violations of the chip recovery block | at most 0 |  |  |  |  |  | not measured |
 | Worst setup slack, slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Input-referred noise, 200 Hz to 4 kHz, .noise estimate | at most 25 | 45.763 | uV | ff_hot | 38.898 | 45.763 | missed on the schematic (stretch) |
+| Input-referred noise, 200 Hz to 4 kHz, .noise estimate | at most 25 | 55.007 | uV | ss_cold | 41.975 | 55.007 | missed on the schematic (stretch) |
 | Chip error rate at 0.5 mV, slicer offset at 3 sigma, on the model | at most 0.001 |  |  |  |  |  | not measured (stretch) |
-| Smallest source-drain voltage of the OTA's pMOS current sources, pair and the pseudo-resistor bias | at least 100 | 177.44 | mV | ss_cold | 177.44 | 244.7 | met on the schematic |
+| Stage 1 gain margin, least over the phase crossings of -180 degrees | at least 10 | 22.368 | dB | ff_hot | 22.368 | 25.865 | met on the schematic |
+| Stage 2 gain margin, least over the phase crossings of -180 degrees | at least 10 | 18.261 | dB | ff_hot | 18.261 | 19.48 | met on the schematic |
+| Smallest source-drain voltage of the OTA's pMOS current sources, pair and the pseudo-resistor bias | at least 100 | 177.44 | mV | ss_cold | 177.44 | 244.81 | met on the schematic |
 | Drain-source voltage of the nMOS copy under the pMOS master (vbp) | at least 100 | 117.95 | mV | ss_cold | 117.95 | 555.45 | met on the schematic |
-| Source-drain voltage of the pair's tail | at least 100 | 198.31 | mV | ss_cold | 198.31 | 342.75 | met on the schematic |
-| Pair source-well forward bias, larger of the two inputs | at most 100 | 71.694 | mV | ss_cold | -7.8958 | 71.694 | met on the schematic |
-| Pair source-well forward bias at 70 C | at most 0 | -7.8958 | mV | ff_hot | -7.8958 | -7.8958 | met on the schematic |
-| vcm against vdd/2 | at least -15, at most 15 | -3.3042e-05 | mV | ss_cold | -3.3042e-05 | -8.4472e-07 | met on the schematic |
-| Net input well current over 0.3 kT/q / R of the feedback pseudo-resistor | at most 1 | 0.81339 |  | ff_hot | 0.00037831 | 0.81339 | met on the schematic |
-| Stage pseudo-resistor, larger over smaller current at +/-100 mV | at most 1.5 | 1.3636 |  | ss_cold | 1.0134 | 1.3636 | met on the schematic |
+| Source-drain voltage of the pair's tail | at least 100 | 198.41 | mV | ss_cold | 198.41 | 342.65 | met on the schematic |
+| Pair source-well forward bias, larger of the two inputs | at most 100 | 71.59 | mV | ss_cold | -7.7954 | 71.59 | met on the schematic |
+| Pair source-well forward bias at 70 C | at most 0 | -7.7954 | mV | ff_hot | -7.7954 | -7.7954 | met on the schematic |
+| vcm against vdd/2 | at least -15, at most 15 | -3.2033e-05 | mV | ss_cold | -3.2033e-05 | -8.4744e-07 | met on the schematic |
+| Net input well current over 0.3 kT/q / R of the feedback pseudo-resistor | at most 1 | 0.89362 |  | ff_hot | 0.00079152 | 0.89362 | met on the schematic |
+| Stage pseudo-resistor, larger over smaller current at +/-100 mV | at most 1.5 | 1.4831 |  | ff_hot | 1.0154 | 1.4831 | met on the schematic |
 | Averager pseudo-resistor, larger over smaller current at +/-100 mV | at most 1.5 | 1.22 |  | ss_cold | 1.0076 | 1.22 | met on the schematic |
-| Stage pseudo-resistor incremental resistance at zero bias | at least 16, at most 200 | 16.964 | GOhm | ff_hot | 16.964 | 26.53 | met on the schematic |
-| Stage pseudo-resistor voltage at zero current, magnitude | at most 7 | 1.3294 | mV | ff_hot | 0.0037234 | 1.3294 | met on the schematic |
-| Averager threshold shift under the 0/100 mV square | at least -5, at most 5 | 3.3785 | mV | ss_cold | 0.90458 | 3.3785 | met on the schematic |
-| Averager small-signal time constant | at least 1, at most 4 | 1.3391 | ms | ff_hot | 1.3391 | 3.4823 | met on the schematic |
-| Averager threshold shift under the 0/100 mV square, 3 sigma of 30 fixed-seed samples | at most 8 | 3.4251 | mV | tt, 3sigma of 30 samples | -1.7327 | 3.4251 | met on the schematic |
-| Smallest judged margin \|out - avg\| at the slicer, 1 mV input | at least 15 | 35.125 | mV | ff_hot | 35.125 | 36.102 | met on the schematic |
-| Slicer decision time with 1 mV overdrive at the channel's common mode | at most 20 | 7.1492 | us | ss_cold | 0.18618 | 7.1492 | met on the schematic |
+| Stage pseudo-resistor incremental resistance at zero bias | at least 16, at most 200 | 18.525 | GOhm | ff_hot | 18.525 | 22.986 | met on the schematic |
+| Stage pseudo-resistor voltage at zero current, magnitude | at most 7 | 0.55054 | mV | ff_hot | 0.0031487 | 0.55054 | met on the schematic |
+| Averager threshold shift under the 0/100 mV square | at least -5, at most 5 | 3.4125 | mV | ss_cold | 0.88451 | 3.4125 | met on the schematic |
+| Averager small-signal time constant | at least 1, at most 4 | 1.3078 | ms | ff_hot | 1.3078 | 3.4814 | met on the schematic |
+| Averager threshold shift under the 0/100 mV square, 3 sigma of 30 fixed-seed samples | at most 8 | 3.8971 | mV | tt, 3sigma of 30 samples | -1.3723 | 3.8971 | met on the schematic |
+| Smallest judged margin \|out - avg\| at the slicer, 1 mV input | at least 15 | 34.369 | mV | tt | 34.369 | 34.496 | met on the schematic |
+| Change of out - avg from the evaluate edge to the decision, 1 mV input | at most 3 | 1.7572 | mV | ff_hot | 0.32318 | 1.7572 | met on the schematic |
+| Slicer decision time with 1 mV overdrive at the channel's common mode | at most 20 | 4.2226 | us | ss_cold | 0.17647 | 4.2226 | met on the schematic |
+| Chip errors from a cold supply, reset for 9 ms, preamble 10 ms after the supply, 32 chips at 1 mV | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Net junction current into each summing node over 0.3 kT/q / R of its pseudo-resistor, in place | at most 1 | 0.84637 |  | ff_hot | 0.00013618 | 0.84637 | met on the schematic |
+| Chip errors in 32 chips at 1 mV, every one of 5 fixed-seed mismatch samples | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met on the schematic |
+| Smallest judged margin at the slicer, 1 mV input, every one of 5 fixed-seed mismatch samples | at least 15 | 33.639 | mV | tt sample 5 | 33.639 | 35.877 | met on the schematic |
+
+The drawn OTA alone passes `signoff run signoff/cadbas_ota.toml` in the same CI run, with DRC,
+LVS and its extraction (verdict SIGNOFF PASS, 19,325 um2):
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| OTA DC gain into 2 pF, extracted | at least 60 | 68.747 | dB | ss_cold | 68.747 | 74.443 | met |
 
 ## Use
 
