@@ -1,10 +1,10 @@
 .subckt cadbas_avg vdd vss in out ib rst
 
 * ELEMENT
-* The pair is eighty times the stage element's in width over length, so the shared
-* replica gives about 0.1 nA of saturation current at the same source-gate voltage and
-* headroom. That current and a 4 pF hold keep the charge the pair's source node pumps
-* into out at each input edge to 0.9 to 3.4 mV of threshold shift over the corners (avg_sq).
+* The pair is W/L 40 on a replica of W/L 12, so about 0.1 nA of saturation current flows
+* at the replica's source-gate voltage. That current and a 4 pF hold keep the charge the
+* pair's source node pumps into out at each input edge to 0.9 to 3.4 mV of threshold shift
+* over the corners (avg_sq).
 xpr in out ib rst vdd vss cadbas_pr wp=80 lp=2 nfp=20 wr=12 nfr=3 wellarea=520 wellperim=100
 
 * HOLD CAPACITOR

@@ -6,9 +6,9 @@ xpb b g s s sky130_fd_pr__pfet_01v8_lvt w={wp} l={lp} nf={nfp} as={0.29*wp} ad={
 xwell vss s sky130_fd_pr__model__parasitic__diode_pd2nw area={wellarea} perim={wellperim} ; shared well of the pair
 
 * REPLICA
-* The replica has the pair's finger width and carries a tenth of ib, so the pair's
-* saturation current is set by ib and a width ratio. The ratio allows for the
-* replica's shorter length.
+* The replica carries a tenth of ib, so the pair's saturation current is set by ib and a
+* width ratio, which allows for the replica's shorter length. Stage 2's and the averager's
+* replicas have their pair's finger width, stage 1's twice it.
 xrep vss g x x sky130_fd_pr__pfet_01v8_lvt w={wr} l={lr} nf={nfr} as={0.29*wr} ad={0.29*wr} ps={0.58*nfr+2*wr} pd={0.58*nfr+2*wr} ; sets the pair's source-gate voltage
 xrepwell vss x sky130_fd_pr__model__parasitic__diode_pd2nw area={1.5*wr*lr+20} perim={2*wr/nfr+4*lr*nfr+20}
 
