@@ -177,7 +177,7 @@ in the same way.
        the extraction renumbers devices and names only labelled nets.
      - high
      - The well diodes are a cell of their own, written by the layout script from the drawn wells
-       (58.9 um2 and 34.0 um a unit against the 55 um2 and 32 um estimate) and held to the
+       (58.9 um2 and 34.0 um a unit from ``make layout``, against the 55 um2 and 32 um estimate) and held to the
        committed copy by a rebuilt check. op, ota_ac and both stages place it. The inner nets are
        labelled in the layout's top cell, and op reads the OTA's current from its own supply.
        Magic gives each input well 16.4 fF to the substrate, which the project's extraction

@@ -198,10 +198,11 @@ schematic with the extracted OTA).
 Extracted OTA eight times slower in transients
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 Magic writes one device a finger, 259 devices for the OTA, and the chips bench took 77 s a ms
-(about half an hour a corner) against 10 s with the schematic. Magic's own parallel merge gave a
+(about half an hour a corner) against 10 s with merged fingers (hand runs of the first 1 ms of
+the chips deck at tt). Magic's own parallel merge gave a
 device with one finger's junctions times M, which moved area from the inp well to the inn well
 (17.4 um2 of source junction on each became 23.2 and 11.6) and raised ``stage_leak_budget`` at
-ff_hot from 0.85 to 1.02. The layout script now merges the fingers itself and sums each net's
+ff_hot from 0.85 to 1.02 (``leak``). The layout script now merges the fingers itself and sums each net's
 junction area and perimeter (23 devices).
 
 Debug runs without the sign-off start-up file
