@@ -83,6 +83,16 @@ test source-1.1 {the judge's pattern in the configuration is the generator's chi
          [expr {[judged_pattern [file join $root signoff cadbas.toml]] eq [dict get $result output]}]
 } -result {0 10011010010110011010100101011001 1}
 
+test source-1.3 {the start-up judge's pattern in the configuration is the generator's chip list} -body {
+    set channel [open [file join $root signoff cadbas.toml] r]
+    set text [read $channel]
+    close $channel
+    if {![regexp {name = "startup".*?--pattern ([01]+)[^01]} $text -> pattern]} {
+        set pattern {}
+    }
+    expr {$pattern eq [dict get [run_script $script --pattern] output]}
+} -result 1
+
 test source-1.2 {Manchester coding puts 1 as 10, so a bit and its two chips never swap} -body {
     string range [dict get [run_script $script --pattern] output] 0 5
 } -result {100110}
