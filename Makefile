@@ -7,7 +7,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: all sources layout picture test signoff crossings clean
+.PHONY: all sources layout picture test signoff crossings error-rate clean
 
 all: sources layout
 	signoff sim $(CONFIG) chips --corner $(CORNER) --samples 0 | grep -E '^chips |chip_errors|idd_ua|margin_mv|kick_mv'
@@ -44,3 +44,10 @@ crossings: sources layout
 
 clean:
 	rm -rf build spec
+
+# MODEL RECORDS TOO LONG FOR CI
+# The error rate against input level on the parameters of one model run, by default that of
+# `signoff run` at tt. About 10 minutes on two threads.
+MODEL_RUN ?= build/signoff/cadbas/spec/model/tt
+error-rate:
+	$(TCLSH) model/error_rate.tcl --corner $(MODEL_RUN)/corner.svh --out doc/error_rate.txt
