@@ -44,3 +44,7 @@ crossings: sources layout
 
 clean:
 	rm -rf build spec
+
+.PHONY: flow
+flow:
+	$(TCLSH) flow/flow.tcl

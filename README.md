@@ -104,6 +104,7 @@ LVS and its extraction (verdict SIGNOFF PASS, 19,325 um2):
 | `make layout` | Draws the OTA with Magic into build/gds, writes its extraction and the input-well diode cell into build/layout. |
 | `make picture` | Writes doc/cadbas_ota_layout.png from the built GDS. |
 | `make crossings` | Runs each block's shortest bench and the whole circuit at the four crossings outside CI and writes doc/crossings.rst. |
+| `make flow` | Takes the chip recovery logic through the stock OpenROAD flow into build/flow and prints its routing violations, the setup slack at ss and the hold slack at ff. |
 
 `signoff` is a required tool. It runs every bench at the locked corners, holds each figure to
 the specification's limits and prints a verdict as its last line. Only a last line of
@@ -112,8 +113,9 @@ test`, runs `signoff run` on every configuration in `signoff/` and prints `signo
 list of everything that is not met or not built yet.
 
 Tools used: ngspice, Magic, Tcl 8.6 with tcltest, make and signoff, with the SKY130 PDK under
-`$PDK_ROOT`. `make picture` uses the klayout Python module of `$PYTHON_EXE`, because KLayout has
-no Tcl interface.
+`$PDK_ROOT`. `make flow` also needs OpenROAD-flow-scripts under `$FLOW_HOME`, with its Yosys,
+OpenROAD, OpenSTA and KLayout. `make picture` uses the klayout Python module of `$PYTHON_EXE`,
+because KLayout has no Tcl interface.
 
 ## Layout of the project
 
@@ -123,6 +125,7 @@ no Tcl interface.
 | `layout/` | The Magic Tcl script that draws and extracts the OTA, and the picture script. |
 | `bench/` | ngspice testbenches, the Tcl post scripts that measure loop gain and judge chips, the crossing runner, and the generators of the chip sources and of the time-step marks that the chips benches include. |
 | `signoff/` | `cadbas.toml` (kind models), `cadbas_ota.toml` (kind analog, the drawn OTA), the locked `cadbas.limits.toml` and `pending`. |
+| `flow/` | The OpenROAD flow's configuration and constraints for the chip recovery logic, and the script that runs the flow and reads its reports. |
 | `crossings/` | The configuration that adds the four crossing corners to `cadbas.toml`. |
 | `tests/` | tcltest tests of the measurement code, with their inputs in `tests/cases/` and the deliberate-bug patches of the planted faults in `tests/faults/`. |
 | `doc/` | The design review table, the design failures, the crossing runs and the layout picture. |
