@@ -51,3 +51,7 @@ clean:
 MODEL_RUN ?= build/signoff/cadbas/spec/model/tt
 error-rate:
 	$(TCLSH) model/error_rate.tcl --corner $(MODEL_RUN)/corner.svh --out doc/error_rate.txt
+
+.PHONY: flow
+flow:
+	$(TCLSH) flow/flow.tcl
