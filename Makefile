@@ -7,7 +7,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: all sources layout picture test signoff crossings error-rate clean
+.PHONY: all sources layout picture test signoff crossings error-rate offsets clean
 
 all: sources layout
 	signoff sim $(CONFIG) chips --corner $(CORNER) --samples 0 | grep -E '^chips |chip_errors|idd_ua|margin_mv|kick_mv'
@@ -51,6 +51,11 @@ clean:
 MODEL_RUN ?= build/signoff/cadbas/spec/model/tt
 error-rate:
 	$(TCLSH) model/error_rate.tcl --corner $(MODEL_RUN)/corner.svh --out doc/error_rate.txt
+
+# The slicer offset distribution from 100 fixed-seed samples at tt, about 40 minutes of ngspice.
+offsets: sources layout
+	signoff sim $(CONFIG) slicer_os --corner tt --samples 100 --out build/offsets >build/offsets.log
+	$(TCLSH) bench/offsets.tcl build/offsets/spec/slicer_os doc/slicer_offsets.txt
 
 .PHONY: flow
 flow:

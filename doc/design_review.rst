@@ -111,8 +111,8 @@ Review of the first cut
 
 The first cut met every transistor row on the schematic at the three corners. Its netlists and
 waveforms were then read, and runs beyond the rows showed the three faults F1 to F3. A reading of
-the plan for start-up, layout, model and logic added N1 to N3, each checked against the circuit
-in the same way.
+the plan for start-up, layout, model and logic added N1 to N5, each checked against the circuit
+or the logic in the same way.
 
 .. list-table::
    :header-rows: 1
@@ -183,6 +183,33 @@ in the same way.
        Magic gives each input well 16.4 fF to the substrate, which the project's extraction
        leaves to the diode cell.
      - ``op`` rows at every corner on the extraction; ``rebuilt`` of ``cadbas_ota.toml``.
+   * - N4
+     - The model bench cannot reach its inputs or its records within CI. Benches share no results,
+       so the 3-sigma slicer offset must be typed in or measured again from 30 samples (about 10
+       minutes a corner), and a 10^5-chip record at a 1 us step is 5 x 10^7 steps, with five such
+       records a corner and the model fault running them again.
+     - medium
+     - The model steps eight times a clock period (15.6 us) with every pole discretised exactly
+       for a held input, and its noise is a seeded normal source sized from the .noise density.
+       The bench measures the stage gains and corners, the averager, the slicer's systematic
+       offset, kick and decision time at each corner, and types in the 3-sigma offset with its
+       run named. The 1e-3 level comes from the mean of Q(margin/sigma) over noiseless records,
+       beside the count of a seeded 10^5-chip record at 0.5 mV. The bench takes about 2 minutes
+       a corner on up to three threads (``signoff sim`` at tt).
+     - ``model`` rows ``model_agreement``, ``model_gain`` and the stretch row ``sensitivity`` at
+       every corner; ``tests/model.test``.
+   * - N5
+     - Sampling chip on the falling clock edge races the slicer. chip changes 0.19 us after the
+       edge at ff_hot and several us after it at ss_cold, so a register on that edge takes the
+       new decision at one corner and the old one at another, and Icarus hides the race when the
+       model changes chip at the edge.
+     - medium
+     - The chip recovery logic samples chip on the rising edge, 62.5 us after the decision, which
+       leaves at least 42 us once the 20 us decision limit has passed. The model delays chip by
+       its corner's decision time. The flow constrains chip from the falling edge (20 us latest,
+       0.19 us earliest).
+     - ``logic`` row ``logic_bench`` with decision times of 0.2 and 20 us; ``flow`` rows
+       ``flow_setup_slack`` and ``flow_hold_slack``.
 
 Review of the start-up change
 -----------------------------
