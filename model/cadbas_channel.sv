@@ -2,23 +2,25 @@
 `timescale 1ns/1ps
 
 module cadbas_channel #(
+    // Defaults are the typical corner's, from the model bench at tt (signoff sim of commit 5a29698).
+
     // CHANNEL
-    parameter real gain1_db = 20.0,         // stage 1 midband gain from the detector source
-    parameter real f_low1_hz = 10.0,        // stage 1 high-pass corner
-    parameter real f_high1_hz = 15.0e3,     // stage 1 low-pass corner
-    parameter real gain2_db = 20.0,         // stage 2 midband gain
-    parameter real f_low2_hz = 10.0,        // stage 2 high-pass corner
-    parameter real f_high2_hz = 15.0e3,     // stage 2 low-pass corner
-    parameter real noise_nv_rthz = 600.0,   // input-referred density, .noise estimate
+    parameter real gain1_db = 20.009,       // stage 1 midband gain from the detector source
+    parameter real f_low1_hz = 19.895,      // stage 1 high-pass corner
+    parameter real f_high1_hz = 13455.0,    // stage 1 low-pass corner
+    parameter real gain2_db = 20.003,       // stage 2 midband gain
+    parameter real f_low2_hz = 7.6768,      // stage 2 high-pass corner
+    parameter real f_high2_hz = 23305.0,    // stage 2 low-pass corner
+    parameter real noise_nv_rthz = 680.92,  // input-referred density, .noise estimate
 
     // AVERAGER
-    parameter real avg_tau_ms = 2.0,        // small-signal time constant
-    parameter real avg_shift_mv = 1.0,      // shift under a 0/100 mV square at out
+    parameter real avg_tau_ms = 1.5961,     // small-signal time constant
+    parameter real avg_shift_mv = 1.1895,   // shift under a 0/100 mV square at out
 
     // SLICER
-    parameter real offset_mv = 0.0,         // input offset, out - avg at which it flips
-    parameter real kick_mv = 1.0,           // disturbance of out - avg during a decision
-    parameter real t_decide_us = 5.0,       // falling clk edge to chip
+    parameter real offset_mv = -0.014649,   // input offset, out - avg at which it flips
+    parameter real kick_mv = 0.23233,       // disturbance of out - avg during a decision
+    parameter real t_decide_us = 0.37056,   // falling clk edge to chip
 
     // SIMULATION
     parameter real step_us = 15.625,        // eight steps a clock period
