@@ -54,4 +54,7 @@ test offsets-empty "a folder with no samples fails" -body {
     refused [run_script $script [makeDirectory offsets_empty] [file join [temporaryDirectory] empty.txt]]
 } -result {1 {} 1}
 
+foreach name {offsets.txt order.txt garbled.txt empty.txt} {
+    file delete [file join [temporaryDirectory] $name]
+}
 cleanupTests
