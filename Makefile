@@ -3,11 +3,14 @@ CORNER ?= tt
 TCLSH ?= tclsh
 MAGIC ?= magic
 PYTHON_EXE ?= python3
+RUN ?= build/signoff/cadbas
+CHIPS_CORNER ?= ss_cold
+ERROR_RATE ?= doc/error_rate.txt
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: all sources layout picture test signoff crossings clean
+.PHONY: all sources layout picture test signoff crossings plots clean
 
 all: sources layout
 	signoff sim $(CONFIG) chips --corner $(CORNER) --samples 0 | grep -E '^chips |chip_errors|idd_ua|margin_mv|kick_mv'
@@ -41,6 +44,11 @@ signoff: sources layout
 
 crossings: sources layout
 	$(TCLSH) bench/crossings.tcl --jobs 2
+
+# DATASHEET PLOTS
+# Reads a finished run, so it does not depend on signoff.
+plots:
+	$(TCLSH) doc/plots.tcl --run $(RUN) --chips-corner $(CHIPS_CORNER) --error-rate $(ERROR_RATE) --out doc
 
 clean:
 	rm -rf build spec

@@ -28,5 +28,10 @@ meas ac gain_1k_db find gain at=1k
 let edge = gain - gain_1k_db + 3
 meas ac f_low_hz when edge=0 rise=1
 meas ac f_high_hz when edge=0 fall=last
+
+* gain curve for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata gain.txt vdb(out)
 .endc
 .end

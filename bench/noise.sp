@@ -31,5 +31,10 @@ print vn_uv
 * each device's share, integrated and referred to the output, for the datasheet
 set wr_vecnames
 wrdata shares.txt all
+
+* input-referred density for the datasheet
+setplot noise1
+set wr_singlescale
+wrdata inoise.txt inoise_spectrum
 .endc
 .end

@@ -402,8 +402,10 @@ test tian-1.6 {phase is anchored at the first point near 0 degrees, not at the f
          {*}[judged [run_tian {*}$files] $answer]
 } -result {2 1 1 1 0 {ugf_hz pm_deg pm_min_deg gm_db dc_loop_db} ok ok ok ok ok}
 
+# The folder exists but holds no probe files, because the script writes its loop gain there.
 test tian-1.7 {absolute paths are read as given} -body {
     set env(SIGNOFF_DIR) [file join $scratch nowhere]
+    file mkdir $env(SIGNOFF_DIR)
     set result [run_tian {*}[lmap name $plain_files {file join $scratch $name}]]
     set env(SIGNOFF_DIR) $scratch
     judged $result $plain_answer
@@ -415,6 +417,36 @@ test tian-1.8 {phase is anchored where |T| exceeds 1, not far above crossover} -
     list [llength [dict get $answer unity]] [expr {[lag_loop phase 1] < -45}] \
          [expr {[lag_loop phase 10e6] < -360}] {*}[judged [run_tian {*}$files] $answer]
 } -result {1 1 1 0 {ugf_hz pm_deg pm_min_deg gm_db dc_loop_db} ok ok ok ok ok}
+
+# LOOP GAIN FILE
+
+proc loop_gain_rows {} {
+    set channel [open [file join $::scratch loop_gain.txt] r]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    list [lrange $lines 0 1] [lrange $lines 2 end]
+}
+
+test tian-1.9 {loop gain is written in the run folder, in dB and unwrapped degrees} -body {
+    file delete [file join $scratch loop_gain.txt]
+    set result [run_tian {*}$plain_files]
+    lassign [loop_gain_rows] header rows
+    set frequencies {}
+    set worst_db 0.0
+    set worst_deg 0.0
+    foreach row $rows {
+        lassign $row frequency db degrees
+        lappend frequencies $frequency
+        set expected_db [expr {20*log10([two_pole_loop 1.0 $delay magnitude $frequency])}]
+        set expected_deg [two_pole_loop 1.0 $delay phase $frequency]
+        set worst_db [expr {max($worst_db, abs($db - $expected_db))}]
+        set worst_deg [expr {max($worst_deg, abs($degrees - $expected_deg))}]
+    }
+    list [dict get $result status] [lindex $header 1] [llength $rows] \
+         [near [lindex $frequencies 0] 10 1e-6] [near [lindex $frequencies end] 10e6 1e-1] \
+         [near [lindex $rows 0 1] 59.957 0.005] [near [lindex $rows end 2] -539.43 0.05] \
+         [expr {$worst_db < 0.01}] [expr {$worst_deg < 0.1}]
+} -result {0 {# frequency_hz magnitude_db phase_deg} 1201 ok ok ok ok 1 1}
 
 # ORIENTATION
 

@@ -104,6 +104,7 @@ LVS and its extraction (verdict SIGNOFF PASS, 19,325 um2):
 | `make layout` | Draws the OTA with Magic into build/gds, writes its extraction and the input-well diode cell into build/layout. |
 | `make picture` | Writes doc/cadbas_ota_layout.png from the built GDS. |
 | `make crossings` | Runs each block's shortest bench and the whole circuit at the four crossings outside CI and writes doc/crossings.rst. |
+| `make plots RUN=build/signoff/cadbas` | Draws the datasheet plots into doc/ from a finished run (default build/signoff/cadbas) and doc/error_rate.txt, and fails on any missing input. |
 
 `signoff` is a required tool. It runs every bench at the locked corners, holds each figure to
 the specification's limits and prints a verdict as its last line. Only a last line of
@@ -113,7 +114,7 @@ list of everything that is not met or not built yet.
 
 Tools used: ngspice, Magic, Tcl 8.6 with tcltest, make and signoff, with the SKY130 PDK under
 `$PDK_ROOT`. `make picture` uses the klayout Python module of `$PYTHON_EXE`, because KLayout has
-no Tcl interface.
+no Tcl interface. `make plots` and its test use gnuplot (Debian package gnuplot-nox).
 
 ## Layout of the project
 
@@ -125,4 +126,4 @@ no Tcl interface.
 | `signoff/` | `cadbas.toml` (kind models), `cadbas_ota.toml` (kind analog, the drawn OTA), the locked `cadbas.limits.toml` and `pending`. |
 | `crossings/` | The configuration that adds the four crossing corners to `cadbas.toml`. |
 | `tests/` | tcltest tests of the measurement code, with their inputs in `tests/cases/` and the deliberate-bug patches of the planted faults in `tests/faults/`. |
-| `doc/` | The design review table, the design failures, the crossing runs and the layout picture. |
+| `doc/` | The design review table, the design failures, the crossing runs, the layout picture and the script of the datasheet plots. |
