@@ -105,6 +105,7 @@ LVS and its extraction (verdict SIGNOFF PASS, 19,325 um2):
 | `make picture` | Writes doc/cadbas_ota_layout.png from the built GDS. |
 | `make crossings` | Runs each block's shortest bench and the whole circuit at the four crossings outside CI and writes doc/crossings.rst. |
 | `make flow` | Takes the chip recovery logic through the stock OpenROAD flow into build/flow and prints its routing violations, the setup slack at ss and the hold slack at ff. |
+| `make plots RUN=build/signoff/cadbas` | Draws the datasheet plots into doc/ from a finished run (default build/signoff/cadbas) and doc/error_rate.txt, and fails on any missing input. |
 
 `signoff` is a required tool. It runs every bench at the locked corners, holds each figure to
 the specification's limits and prints a verdict as its last line. Only a last line of
@@ -113,9 +114,10 @@ test`, runs `signoff run` on every configuration in `signoff/` and prints `signo
 list of everything that is not met or not built yet.
 
 Tools used: ngspice, Magic, Tcl 8.6 with tcltest, make and signoff, with the SKY130 PDK under
-`$PDK_ROOT`. `make flow` also needs OpenROAD-flow-scripts under `$FLOW_HOME`, with its Yosys,
-OpenROAD, OpenSTA and KLayout. `make picture` uses the klayout Python module of `$PYTHON_EXE`,
-because KLayout has no Tcl interface.
+`$PDK_ROOT`. The model and logic benches use Icarus Verilog. `make flow` and the flow bench
+need OpenROAD-flow-scripts under `$FLOW_HOME`, with its Yosys, OpenROAD, OpenSTA and KLayout.
+`make picture` uses the klayout Python module of `$PYTHON_EXE`, because KLayout has no Tcl
+interface. `make plots` and its test use gnuplot (Debian package gnuplot-nox).
 
 ## Layout of the project
 
@@ -128,4 +130,4 @@ because KLayout has no Tcl interface.
 | `flow/` | The OpenROAD flow's configuration and constraints for the chip recovery logic, and the script that runs the flow and reads its reports. |
 | `crossings/` | The configuration that adds the four crossing corners to `cadbas.toml`. |
 | `tests/` | tcltest tests of the measurement code, with their inputs in `tests/cases/` and the deliberate-bug patches of the planted faults in `tests/faults/`. |
-| `doc/` | The design review table, the design failures, the crossing runs and the layout picture. |
+| `doc/` | The design review table, the design failures, the crossing runs, the layout picture and the script of the datasheet plots. |
