@@ -14,6 +14,7 @@ module cadbas_chiprx (
     logic [3:0] taps;          // samples, newest in bit 0
     logic [1:0] phase;         // index within the chip of the newest sample
     logic [7:0] history;       // recovered chips, newest in bit 0
+    logic [7:0] unanimous;     // chips whose three votes agreed, newest in bit 0
 
     // SAMPLING
     // The slicer decides after the falling edge, and its chip has settled within 20 us at every
@@ -47,23 +48,31 @@ module cadbas_chiprx (
     logic [1:0] ones;
     logic       vote_now;
     logic       decided;
+    logic       agreed;
     assign ones = 2'(taps[0]) + 2'(taps[1]) + 2'(taps[2]);
     assign decided = ones >= 2'(VOTE);
+    assign agreed = ones == 2'd0 || ones == 2'd3;
     assign vote_now = phase == 2'd2 && !edge_seen;
 
     // OUTPUTS
+    // With the carrier off the slicer decides on noise, and about one chip window in 256 spells
+    // the preamble. The flag therefore also needs all three votes to agree in the last seven
+    // preamble chips, which noise gives about once in 4^7 windows. The first chip is left out
+    // because it is voted before the first chip edge has aligned the samples.
     always_ff @(posedge clk) begin
         if (rst) begin
             chip <= 1'b0;
             chip_strobe <= 1'b0;
             history <= 8'h00;
+            unanimous <= 8'h00;
             preamble <= 1'b0;
         end else begin
             chip_strobe <= vote_now;
             if (vote_now) begin
                 chip <= decided;
                 history <= {history[6:0], decided};
-                if ({history[6:0], decided} == PREAMBLE) begin
+                unanimous <= {unanimous[6:0], agreed};
+                if ({history[6:0], decided} == PREAMBLE && {unanimous[5:0], agreed} == 7'h7f) begin
                     preamble <= 1'b1;
                 end
             end

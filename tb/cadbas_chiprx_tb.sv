@@ -123,9 +123,10 @@ module cadbas_chiprx_tb #(
 
     // CHECKING
     // A strobe is seen at the falling edge 0.5 to 0.625 ms after its chip's start, whichever of
-    // the samples the alignment votes on, so half a chip earlier maps it to that chip.
-    // The flag rises an even number of chips early when the idle decisions happen to end in 10, so
-    // every strobe from the flag on is checked, preamble chips included.
+    // the samples the alignment votes on, so half a chip earlier maps it to that chip. The flag
+    // may rise two chips early, when the last idle decisions happen to read 10 and the
+    // alternating preamble continues them, so every strobe from the flag on is checked, preamble
+    // chips included. A flag during idle is a failure.
     int strobes [CHIPS];
     int failures = 0;
 

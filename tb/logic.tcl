@@ -113,6 +113,11 @@ proc main {} {
         puts "$name: failures $count"
         lappend outputs $output
     }
+    lappend outputs [simulate $folder idle [list $rtl $model [file join $root tb cadbas_chiprx_idle.sv]] {}]
+    if {[catch {figure [lindex $outputs end] failures} count]} {
+        error "idle: $count"
+    }
+    puts "idle: failures $count"
     set failures [total $outputs failures]
 
     set output [simulate $folder reset [list $rtl $reset] {}]

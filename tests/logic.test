@@ -114,7 +114,7 @@ test logic-3.4 {reset test that prints no figure stops the run} -body {
 test logic-3.5 {summed cases and the reset figure printed last} -body {
     lassign [run_with [fake_tools counting $compiled {echo failures = 2; echo unknown_outputs = 3}]] status output errors
     list $status [lrange [split $output \n] end-1 end] $errors
-} -result {0 {{failures = 12} {unknown_outputs = 3}} {}}
+} -result {0 {{failures = 14} {unknown_outputs = 3}} {}}
 
 # MISSING TOOL
 
