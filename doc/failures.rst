@@ -211,6 +211,23 @@ ngspice run by hand on a deck that ``signoff sim`` wrote gave the stage element 
 ``pr_iv`` gives 18.5 GOhm, because the start-up file that sets ``ngbehavior=hsa`` was left out.
 Every hand run now carries that file, and the start-up figures above come from such runs only.
 
+Logic
+-----
+
+Preamble flag raised by idle decisions
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With the carrier off, the slicer decides on the channel's noise (8.6 mV at the slicer against a
+threshold within 0.3 mV of zero at tt, model), so the recovered chips are random and about one
+window of eight in 256 reads 10101010. The first chip recovery logic raised its preamble flag
+24.4 ms into a 4 s idle record of the model at tt, and in the logic bench the flag rose two
+chips early in 9 of 20 seeds with the centred clock.
+
+Fix: the flag also needs all three votes to agree in the last seven chips of the pattern,
+which random decisions give about once in 4^7 windows. The idle case of the logic bench (4 s,
+no flag allowed) now passes, and 20 seeds of each interference case with both decision times
+give no failure. The flag can still rise two chips early when the last idle decisions read 10,
+so the bench checks every chip from the flag on.
+
 Measurement code
 ----------------
 
@@ -244,9 +261,11 @@ to the generator's.
 Scratch folder of a test removed a project folder
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 Run on its own from the project's root, a tcltest file makes the root its scratch folder, and
-its cleanup removed ``crossings/``, whose name matched the test's scratch folder. The crossings
-test now uses a scratch name that no project folder has. ``make test`` was never affected,
-because ``tests/run.tcl`` gives every file its own temporary folder.
+its cleanup removed ``crossings/``, whose name matched the test's scratch folder. The same
+happened to ``model/`` and ``flow/`` when their tests were first run by hand, and both folders
+were written again from the run folders and the session's record. Every test now uses a
+scratch name that no project folder has. ``make test`` was never affected, because
+``tests/run.tcl`` gives every file its own temporary folder.
 
 Bench slips
 ~~~~~~~~~~~

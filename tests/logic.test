@@ -83,7 +83,7 @@ proc fake_tools {name compiler simulator} {
 proc run_with {folder} {
     set path $::env(PATH)
     set ::env(PATH) $folder
-    set ::env(SIGNOFF_DIR) [makeDirectory build]
+    set ::env(SIGNOFF_DIR) [makeDirectory logic_runs]
     set result [run_script $::script]
     set ::env(PATH) $path
     unset ::env(SIGNOFF_DIR)
@@ -120,8 +120,8 @@ test logic-3.5 {summed cases and the reset figure printed last} -body {
 
 test logic-4.1 {missing simulator fails with no figures} -body {
     set path $env(PATH)
-    set env(PATH) [makeDirectory empty]
-    set env(SIGNOFF_DIR) [makeDirectory build]
+    set env(PATH) [makeDirectory logic_empty_path]
+    set env(SIGNOFF_DIR) [makeDirectory logic_runs]
     set result [run_script $script]
     set env(PATH) $path
     unset env(SIGNOFF_DIR)
