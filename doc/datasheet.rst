@@ -1,0 +1,630 @@
+CADBAS datasheet
+================
+
+CADBAS is the baseband amplifier and data slicer of a 0.6 V wake-up receiver on SKY130. It
+takes the envelope detector's on-off keyed output, amplifies it by 40 dB in two AC-coupled
+capacitive-feedback stages built on bulk-driven OTAs, sets a slicing threshold with a
+pseudo-resistor averager and slices Manchester chips with a PMOS-input StrongARM comparator
+clocked at 8 kHz. Data arrive at 1 kbit/s, so a chip lasts 0.5 ms and gets four slicer
+decisions. A chip recovery block in the 1.8 V digital domain aligns on the chip edges, votes
+over three of the four decisions of each chip and flags the preamble. A real-number
+SystemVerilog model of the channel stands in for the transistors in the chip's simulations.
+
+::
+
+ detector --100k--+-- in --|Cin1|--+--[OTA1]--+--|Cin2|--+--[OTA2]--+-- out -------+----> slicer inp
+ (bench)          5p               +--|Cf1|---+          +--|Cf2|---+              |
+                                   +--PR1-----+          +--PR2-----+              +--PRa--+-- avg --> slicer inn
+                           vcm --> both + inputs                                           Ca
+ iref --> bias --> OTA biases, pair gate replica, PR leg currents, vcm     clk --> slicer --> SR latch --> chip
+ rst --> gate of PR1, PR2 and PRa pulled to vss while high
+                                   chip --> level shifter (future) --> cadbas_chiprx --> chip, chip_strobe, preamble
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 74
+
+   * - Pin
+     - Direction
+     - Description
+   * - vdd, vss
+     - supply
+     - 0.54 to 0.66 V
+   * - in
+     - input
+     - Detector output, through the detector's own 100 kOhm and 5 pF
+   * - iref
+     - input
+     - 50 nA reference current, sunk by the IP from vdd
+   * - clk
+     - input
+     - 8 kHz slicer clock at vdd level. Low is evaluate.
+   * - rst
+     - input
+     - Start-up reset at vdd level, high from the supply ramp for at least 9 ms, low in use
+   * - chip
+     - output
+     - Sliced chip, held by the SR latch. It changes after the falling clock edge, within the
+       slicer's decision time.
+
+The chip recovery block ``cadbas_chiprx`` sits in the 1.8 V digital domain behind a level
+shifter, which is not part of this release.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 74
+
+   * - Pin
+     - Direction
+     - Description
+   * - clk
+     - input
+     - The slicer clock, shifted to 1.8 V. Every register takes its rising edge.
+   * - rst
+     - input
+     - Synchronous reset, active high
+   * - chip_in
+     - input
+     - The slicer's chip, shifted to 1.8 V
+   * - chip
+     - output
+     - Recovered chip, the vote of three samples
+   * - chip_strobe
+     - output
+     - High for one clock with each new chip
+   * - preamble
+     - output
+     - Set once the chips 10101010 have been recovered with agreeing votes, cleared by rst
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Condition
+     - Value
+     - Note
+   * - Supply
+     - 0.54 to 0.66 V
+     - 0.6 V typical
+   * - Temperature
+     - 0 to 70 C
+     -
+   * - Reference current
+     - 50 nA
+     - into iref from the chip's reference
+   * - Clock
+     - 8 kHz, 50 % duty
+     - at vdd level, through 10 kOhm in the benches
+   * - Input
+     - on-off keyed envelope, 1 kbit/s Manchester
+     - 0.5 ms chips, 1 is the chips 10
+   * - Source
+     - 100 kOhm and 5 pF
+     - the detector's output impedance
+
+The three corners are tt (0.6 V, 27 C), ss_cold (slow process, 0.54 V, 0 C) and ff_hot (fast
+process, 0.66 V, 70 C), with the passives at their matching corners.
+
+Start-up
+--------
+
+The operating points of the summing nodes and of the threshold are set through pseudo-resistors
+that carry a few pA once balanced, so from a cold supply the 11 pF summing nodes would need about
+a second. While rst is high, the gate of every pseudo-resistor is pulled to vss and the elements
+carry tens of pA to nA. The sequence is:
+
+1. Ramp vdd and start iref. rst must be high from the start of the ramp.
+2. Hold rst high for at least 9 ms, then pull it low.
+3. The first chips may arrive 10 ms after the supply. The slicer then slices them without
+   error at every corner (bench ``startup``).
+4. Reset ``cadbas_chiprx`` for at least one clock once its supply is up. Its outputs are known
+   from the first clock after reset (bench ``logic``, reset test).
+
+When rst falls, out steps by 25.6 mV at tt, 25.3 mV at ss_cold and -80.6 mV at ff_hot, and stage
+1's summing node settles within 5 mV by 0.15, 1.08 and 9.12 ms after the supply
+(``startup``, same run as the results below). The step costs start-up margin, which stands in
+the open items.
+
+Results
+-------
+
+The table is spec/table.md of ``signoff run signoff/cadbas.toml`` as ``.ci/run`` ran it on a
+fresh clone of commit 54c7841 on 2026-12-25 (verdict SIGNOFF PASS), at the three corners.
+"extracted" marks a bench that simulates the OTA as extracted from its drawn layout in both
+stages, with every other block as its schematic with estimated junctions and wire loads.
+"schematic" marks a bench with no OTA in it, "model" the real-number model in Icarus with
+parameters from that corner's block simulations, "RTL" the logic in Icarus and "routed" the
+logic after the OpenROAD flow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 10 6 12 8
+
+   * - Row
+     - Limit
+     - Worst
+     - Unit
+     - Where
+     - From
+   * - OTA DC gain into 2 pF, extracted
+     - at least 60
+     - 68.747
+     - dB
+     - ss_cold
+     - extracted
+   * - Stage 1 loop-gain crossover, extracted
+     - at least 10000
+     - 16677
+     - Hz
+     - ss_cold
+     - extracted
+   * - Stage 1 phase margin, extracted
+     - at least 50
+     - 70.083
+     - deg
+     - ss_cold
+     - extracted
+   * - Stage 2 loop-gain crossover, extracted
+     - at least 10000
+     - 17546
+     - Hz
+     - tt
+     - extracted
+   * - Stage 2 phase margin, extracted
+     - at least 50
+     - 100.65
+     - deg
+     - ss_cold
+     - extracted
+   * - Channel gain at 1 kHz
+     - at least 38, at most 42
+     - 39.921
+     - dB
+     - ss_cold
+     - extracted
+   * - Channel lower -3 dB point
+     - at most 200
+     - 32.834
+     - Hz
+     - ff_hot
+     - extracted
+   * - Channel upper -3 dB point
+     - at least 4000
+     - 9793.4
+     - Hz
+     - ss_cold
+     - extracted
+   * - Slicer offset sigma, no trim, schematic
+     - at most 6
+     - 1.5149
+     - mV
+     - tt, sigma of 30 samples
+     - schematic
+   * - Chip errors in 32 chips after the preamble at 1 mV, typical
+     - at most 0
+     - 0
+     -
+     - tt
+     - extracted
+   * - Chip errors in 32 chips after the preamble at 1 mV, every corner
+     - at most 0
+     - 0
+     -
+     - tt
+     - extracted
+   * - Supply current at 0.6 V, 27 C
+     - at most 4
+     - 2.0413
+     - uA
+     - tt
+     - extracted
+   * - Model channel gain at 1 kHz against the transistors, magnitude of the difference
+     - at most 1
+     - 0.00929
+     - dB
+     - tt
+     - model
+   * - Chip recovery self-checking bench failures
+     - at most 0
+     - 0
+     -
+     - one run
+     - RTL
+   * - Outputs unknown after reset
+     - at most 0
+     - 0
+     -
+     - one run
+     - RTL
+   * - Routing and DRC violations of the chip recovery block
+     - at most 0
+     - 0
+     -
+     - one run
+     - routed
+   * - Worst setup slack, slow corner, 5% derate
+     - at least 0
+     - 42500
+     - ns
+     - one run
+     - routed
+   * - Worst hold slack, fast corner, 5% derate
+     - at least 0
+     - 0.1714
+     - ns
+     - one run
+     - routed
+   * - Input-referred noise, 200 Hz to 4 kHz, .noise estimate (stretch, missed)
+     - at most 25
+     - 55.007
+     - uV
+     - ss_cold
+     - extracted
+   * - Chip error rate at 0.5 mV, slicer offset at 3 sigma, on the model (stretch, missed)
+     - at most 0.001
+     - 0.03014
+     -
+     - ss_cold
+     - model
+   * - Stage 1 gain margin, least over the phase crossings of -180 degrees
+     - at least 10
+     - 22.368
+     - dB
+     - ff_hot
+     - extracted
+   * - Stage 2 gain margin, least over the phase crossings of -180 degrees
+     - at least 10
+     - 18.261
+     - dB
+     - ff_hot
+     - extracted
+   * - Smallest source-drain voltage of the OTA's pMOS current sources, pair and the pseudo-resistor bias
+     - at least 100
+     - 177.44
+     - mV
+     - ss_cold
+     - extracted
+   * - Drain-source voltage of the nMOS copy under the pMOS master (vbp)
+     - at least 100
+     - 117.95
+     - mV
+     - ss_cold
+     - extracted
+   * - Source-drain voltage of the pair's tail
+     - at least 100
+     - 198.41
+     - mV
+     - ss_cold
+     - extracted
+   * - Pair source-well forward bias, larger of the two inputs
+     - at most 100
+     - 71.59
+     - mV
+     - ss_cold
+     - extracted
+   * - Pair source-well forward bias at 70 C
+     - at most 0
+     - -7.7954
+     - mV
+     - ff_hot
+     - extracted
+   * - vcm against vdd/2
+     - at least -15, at most 15
+     - -3.2033e-05
+     - mV
+     - ss_cold
+     - extracted
+   * - Net input well current over 0.3 kT/q / R of the feedback pseudo-resistor
+     - at most 1
+     - 0.89362
+     -
+     - ff_hot
+     - extracted
+   * - Stage pseudo-resistor, larger over smaller current at +/-100 mV
+     - at most 1.5
+     - 1.4831
+     -
+     - ff_hot
+     - schematic
+   * - Averager pseudo-resistor, larger over smaller current at +/-100 mV
+     - at most 1.5
+     - 1.22
+     -
+     - ss_cold
+     - schematic
+   * - Stage pseudo-resistor incremental resistance at zero bias
+     - at least 16, at most 200
+     - 18.525
+     - GOhm
+     - ff_hot
+     - schematic
+   * - Stage pseudo-resistor voltage at zero current, magnitude
+     - at most 7
+     - 0.55054
+     - mV
+     - ff_hot
+     - schematic
+   * - Averager threshold shift under the 0/100 mV square
+     - at least -5, at most 5
+     - 3.4125
+     - mV
+     - ss_cold
+     - schematic
+   * - Averager small-signal time constant
+     - at least 1, at most 4
+     - 1.3078
+     - ms
+     - ff_hot
+     - schematic
+   * - Averager threshold shift under the 0/100 mV square, 3 sigma of 30 fixed-seed samples
+     - at most 8
+     - 3.8971
+     - mV
+     - tt, 3sigma of 30 samples
+     - schematic
+   * - Smallest judged margin ``|out - avg|`` at the slicer, 1 mV input
+     - at least 15
+     - 34.369
+     - mV
+     - tt
+     - extracted
+   * - Change of out - avg from the evaluate edge to the decision, 1 mV input
+     - at most 3
+     - 1.7572
+     - mV
+     - ff_hot
+     - extracted
+   * - Slicer decision time with 1 mV overdrive at the channel's common mode
+     - at most 20
+     - 4.2226
+     - us
+     - ss_cold
+     - schematic
+   * - Chip errors from a cold supply, reset for 9 ms, preamble 10 ms after the supply, 32 chips at 1 mV
+     - at most 0
+     - 0
+     -
+     - tt
+     - extracted
+   * - Net junction current into each summing node over 0.3 kT/q / R of its pseudo-resistor, in place
+     - at most 1
+     - 0.84637
+     -
+     - ff_hot
+     - extracted
+   * - Chip errors in 32 chips at 1 mV, every one of 5 fixed-seed mismatch samples
+     - at most 0
+     - 0
+     -
+     - tt sample 1
+     - extracted
+   * - Smallest judged margin at the slicer, 1 mV input, every one of 5 fixed-seed mismatch samples
+     - at least 15
+     - 33.639
+     - mV
+     - tt sample 5
+     - extracted
+   * - Model channel gain at 1 kHz, from the stage gains of the transistors at the corner
+     - at least 38, at most 42
+     - 39.969
+     - dB
+     - tt
+     - model
+
+
+Every plot below is drawn by ``make plots`` from the run folders of the run named under Results,
+and names its run, bench and corner in its own caption line.
+
+Channel gain and bandwidth
+--------------------------
+
+Each stage is a 40-unit MIM input capacitor over a 4-unit feedback capacitor, 20 dB, with a
+pseudo-resistor across the feedback capacitor for the high-pass corner. The channel gives 39.9
+to 40.0 dB at 1 kHz, with its lower -3 dB point at 16 to 33 Hz and its upper one at 9.8 to 12.0
+kHz over the three corners. Both stages are stable by Tian's method on the extracted OTA, with at
+least 70 degrees of phase margin and 18 dB of gain margin.
+
+.. figure:: plot_channel_gain.png
+
+   Channel gain from the detector source to out at the three corners (``chan_ac``, extracted OTA).
+
+.. figure:: plot_loop_gain.png
+
+   Loop gain of both stages by Tian's method at tt, crossover and phase margin marked (``stb1``,
+   ``stb2``, extracted OTA).
+
+Noise
+-----
+
+ngspice has no periodic noise analysis, so the noise is a .noise estimate of the channel with the
+slicer held in reset, and the slicer's own clocked noise is left out. Integrated from 200 Hz to
+4 kHz, the input-referred noise is 42.0 uV at tt, 55.0 uV at ss_cold and 44.2 uV at ff_hot,
+against the specification's stretch row of 25 uV. At ss_cold about 39 uV of it comes from vcm,
+which the + inputs take unfiltered.
+
+.. figure:: plot_noise.png
+
+   Input-referred noise density at tt and ss_cold, .noise estimate (``noise``, extracted OTA).
+
+Slicer
+------
+
+The slicer decides on the falling clock edge. With 1 mV of overdrive at the channel's common mode
+it decides within 0.18 us at ff_hot, 0.37 us at tt and 4.22 us at ss_cold (``slicer_dt``,
+schematic). Its input offset with no trim has a sigma of 1.51 mV over 30 fixed-seed samples at
+tt (``slicer_os``, schematic). In the whole circuit at 1 mV the smallest margin at the decision
+is 34.4 mV and out - avg moves by at most 1.76 mV between the edge and the decision (``chips``).
+
+.. figure:: plot_chips.png
+
+   Whole circuit at ss_cold: out, avg, clk and chip around the judged chips (``chips``,
+   extracted OTA).
+
+.. figure:: plot_slicer_offset.png
+
+   Slicer input offset of 30 fixed-seed mismatch samples at tt (``slicer_os``, schematic).
+
+Over 100 fixed-seed samples at tt (``make offsets`` on the circuit of commit 54c7841, recorded in
+doc/slicer_offsets.txt) the sigma is 1.63 mV and the mean 0.016 mV. The model's 3-sigma offset,
+typed in from the 30 samples of the sign-off run, is therefore 7 % below the 4.90 mV of the
+longer record.
+
+Channel model
+-------------
+
+``model/cadbas_channel.sv`` is the channel for the chip's simulations. It follows the detector
+output ``vin_v`` through two stages, each one high-pass and one low-pass pole with its midband
+gain, an averager whose up and down rates give the measured time constant and threshold shift, and
+a slicer that compares out - avg with its offset on the falling clock edge. The kick, known only
+by its size, is added to the offset on the offset's side. chip changes by the corner's decision
+time after the edge. The model steps eight times a clock period, and every pole is discretised
+exactly for an input held over the step. Its input noise is a seeded normal source whose density
+is the .noise estimate spread evenly over 200 Hz to 4 kHz, so the model's error rates are
+estimates too.
+
+The bench ``model`` simulates the blocks at each corner, writes the parameters, runs the model in
+Icarus and compares its 1 kHz gain with the transistors'. The 3-sigma slicer offset (4.54 mV) is
+typed in from the ``slicer_os`` run at tt of the CI run on commit 126a345 and stands for every
+corner. Parameters and figures of the run named under Results:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Parameter or figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Stage 1 midband gain (dB)
+     - 20.01
+     - 19.96
+     - 20.03
+   * - Stage 1 high-pass, low-pass corner (Hz)
+     - 19.9, 13455
+     - 14.0, 16613
+     - 30.3, 16010
+   * - Stage 2 midband gain (dB)
+     - 20.00
+     - 19.99
+     - 20.01
+   * - Stage 2 high-pass, low-pass corner (Hz)
+     - 7.7, 23305
+     - 6.1, 20077
+     - 9.9, 25680
+   * - Input noise density, .noise estimate (nV/rtHz)
+     - 681
+     - 892
+     - 717
+   * - Averager time constant (ms), shift (mV)
+     - 1.60, 1.19
+     - 3.48, 3.41
+     - 1.31, 0.88
+   * - Slicer systematic offset (mV), kick (mV)
+     - -0.015, 0.23
+     - 0.015, 0.39
+     - -0.073, 1.35
+   * - Slicer decision time (us)
+     - 0.37
+     - 4.22
+     - 0.18
+   * - Model 1 kHz gain (dB), transistors (dB)
+     - 39.969, 39.978
+     - 39.915, 39.921
+     - 39.998, 40.013
+   * - Noise at the slicer, out - avg (mV rms)
+     - 8.56
+     - 11.63
+     - 9.70
+   * - Chip error rate at 0.5 mV, 10^5 seeded chips, worse sign of the 3-sigma offset
+     - 0.0099
+     - 0.030
+     - 0.024
+   * - The same, mean of Q(margin/sigma) over 5000 noiseless chips
+     - 0.014
+     - 0.035
+     - 0.032
+   * - Chip error rate at 1 mV, mean of Q(margin/sigma)
+     - 4.3e-5
+     - 2.9e-4
+     - 7.4e-4
+   * - Input level for a chip error rate of 1e-3 (mV)
+     - 0.75
+     - 0.89
+     - 0.97
+
+The stretch row of 1e-3 at 0.5 mV is missed at every corner. The 3-sigma offset and the kick
+take 4.8 mV of the 25 mV half swing at 0.5 mV at tt, and the noise at the slicer is 8.6 to 11.6
+mV, because the input noise is 1.7 to 2.2 times the stretch row's 25 uV. Over the levels of the
+record below, the Q estimate lies up to twice above the count between 0.5 and 0.8 mV and meets
+it at 1 mV (4.0e-5 both).
+
+.. figure:: plot_error_rate.png
+
+   Chip error rate of the model against input level at tt, counted over 10^5 seeded chips and
+   estimated by the mean of Q(margin/sigma), worse sign of the 3-sigma offset (``make
+   error-rate`` on the tt parameters of the run named under Results, recorded in
+   doc/error_rate.txt).
+
+Chip recovery logic
+-------------------
+
+``rtl/cadbas_chiprx.sv`` takes chip_in on the rising clock edge, 62.5 us after the slicer's
+decision. The slicer's chip has settled within its 20 us limit by then, so at least 42 us are
+left. Four samples fall in each 0.5 ms chip. A chip edge is a change between two pairs of equal
+samples, so a single wrong decision never moves the alignment, and the vote takes the majority
+of the first three samples after the edge. chip_strobe marks each new chip. The preamble flag
+needs the chips 10101010 with all three votes agreeing in the last seven of them. With the
+carrier off the slicer decides on noise, and without that condition about one window in 256
+would raise the flag. It can still rise two chips early when the last idle decisions read 10.
+
+The testbench runs the logic around the model with decision times of 0.2 and 20 us, with the
+clock's falling edges on the chip centres and half a period off them, on a pattern with runs of
+two, and with one decision inverted in every third data chip. It also holds the carrier off for
+4 s, in which no flag may rise. It gave 0 failures, and the reset test 0 unknown outputs.
+
+Through the stock OpenROAD flow on sky130hd (slow corner ss, 100 C, 1.60 V and fast corner ff,
+-40 C, 1.95 V, 5 % derate), the block is 115 cells with taps, 993 um2 of cells in a 60 um by
+60 um die, routed with no violation. chip_in is constrained from the falling edge, at most 20 us
+and at least 0.19 us after it. The worst setup slack is 42,500 ns at ss, which is the chip_in
+window, and the worst hold slack 0.17 ns at ff (``flow``). DRC beyond the router's own check and
+LVS of the routed block were not run.
+
+Changes from the published OTA
+------------------------------
+
+The OTA follows the bulk-driven two-stage design with hybrid cascode compensation of "A 0.5V,
+900uW CMOS OTA Using Bulk Driven and Hybrid Compensation Technique" (section 2), published for
+0.18 um at 0.5 V. We changed it as follows.
+
+- The supply is 0.6 V (0.54 to 0.66 V) in place of 0.5 V, because SKY130's thresholds are higher
+  than those of the published process. Even at 0.6 V the standard-threshold pFET carries only
+  about 22 fA a square at 0.4 V source-gate voltage at tt.
+- Every pFET is the low-threshold pfet_01v8_lvt, the bulk-driven pair included, for the same
+  reason.
+- Each input device sits in its own n-well, which is its input node, with the two inputs' wells
+  spaced apart. The well's capacitance to the substrate is counted at the stage as a diode cell
+  sized from the drawn wells.
+- The pair's gate comes from a replica so that the source-well forward bias stays within 100 mV
+  at every corner and vanishes when hot (-7.8 mV at ff_hot), because junction current there
+  would otherwise swamp the pseudo-resistors.
+
+The drawn OTA is 19,325 um2 and gives 68.7 to 74.4 dB of DC gain into 2 pF on its extraction.
+
+.. figure:: cadbas_ota_layout.png
+
+   The drawn OTA (``make picture``).
+
+Open items
+----------
+
+``signoff/pending`` lists what is not met. In short: with rst high at ff_hot both stages run a
+40 kHz limit cycle until release; at ss_cold stage 2 and avg have not reached their levels when
+rst falls; the + inputs take vcm's noise and half the supply ripple; the release step costs
+start-up margin; four crossing figures outside the locked corners are missed; and both stretch
+rows are missed.

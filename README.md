@@ -6,7 +6,10 @@ stages built on bulk-driven OTAs, sets a slicing threshold with a pseudo-resisto
 slices Manchester chips with a PMOS-input StrongARM comparator clocked at 8 kHz. Data arrive at
 1 kbit/s, so a chip lasts 0.5 ms and gets four slicer decisions. The circuit runs from 0.54 to
 0.66 V over 0 to 70 C and draws under 4 uA. The OTA is drawn in Magic, and both stages simulate
-its extraction.
+its extraction. A chip recovery block in SystemVerilog, for the 1.8 V digital domain behind a
+future level shifter, recovers the chips at four samples a chip and flags the preamble, and a
+real-number SystemVerilog model of the channel stands in for the transistors in the chip's
+simulations. The datasheet is doc/datasheet.rst.
 
 ```
  detector ──100k──┬── in ─┤Cin1├─┬─[OTA1]─┬─┤Cin2├─┬─[OTA2]─┬── out ─────────┬──────► slicer inp
@@ -32,15 +35,27 @@ The reset pulls the gate of every pseudo-resistor to vss, so the elements conduc
 nA instead of a few pA and bring the summing nodes, stage outputs and the threshold to their
 operating points. No start-up device sits on a summing node, out or avg.
 
+The chip recovery block `cadbas_chiprx` (rtl/cadbas_chiprx.sv) has these ports:
+
+| Port | Direction | Description |
+|---|---|---|
+| clk | input | The slicer clock at 1.8 V, every register takes its rising edge |
+| rst | input | Synchronous reset, active high |
+| chip_in | input | The slicer's chip at 1.8 V |
+| chip | output | Recovered chip, the majority of three samples |
+| chip_strobe | output | High for one clock with each new chip |
+| preamble | output | Set after the chips 10101010 with agreeing votes, cleared by rst |
+
 ## Results
 
 The first table is spec/table.md of `signoff run signoff/cadbas.toml` as `.ci/run` ran it on a
-fresh clone of commit 126a345 on 2026-12-25, at the three locked corners (verdict SIGNOFF OPEN).
+fresh clone of commit 54c7841 on 2026-12-25, at the three locked corners (verdict SIGNOFF PASS).
 In those runs the OTA in both stages, in `op` and in `ota_ac` is its extraction from the drawn
 layout, with the input-well diodes sized from the drawn wells, and every other block is its
 schematic with estimated junctions and wire loads. signoff words every row of this kind of
-configuration "on the schematic", also where the extracted OTA was simulated. Rows with no figure
-belong to the model, logic and flow, which are not built yet and stand in `signoff/pending`.
+configuration "on the schematic", also where the extracted OTA was simulated. The model rows
+come from the real-number model in Icarus with that corner's block simulations, the logic rows
+from Icarus and the flow rows from the routed block. Both stretch rows are missed.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -56,14 +71,14 @@ belong to the model, logic and flow, which are not built yet and stand in `signo
 | Chip errors in 32 chips after the preamble at 1 mV, typical | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Chip errors in 32 chips after the preamble at 1 mV, every corner | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Supply current at 0.6 V, 27 C | at most 4 | 2.0413 | uA | tt | 2.0413 | 2.0413 | met on the schematic |
-| Model channel gain at 1 kHz against the transistors, magnitude of the difference | at most 1 |  | dB |  |  |  | not measured |
-| Chip recovery self-checking bench failures | at most 0 |  |  |  |  |  | not measured |
-| Outputs unknown after reset | at most 0 |  |  |  |  |  | not measured |
-| Routing and DRC violations of the chip recovery block | at most 0 |  |  |  |  |  | not measured |
-| Worst setup slack, slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Model channel gain at 1 kHz against the transistors, magnitude of the difference | at most 1 | 0.00929 | dB | tt | 0.00929 | 0.00929 | met on the schematic |
+| Chip recovery self-checking bench failures | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Routing and DRC violations of the chip recovery block | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Worst setup slack, slow corner, 5% derate | at least 0 | 42500 | ns | tt | 42500 | 42500 | met |
+| Worst hold slack, fast corner, 5% derate | at least 0 | 0.1714 | ns | tt | 0.1714 | 0.1714 | met |
 | Input-referred noise, 200 Hz to 4 kHz, .noise estimate | at most 25 | 55.007 | uV | ss_cold | 41.975 | 55.007 | missed on the schematic (stretch) |
-| Chip error rate at 0.5 mV, slicer offset at 3 sigma, on the model | at most 0.001 |  |  |  |  |  | not measured (stretch) |
+| Chip error rate at 0.5 mV, slicer offset at 3 sigma, on the model | at most 0.001 | 0.03014 |  | ss_cold | 0.00993 | 0.03014 | missed on the schematic (stretch) |
 | Stage 1 gain margin, least over the phase crossings of -180 degrees | at least 10 | 22.368 | dB | ff_hot | 22.368 | 25.865 | met on the schematic |
 | Stage 2 gain margin, least over the phase crossings of -180 degrees | at least 10 | 18.261 | dB | ff_hot | 18.261 | 19.48 | met on the schematic |
 | Smallest source-drain voltage of the OTA's pMOS current sources, pair and the pseudo-resistor bias | at least 100 | 177.44 | mV | ss_cold | 177.44 | 244.81 | met on the schematic |
@@ -87,6 +102,7 @@ belong to the model, logic and flow, which are not built yet and stand in `signo
 | Net junction current into each summing node over 0.3 kT/q / R of its pseudo-resistor, in place | at most 1 | 0.84637 |  | ff_hot | 0.00013618 | 0.84637 | met on the schematic |
 | Chip errors in 32 chips at 1 mV, every one of 5 fixed-seed mismatch samples | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met on the schematic |
 | Smallest judged margin at the slicer, 1 mV input, every one of 5 fixed-seed mismatch samples | at least 15 | 33.639 | mV | tt sample 5 | 33.639 | 35.877 | met on the schematic |
+| Model channel gain at 1 kHz, from the stage gains of the transistors at the corner | at least 38, at most 42 | 39.969 | dB | tt | 39.969 | 39.969 | met on the schematic |
 
 The drawn OTA alone passes `signoff run signoff/cadbas_ota.toml` in the same CI run, with DRC,
 LVS and its extraction (verdict SIGNOFF PASS, 19,325 um2):
@@ -104,6 +120,8 @@ LVS and its extraction (verdict SIGNOFF PASS, 19,325 um2):
 | `make layout` | Draws the OTA with Magic into build/gds, writes its extraction and the input-well diode cell into build/layout. |
 | `make picture` | Writes doc/cadbas_ota_layout.png from the built GDS. |
 | `make crossings` | Runs each block's shortest bench and the whole circuit at the four crossings outside CI and writes doc/crossings.rst. |
+| `make error-rate` | Writes doc/error_rate.txt, the model's chip error rate at eight input levels on the parameters of one model run (default that of `signoff run` at tt), about 10 minutes. |
+| `make offsets` | Runs the slicer offset over 100 fixed-seed samples at tt and writes doc/slicer_offsets.txt. |
 | `make flow` | Takes the chip recovery logic through the stock OpenROAD flow into build/flow and prints its routing violations, the setup slack at ss and the hold slack at ff. |
 | `make plots RUN=build/signoff/cadbas` | Draws the datasheet plots into doc/ from a finished run (default build/signoff/cadbas) and doc/error_rate.txt, and fails on any missing input. |
 
@@ -127,6 +145,9 @@ interface. `make plots` and its test use gnuplot (Debian package gnuplot-nox).
 | `layout/` | The Magic Tcl script that draws and extracts the OTA, and the picture script. |
 | `bench/` | ngspice testbenches, the Tcl post scripts that measure loop gain and judge chips, the crossing runner, and the generators of the chip sources and of the time-step marks that the chips benches include. |
 | `signoff/` | `cadbas.toml` (kind models), `cadbas_ota.toml` (kind analog, the drawn OTA), the locked `cadbas.limits.toml` and `pending`. |
+| `model/` | The real-number channel model, its Icarus records, the model bench and the decks it adds to the block benches. |
+| `rtl/` | The chip recovery logic. |
+| `tb/` | The logic's testbenches around the model, its reset test and the logic bench. |
 | `flow/` | The OpenROAD flow's configuration and constraints for the chip recovery logic, and the script that runs the flow and reads its reports. |
 | `crossings/` | The configuration that adds the four crossing corners to `cadbas.toml`. |
 | `tests/` | tcltest tests of the measurement code, with their inputs in `tests/cases/` and the deliberate-bug patches of the planted faults in `tests/faults/`. |
