@@ -418,8 +418,8 @@ logic after the OpenROAD flow.
      - model
 
 
-Every plot below is drawn by ``make plots`` from the run folders of the run named under Results,
-and names its run, bench and corner in its own caption line.
+Every plot below is drawn by ``make plots`` from the run folders of the run named under Results
+(build/ci-54c7841 in the captions), and names its bench and corner in its own caption line.
 
 Channel gain and bandwidth
 --------------------------
@@ -463,8 +463,8 @@ is 34.4 mV and out - avg moves by at most 1.76 mV between the edge and the decis
 
 .. figure:: plot_chips.png
 
-   Whole circuit at ss_cold: out, avg, clk and chip around the judged chips (``chips``,
-   extracted OTA).
+   Whole circuit at tt, the corner of the smallest judged margin (34.4 mV): out, avg, clk and
+   chip around the first judged chips (``chips``, extracted OTA).
 
 .. figure:: plot_slicer_offset.png
 
