@@ -123,8 +123,9 @@ carry tens of pA to nA. The sequence is:
 2. Hold rst high for at least 9 ms, then pull it low.
 3. The first chips may arrive 10 ms after the supply. The slicer then slices them without
    error at every corner (bench ``startup``).
-4. Reset ``cadbas_chiprx`` for at least one clock once its supply is up. Its outputs are known
-   from the first clock after reset (bench ``logic``, reset test).
+4. Hold rst of ``cadbas_chiprx`` high over at least one rising clock edge once its supply is
+   up. Every register is reset on that edge, and the reset test (four edges, bench ``logic``)
+   finds no unknown output after it.
 
 When rst falls, out steps by 25.6 mV at tt, 25.3 mV at ss_cold and -80.6 mV at ff_hot, and stage
 1's summing node settles within 5 mV by 0.15, 1.08 and 9.12 ms after the supply
@@ -446,7 +447,7 @@ ngspice has no periodic noise analysis, so the noise is a .noise estimate of the
 slicer held in reset, and the slicer's own clocked noise is left out. Integrated from 200 Hz to
 4 kHz, the input-referred noise is 42.0 uV at tt, 55.0 uV at ss_cold and 44.2 uV at ff_hot,
 against the specification's stretch row of 25 uV. At ss_cold about 39 uV of it comes from vcm,
-which the + inputs take unfiltered.
+which the + inputs take unfiltered (design review, C3).
 
 .. figure:: plot_noise.png
 
@@ -549,11 +550,11 @@ corner. Parameters and figures of the run named under Results:
      - 0.014
      - 0.035
      - 0.032
-   * - Chip error rate at 1 mV, mean of Q(margin/sigma)
+   * - Chip error rate at 1 mV, mean of Q(margin/sigma) over 2000 noiseless chips
      - 4.3e-5
      - 2.9e-4
      - 7.4e-4
-   * - Input level for a chip error rate of 1e-3 (mV)
+   * - Input level for a chip error rate of 1e-3 by the same estimate (mV)
      - 0.75
      - 0.89
      - 0.97
