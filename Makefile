@@ -63,7 +63,7 @@ error-rate:
 # The slicer offset distribution from 100 fixed-seed samples at tt, about 40 minutes of ngspice.
 offsets: sources layout
 	signoff sim $(CONFIG) slicer_os --corner tt --samples 100 --out build/offsets >build/offsets.log
-	$(TCLSH) bench/offsets.tcl build/offsets/spec/slicer_os doc/slicer_offsets.txt
+	$(TCLSH) bench/offsets.tcl build/offsets/spec/slicer_os doc/slicer_offsets.txt 100
 
 .PHONY: flow
 flow:

@@ -142,6 +142,7 @@ stages, with every other block as its schematic with estimated junctions and wir
 "schematic" marks a bench with no OTA in it, "model" the real-number model in Icarus with
 parameters from that corner's block simulations, "RTL" the logic in Icarus and "routed" the
 logic after the OpenROAD flow.
+Every figure in the sections below comes from the same run unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -593,8 +594,11 @@ Through the stock OpenROAD flow on sky130hd (slow corner ss, 100 C, 1.60 V and f
 -40 C, 1.95 V, 5 % derate), the block is 115 cells with taps, 993 um2 of cells in a 60 um by
 60 um die, routed with no violation. chip_in is constrained from the falling edge, at most 20 us
 and at least 0.19 us after it. The worst setup slack is 42,500 ns at ss, which is the chip_in
-window, and the worst hold slack 0.17 ns at ff (``flow``). DRC beyond the router's own check and
-LVS of the routed block were not run.
+window, and the worst hold slack 0.17 ns at ff (``flow``). In that run the violations were the
+router's own DRC and antenna counts. The flow bench now also runs the kit's KLayout DRC deck on
+the final GDS through the flow's ``drc`` step, which found no error (``signoff sim`` of the flow
+bench at tt, with the change that added the step). LVS of the routed block is not run, because
+the flow's ``make lvs`` fails as installed.
 
 Changes from the published OTA
 ------------------------------
@@ -605,7 +609,7 @@ The OTA follows the bulk-driven two-stage design with hybrid cascode compensatio
 
 - The supply is 0.6 V (0.54 to 0.66 V) in place of 0.5 V, because SKY130's thresholds are higher
   than those of the published process. Even at 0.6 V the standard-threshold pFET carries only
-  about 22 fA a square at 0.4 V source-gate voltage at tt.
+  about 22 fA a square at 0.4 V source-gate voltage at tt (design review, R1).
 - Every pFET is the low-threshold pfet_01v8_lvt, the bulk-driven pair included, for the same
   reason.
 - Each input device sits in its own n-well, which is its input node, with the two inputs' wells
@@ -615,7 +619,8 @@ The OTA follows the bulk-driven two-stage design with hybrid cascode compensatio
   at every corner and vanishes when hot (-7.8 mV at ff_hot), because junction current there
   would otherwise swamp the pseudo-resistors.
 
-The drawn OTA is 19,325 um2 and gives 68.7 to 74.4 dB of DC gain into 2 pF on its extraction.
+The drawn OTA is 19,325 um2 and gives 68.7 to 74.4 dB of DC gain into 2 pF on its extraction
+(``signoff run signoff/cadbas_ota.toml`` and ``ota_ac`` in the same CI run).
 
 .. figure:: cadbas_ota_layout.png
 

@@ -195,7 +195,7 @@ or the logic in the same way.
        offset, kick and decision time at each corner, and types in the 3-sigma offset with its
        run named. The 1e-3 level comes from the mean of Q(margin/sigma) over noiseless records,
        beside the count of a seeded 10^5-chip record at 0.5 mV. The bench takes about 2 minutes
-       a corner on up to three threads (``signoff sim`` at tt).
+       a corner on up to three threads (``signoff sim`` of the model bench at tt, commit 5a29698).
      - ``model`` rows ``model_agreement``, ``model_gain`` and the stretch row ``sensitivity`` at
        every corner; ``tests/model.test``.
    * - N5

@@ -211,6 +211,29 @@ ngspice run by hand on a deck that ``signoff sim`` wrote gave the stage element 
 ``pr_iv`` gives 18.5 GOhm, because the start-up file that sets ``ngbehavior=hsa`` was left out.
 Every hand run now carries that file, and the start-up figures above come from such runs only.
 
+Model
+-----
+
+Kick taken against every decision
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The first model subtracted the kick from out - avg in the direction of each decision. A
+decision whose margin lay below the kick then came out the other way, so an error was counted
+for margins between 0 and the kick and none for margins between minus the kick and 0, and the
+count could not agree with the mean of Q(margin/sigma). It was found by reading the model before
+its first record.
+
+Fix: the kick, known only by its size, is added to the offset on the offset's side, so it moves
+the threshold once and every margin is read against it.
+
+Model bench over its time
+~~~~~~~~~~~~~~~~~~~~~~~~~
+With its decks and records in sequence the model bench took 3 min 48 s at tt (``signoff sim``
+on commit 5a29698), over the 3 minutes a corner it is given. slicer_os (54 s) and the kick record
+(50 s) were the longest decks, and the 10^5-chip record (about 55 s) the longest record.
+
+Fix: the two long decks run beside the short ones, and the long record beside the shorter
+records, so the bench takes 2 min at tt on up to three threads with the same figures.
+
 Logic
 -----
 
@@ -218,15 +241,23 @@ Preamble flag raised by idle decisions
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 With the carrier off, the slicer decides on the channel's noise (8.6 mV at the slicer against a
 threshold within 0.3 mV of zero at tt, model), so the recovered chips are random and about one
-window of eight in 256 reads 10101010. The first chip recovery logic raised its preamble flag
-24.4 ms into a 4 s idle record of the model at tt, and in the logic bench the flag rose two
-chips early in 9 of 20 seeds with the centred clock.
+window of eight in 256 reads 10101010. The first chip recovery logic (commit de9710d) raised
+its preamble flag 24.4 ms into a 4 s idle record of the model at tt (tb/cadbas_chiprx_idle.sv in
+Icarus), and in the logic bench the flag rose two chips early in 9 of 20 seeds with the centred
+clock (seeds 1 to 20 of the interference cases, run by hand in Icarus).
+
+A first fix asked for agreeing votes in all eight chips of the pattern. The first preamble chip
+is voted before the first chip edge has aligned the samples, because the idle decisions before
+it are random, so its votes often disagreed. With a 20 us decision time the flag never rose in
+8 of 20 seeds with the centred clock and in 4 of 20 with the clock half a period off
+(interference cases, seeds 1 to 20, run by hand in Icarus).
 
 Fix: the flag also needs all three votes to agree in the last seven chips of the pattern,
 which random decisions give about once in 4^7 windows. The idle case of the logic bench (4 s,
 no flag allowed) now passes, and 20 seeds of each interference case with both decision times
-give no failure. The flag can still rise two chips early when the last idle decisions read 10,
-so the bench checks every chip from the flag on.
+and both clock placements give no failure (commit 54c7841, run by hand in Icarus). The flag can
+still rise two chips early when the last idle decisions read 10, so the bench checks every
+chip from the flag on.
 
 Measurement code
 ----------------

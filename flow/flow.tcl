@@ -49,6 +49,15 @@ proc route_violations {text} {
           + [count_metric $text detailedroute__antenna__violating__nets]}
 }
 
+# The count that the flow's KLayout DRC step writes beside its marker database
+proc drc_count {text} {
+    set value [string trim $text]
+    if {![string is integer -strict $value] || $value < 0} {
+        error "unreadable DRC count: '$value'"
+    }
+    return $value
+}
+
 # Slacks of every path of one type (max or min) in an OpenSTA report_checks listing
 proc path_slacks {text type} {
     set slacks {}
@@ -135,9 +144,16 @@ proc run_flow {config run} {
     if {[catch {exec {*}$make finish >& $log}]} {
         error "the flow failed, see $log"
     }
+
+    # The router checks its own rules only, so the final GDS also goes through the kit's
+    # KLayout deck.
+    set drc_log [file join $run drc.log]
+    if {[catch {exec {*}$make drc >& $drc_log}]} {
+        error "the flow's DRC failed, see $drc_log"
+    }
     set minutes [expr {([clock seconds] - $start) / 60.0}]
 
-    set names {DESIGN_NAME CORNERS SDC_FILE RESULTS_DIR LOG_DIR}
+    set names {DESIGN_NAME CORNERS SDC_FILE RESULTS_DIR LOG_DIR REPORTS_DIR}
     set printed [exec {*}$make {*}[lmap name $names {string cat print- $name}] 2>@1]
     set flow [make_variables $printed $names]
     set corners [dict get $flow CORNERS]
@@ -221,7 +237,8 @@ proc main {} {
 
     set route [read_report [file join [dict get $flow LOG_DIR] 5_2_route.json]]
     set finish [read_report [file join [dict get $flow LOG_DIR] 6_report.json]]
-    set violations [route_violations $route]
+    set drc [drc_count [read_report [file join [dict get $flow REPORTS_DIR] 6_drc_count.rpt]]]
+    set violations [expr {[route_violations $route] + $drc}]
     set setup [worst_slack [time_corner $flow slow $run] max]
     set hold [worst_slack [time_corner $flow fast $run] min]
     set area [metric $finish finish__design__die__area]

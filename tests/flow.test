@@ -19,6 +19,20 @@ proc path_blocks {text} {
     return $blocks
 }
 
+# KLAYOUT DRC COUNT
+
+test drc-count {the flow's DRC count is read as written} -body {
+    list [drc_count "0\n"] [drc_count "17\n"]
+} -result {0 17}
+
+test drc-count-empty {an empty count file fails} -body {
+    drc_count ""
+} -returnCodes error -result {unreadable DRC count: ''}
+
+test drc-count-garbled {a count that is not a whole number fails} -body {
+    drc_count "DRC not supported on this platform"
+} -returnCodes error -match glob -result {unreadable DRC count:*}
+
 # ROUTING VIOLATIONS
 
 test route-sum {final DRC count plus the last antenna count, iterations and pins left out} -body {

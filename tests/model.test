@@ -62,6 +62,26 @@ test record-no-options "a record with no options is refused" -body {
     exec vvp -n $binary
 } -match glob -result {error:*}
 
+# DECISION DELAY AND AVERAGER SHIFT
+# The checks bench of tests/cases/model_checks_tb.sv, on the model's own parameters.
+
+set checks [file join $scratch checks.vvp]
+exec iverilog -g2012 -o $checks [file join $root model cadbas_channel.sv] \
+    [file join $root tests cases model_checks_tb.sv]
+set checked [read_figures [exec vvp -n $checks]]
+
+test delay-fast "chip rises 0.2 us after the falling edge" -body {
+    near [figure $checked fast_delay_us model] 0.2 1e-3
+} -result ok
+
+test delay-slow "chip rises 20 us after the falling edge, not on the rising one" -body {
+    near [figure $checked slow_delay_us model] 20.0 1e-3
+} -result ok
+
+test averager-shift "a 3 mV shift puts avg about 3 mV above the square's mean" -body {
+    near [figure $checked avg_shift_mv model] 3.0 0.5
+} -result ok
+
 # BENCH
 
 test bench-outside-signoff "the bench refuses to run without signoff's corner" -body {

@@ -22,7 +22,7 @@ proc make_runs {name logs} {
 
 test offsets-known "mean and sample sigma of 1 and -3 mV" -body {
     set folder [make_runs offsets_known [list "x\noffset_mv = 1.0\n" "offset_mv = -3.0"]]
-    set result [run_script $script $folder [file join [temporaryDirectory] offsets.txt]]
+    set result [run_script $script $folder [file join [temporaryDirectory] offsets.txt] 2]
     set figures [figures $result]
     list [dict get $result status] [dict get $figures samples] \
         [near [dict get $figures mean_mv] -1.0 1e-9] [near [dict get $figures sigma_mv] 2.828427 1e-5]
@@ -35,7 +35,7 @@ test offsets-order "samples are listed in their own order, ten after nine" -body
     }
     set folder [make_runs offsets_order $logs]
     set out [file join [temporaryDirectory] order.txt]
-    run_script $script $folder $out
+    run_script $script $folder $out 10
     set channel [open $out r]
     set rows [lmap line [split [string trim [read $channel]] \n] {
         if {[string match #* $line]} continue
@@ -47,14 +47,19 @@ test offsets-order "samples are listed in their own order, ten after nine" -body
 
 test offsets-garbled "a log with no offset fails" -body {
     set folder [make_runs offsets_garbled [list "offset_mv = 1.0" "offset below the bisection range"]]
-    refused [run_script $script $folder [file join [temporaryDirectory] garbled.txt]]
+    refused [run_script $script $folder [file join [temporaryDirectory] garbled.txt] 2]
 } -result {1 {} 1}
 
 test offsets-empty "a folder with no samples fails" -body {
-    refused [run_script $script [makeDirectory offsets_empty] [file join [temporaryDirectory] empty.txt]]
+    refused [run_script $script [makeDirectory offsets_empty] [file join [temporaryDirectory] empty.txt] 1]
 } -result {1 {} 1}
 
-foreach name {offsets.txt order.txt garbled.txt empty.txt} {
+test offsets-short "fewer samples than the run was asked for fails" -body {
+    set folder [make_runs offsets_short [list "offset_mv = 1.0" "offset_mv = 2.0"]]
+    refused [run_script $script $folder [file join [temporaryDirectory] short.txt] 3]
+} -result {1 {} 1}
+
+foreach name {short.txt offsets.txt order.txt garbled.txt empty.txt} {
     file delete [file join [temporaryDirectory] $name]
 }
 cleanupTests

@@ -122,7 +122,7 @@ LVS and its extraction (verdict SIGNOFF PASS, 19,325 um2):
 | `make crossings` | Runs each block's shortest bench and the whole circuit at the four crossings outside CI and writes doc/crossings.rst. |
 | `make error-rate` | Writes doc/error_rate.txt, the model's chip error rate at eight input levels on the parameters of one model run (default that of `signoff run` at tt), about 10 minutes. |
 | `make offsets` | Runs the slicer offset over 100 fixed-seed samples at tt and writes doc/slicer_offsets.txt. |
-| `make flow` | Takes the chip recovery logic through the stock OpenROAD flow into build/flow and prints its routing violations, the setup slack at ss and the hold slack at ff. |
+| `make flow` | Takes the chip recovery logic through the stock OpenROAD flow into build/flow, runs the kit's KLayout DRC on the final GDS, and prints the routing, antenna and DRC violations, the setup slack at ss and the hold slack at ff. |
 | `make plots RUN=build/signoff/cadbas` | Draws the datasheet plots into doc/ from a finished run (default build/signoff/cadbas) and doc/error_rate.txt, and fails on any missing input. |
 
 `signoff` is a required tool. It runs every bench at the locked corners, holds each figure to
