@@ -8,15 +8,20 @@ iref vdd iref 50n
 vclk clkd 0 {vdd}
 rclk clkd clk 10k
 
+* RESET
+* reset = 1 holds rst high, as in the first 9 ms after the supply
+.param reset = 0
+vrst rst 0 {reset*vdd}
+
 * DETECTOR SOURCE
 vdet det 0 dc {vdd/2}
 rdet det in 100k
 cdet in 0 5p
 
 xbias vdd 0 iref vcm vbp vgp ib1 ib2 ib3 cadbas_bias
-xs1 vdd 0 in s1 s1 vcm vbp vgp iref ib1 0 cadbas_stage first=1
-xs2 vdd 0 s1 drv x vcm vbp vgp iref ib2 0 cadbas_stage
-xavg vdd 0 x avg ib3 0 cadbas_avg
+xs1 vdd 0 in s1 s1 vcm vbp vgp iref ib1 rst cadbas_stage first=1
+xs2 vdd 0 s1 drv x vcm vbp vgp iref ib2 rst cadbas_stage
+xavg vdd 0 x avg ib3 rst cadbas_avg
 xsl vdd 0 x avg clk chip cadbas_slicer
 
 * PROBE AT THE OTA OUTPUT
