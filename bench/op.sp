@@ -21,7 +21,7 @@ cload out 0 2p
 vpa pa 0 dc {vdd/2}
 vpb pm 0 dc {vdd/2}
 vstep pb pm dc -1m
-xpr pa pb ib1 0 vdd 0 cadbas_pr
+xpr pa pb ib1 gop vdd 0 cadbas_pr
 
 .control
 op

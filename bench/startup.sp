@@ -32,7 +32,7 @@ cchip chip 0 5f
 .control
 set wr_singlescale
 set wr_vecnames
-save v(clk) v(chip) v(xdut.out) v(xdut.avg) v(xdut.xsl.outp) v(xdut.xsl.outn) v(xdut.xsl.gatep) v(xdut.xsl.gaten) v(xdut.xs1.inn)
+save v(xdut.vcm) v(xdut.xs1.ref) v(xdut.xs2.ref) v(clk) v(chip) v(xdut.out) v(xdut.avg) v(xdut.xsl.outp) v(xdut.xsl.outn) v(xdut.xsl.gatep) v(xdut.xsl.gaten) v(xdut.xs1.inn)
 tran 0.5u 30.2m 0 2u
 
 * SUMMING NODE SETTLING
@@ -48,6 +48,17 @@ meas tran out_before find v(xdut.out) at=8.99m
 meas tran out_after find v(xdut.out) at=9.5m
 let release_step_mv = 1e3*(out_after - out_before)
 print release_step_mv
+* REFERENCES AT RELEASE
+let ref1 = 1e3*(v(xdut.xs1.ref) - v(xdut.vcm))
+let ref2 = 1e3*(v(xdut.xs2.ref) - v(xdut.vcm))
+meas tran ref1_mv find ref1 at=8.99m
+meas tran ref2_mv find ref2 at=8.99m
+let ref_distance_mv = abs(ref1_mv)
+if abs(ref2_mv) > ref_distance_mv
+  let ref_distance_mv = abs(ref2_mv)
+end
+print ref_distance_mv
+
 wrdata startup.txt v(clk) v(chip) v(xdut.out) v(xdut.avg) v(xdut.xsl.outp) v(xdut.xsl.outn) v(xdut.xsl.gatep) v(xdut.xsl.gaten)
 .endc
 .end

@@ -18,9 +18,9 @@ xcbp vbp vdd sky130_fd_pr__cap_mim_m3_1 w=11 l=11                               
 
 * MID SUPPLY
 * two equal diodes, each with its well on its own source, put vcm at vdd/2
-xv0 vcm vcm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=1 as=2.9 ad=2.9 ps=20.6 pd=20.6      ; W/L 5 gives 15 nA at tt, far above the pA loads of vcm
-xv1 vss vss vcm vcm sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=1 as=2.9 ad=2.9 ps=20.6 pd=20.6      ; matches xv0
-xdv vss vcm sky130_fd_pr__model__parasitic__diode_pd2nw area=60 perim=32                          ; well of xv1, 11 um by 5.5 um
+xv0 vcm vcm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=200 l=2 nf=20 as=31.9 ad=29 ps=247.8 pd=225.4 ; W/L 100 gives 6 nA at ss_cold, where the references draw 2 nA in reset
+xv1 vss vss vcm vcm sky130_fd_pr__pfet_01v8_lvt w=200 l=2 nf=20 as=31.9 ad=29 ps=247.8 pd=225.4 ; matches xv0
+xdv vss vcm sky130_fd_pr__model__parasitic__diode_pd2nw area=700 perim=110                        ; well of xv1, 28 um by 25 um
 xcv0 vcm vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11                                                ; vcm decap
 xcv1 vcm vdd sky130_fd_pr__cap_mim_m3_1 w=11 l=11                                                ; vcm decap
 

@@ -1,4 +1,4 @@
-.subckt cadbas_pr a b ib rst vdd vss wp=4 lp=2 nfp=1 wr=60 lr=1 nfr=15 wellarea=25 wellperim=20
+.subckt cadbas_pr a b ib g vdd vss wp=4 lp=2 nfp=1 wr=60 lr=1 nfr=15 wellarea=25 wellperim=20
 
 * ELEMENT
 xpa a g s s sky130_fd_pr__pfet_01v8_lvt w={wp} l={lp} nf={nfp} as={0.29*wp} ad={0.29*wp} ps={0.58*nfp+2*wp} pd={0.58*nfp+2*wp} ; W/L 2 conducts 50 pA at ss_cold with the gate on vss; longer or wider devices leave the symmetry bound at ff_hot
@@ -28,11 +28,5 @@ xfeed2 x q vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 as=0.15 ad=0.15 ps=1.5
 xin1 vdd s t vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58 ; wide so the tail stays above 0.05 V at ss_cold
 xin2 g x t vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58 ; twin of xin1
 xload g q vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 as=0.15 ad=0.15 ps=1.58 pd=1.58 ; half the tail, so x settles on s
-
-* START-UP
-* While rst is high the gate is pulled to vss, so the element conducts nA instead of pA and its
-* nodes reach their operating points within a ms. The standard-threshold device keeps its off
-* leakage at ff_hot far below the amplifier's load current.
-xstart g rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42 ; minimum width, long for leakage
 
 .ends cadbas_pr

@@ -52,14 +52,58 @@ xcf1 fb inn sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 xcf2 fb inn sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 xcf3 fb inn sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 xcf4 fb inn sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-xrf inn fb ib rst vdd vss cadbas_pr wp={first ? 8 : 4} lp={first ? 1 : 2} nfp={first ? 2 : 1} wr={first ? 240 : 60} nfr={first ? 30 : 15} wellarea={first ? 30 : 25} wellperim={first ? 22 : 20}
+xrf inn fb ib g vdd vss cadbas_pr wp={first ? 8 : 4} lp={first ? 1 : 2} nfp={first ? 2 : 1} wr={first ? 240 : 60} nfr={first ? 30 : 15} wellarea={first ? 30 : 25} wellperim={first ? 22 : 20}
+
+* REFERENCE
+* The + input sits on its own reference, held on vcm through a balanced element into 11 pF, so
+* the divider's noise and ripple are filtered above about 4 Hz. W/L 20 on a replica of W/L 176
+* gives about 3.6 GOhm, and in reset the element carries 0.75 nA at ss_cold with its gate on vss.
+* Nothing else touches ref, whose only loads are the element and the + input's wells.
+xrr vcm ref ibr gr vdd vss cadbas_pr wp=35 lp=1 nfp=7 wr=308 nfr=44 wellarea=80 wellperim=44
+xcr1 ref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcr2 ref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcr3 ref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcr4 ref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcr5 ref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcr6 ref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* REFERENCE ELEMENT BIAS
+* self-cascode copy of the master for 2 nA, as the bias cell's element feeds
+xbr1 qr vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.12 l=5 nf=1 as=1.48 ad=1.48 ps=10.8 pd=10.8     ; 2 nA as xi1a of the bias cell
+xbr2 ibr vbp qr vdd sky130_fd_pr__pfet_01v8_lvt w=10.24 l=2.5 nf=2 as=2.97 ad=2.97 ps=21.6 pd=21.6 ; self-cascode top, 4x the squares of xbr1
+
+* RESET GATE
+* In reset the element's gate is pulled to vga, one source-gate voltage below fb of a twin of the
+* element at a current from iref. Near the operating point this holds the element where the loop
+* keeps its margins. With fb at the low rail vga reaches vss, so inn, which starts 0.27 V above
+* the reference, comes back at all the element can carry. Stage 1 also pulls to vgb, the same
+* below vcm, and takes the lower of the two: with fb high its element then feeds inn as fast as
+* the reference rises. Stage 2 keeps to vga, so while stage 1 is at a rail its summing node lags
+* its reference by what stage 1 will later add.
+xgra fb vga vga fb sky130_fd_pr__pfet_01v8_lvt w={first ? 8 : 4} l={first ? 1 : 2} nf={first ? 2 : 1} as={first ? 2.32 : 1.16} ad={first ? 2.32 : 1.16} ps={first ? 17.2 : 8.6} pd={first ? 17.2 : 8.6} ; twin of the element's device
+xgrb vcm vgb vgb vcm sky130_fd_pr__pfet_01v8_lvt w={first ? 8 : 4} l={first ? 1 : 2} nf={first ? 2 : 1} as={first ? 2.32 : 1.16} ad={first ? 2.32 : 1.16} ps={first ? 17.2 : 8.6} pd={first ? 17.2 : 8.6} ; twin on vcm
+xgrwa vss fb sky130_fd_pr__model__parasitic__diode_pd2nw area={first ? 30 : 25} perim={first ? 22 : 20} ; well of xgra, as the element's
+xgrwb vss vcm sky130_fd_pr__model__parasitic__diode_pd2nw area={first ? 30 : 25} perim={first ? 22 : 20} ; well of xgrb
+xgsa vga ib gs vss sky130_fd_pr__nfet_01v8 w={first ? 2.4 : 0.84} l=2 as=0.7 ad=0.7 ps=5.4 pd=5.4 ; a fraction of the element mirror's 8 squares at 2 nA, 0.3 nA in stage 1 and 0.1 nA in stage 2
+xgsb vgb ib gs vss sky130_fd_pr__nfet_01v8 w={first ? 2.4 : 0.84} l=2 as=0.7 ad=0.7 ps=5.4 pd=5.4 ; as xgsa
+xgsw gs rst vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; reset switch of both sinks
+xswa g rst vga vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; low threshold and wide, so it pulls g against the element amplifier's load
+xswp g rstb vga vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; passes vga when it is high, where xswa has no drive; standard threshold for its leakage when off
+xswb g rst vgb vss sky130_fd_pr__nfet_01v8_lvt w={first ? 4 : 0.42} l={first ? 0.5 : 8} as=0.29 ad=0.29 ps=2.58 pd=2.58 ; in stage 2 a stub too weak to pull g
+
+* RESET INVERTER
+xinp rstb rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xinn rstb rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+
+* REFERENCE START-UP
+* While rst is high the reference element's gate is pulled to vss, so the reference charges from
+* vcm at 0.75 nA or more at ss_cold.
+xstr gr rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42 ; minimum width, long for leakage
 
 * AMPLIFIER
-* out and fb are one net in use; the stability benches break the loop between them. The +
-* input sits on vcm itself. A pseudo-resistor and low-pass there would take the release kick of
-* its own element onto a 1 pF node, which the stage amplifies by 11.
-xota vdd vss vcm inn out vbp vgp vbn0 cadbas_ota
-xwells vcm inn vss cadbas_ota_wells                      ; the OTA's input wells, sized from the drawn cell
+* out and fb are one net in use; the stability benches break the loop between them.
+xota vdd vss ref inn out vbp vgp vbn0 cadbas_ota
+xwells ref inn vss cadbas_ota_wells                      ; the OTA's input wells, sized from the drawn cell
 
 * WIRE ESTIMATES
 cwinn inn vss 10f
