@@ -5,7 +5,7 @@ proc fail {message} {
 
 proc usage {} {
     fail "usage: tclsh bench/chips_judge.tcl --file F --pattern BITS --first T0 --chip TC --vdd V\
-          \[--delay TD\]"
+          \[--delay TD\] \[--every 0|1\] \[--suffix NAME\]"
 }
 
 proc data_path {name} {
@@ -48,9 +48,9 @@ proc sample {times values t} {
 if {[llength $argv] % 2} {
     usage
 }
-set options {--delay 60e-6}
+set options {--delay 60e-6 --every 0 --suffix {}}
 foreach {key value} $argv {
-    if {$key ni {--file --pattern --first --chip --vdd --delay}} {
+    if {$key ni {--file --pattern --first --chip --vdd --delay --every --suffix}} {
         fail "unknown option $key"
     }
     dict set options $key $value
@@ -70,8 +70,16 @@ set first [expr {double([dict get $options --first])}]
 set chip [expr {double([dict get $options --chip])}]
 set vdd [expr {double([dict get $options --vdd])}]
 set delay [expr {double([dict get $options --delay])}]
+set every [dict get $options --every]
+set suffix [dict get $options --suffix]
 if {![regexp {^[01]+$} $pattern]} {
     fail "pattern '$pattern' is not a string of 0 and 1"
+}
+if {$every ni {0 1}} {
+    fail "--every '$every' is not 0 or 1"
+}
+if {![regexp {^\w*$} $suffix]} {
+    fail "--suffix '$suffix' holds a character other than a letter, digit or underscore"
 }
 if {$chip <= 0 || $vdd <= 0 || $delay < 0} {
     fail "--chip and --vdd must be positive and --delay must not be negative"
@@ -187,44 +195,108 @@ proc difference {plus minus t} {
     expr {[sample $::time $plus $t] - [sample $::time $minus $t]}
 }
 
+# The latch must have been reset before the edge and must decide in its evaluate phase. The
+# label names the chip or edge in a refusal.
+proc checked_decision {label start middle} {
+    set at [expr {$middle + $::delay}]
+    if {$at > $::last} {
+        fail [format "record ends at %.6g s, before %s is sampled at %.6g s" $::last $label $at]
+    }
+    if {[separation $start] > $::threshold} {
+        fail [format "the latch nodes are apart at the edge of %s (%.6g s), so it was not reset" \
+                  $label $start]
+    }
+    set decided_at [decision $start]
+    if {$decided_at eq ""} {
+        fail [format "the slicer does not decide in the evaluate phase of %s (edge at %.6g s)" \
+                  $label $middle]
+    }
+    list $decided_at [expr {[sample $::time $::latched $at] > $::threshold}]
+}
+
+proc figure {name value} {
+    puts "$name$::suffix = $value"
+}
+
 # CHIPS
 # Margins are read at the decision and signed by the expected chip. The kick is the change of
 # out - avg from the start of the edge to the decision, largest in magnitude over the chips.
 
-set errors 0
-set margin {}
-set pair_margin {}
-set kick {}
-for {set index 0} {$index < [string length $pattern]} {incr index} {
-    set begin [expr {$first + $index*$chip}]
-    set centre [expr {$begin + $chip/2}]
-    set nearest {}
-    foreach candidate $edges {
-        if {$nearest eq "" || abs([lindex $candidate 1] - $centre) < abs([lindex $nearest 1] - $centre)} {
-            set nearest $candidate
+if {!$every} {
+    set errors 0
+    set margin {}
+    set pair_margin {}
+    set kick {}
+    for {set index 0} {$index < [string length $pattern]} {incr index} {
+        set begin [expr {$first + $index*$chip}]
+        set centre [expr {$begin + $chip/2}]
+        set nearest {}
+        foreach candidate $edges {
+            if {$nearest eq "" || abs([lindex $candidate 1] - $centre) < abs([lindex $nearest 1] - $centre)} {
+                set nearest $candidate
+            }
+        }
+        if {$nearest eq "" || abs([lindex $nearest 1] - $centre) > $chip/4} {
+            fail [format "no falling clock edge in the middle half of chip %d (%.6g s to %.6g s)" \
+                      $index [expr {$centre - $chip/4}] [expr {$centre + $chip/4}]]
+        }
+        lassign $nearest start middle
+        lassign [checked_decision "chip $index" $start $middle] decided_at decided
+
+        set expected [string index $pattern $index]
+        if {$decided != $expected} {
+            incr errors
+        }
+        set sign [expr {$expected ? 1000.0 : -1000.0}]
+        set value [expr {$sign*[difference $out $avg $decided_at]}]
+        if {$margin eq "" || $value < $margin} {
+            set margin $value
+        }
+        set value [expr {$sign*[difference $gatep $gaten $decided_at]}]
+        if {$pair_margin eq "" || $value < $pair_margin} {
+            set pair_margin $value
+        }
+        set change [expr {1000.0*abs([difference $out $avg $decided_at] - [difference $out $avg $start])}]
+        if {$kick eq "" || $change > $kick} {
+            set kick $change
         }
     }
-    if {$nearest eq "" || abs([lindex $nearest 1] - $centre) > $chip/4} {
-        fail [format "no falling clock edge in the middle half of chip %d (%.6g s to %.6g s)" \
-                  $index [expr {$centre - $chip/4}] [expr {$centre + $chip/4}]]
+
+    figure chip_errors $errors
+    figure margin_mv [format %.6g $margin]
+    figure kick_mv [format %.6g $kick]
+    figure pair_margin_mv [format %.6g $pair_margin]
+    figure chips_judged [string length $pattern]
+    exit 0
+}
+
+# EVERY DECISION
+# Each decision belongs to the chip that holds its edge. The one whose clock period, from the
+# previous edge, holds the chip boundary can read either chip, so it is left out.
+
+set count [string length $pattern]
+set end [expr {$first + $count*$chip}]
+set errors 0
+set judged 0
+set margin {}
+set inside [lrepeat $count 0]
+set previous {}
+foreach edge $edges {
+    lassign $edge start middle
+    set window $previous
+    set previous $middle
+    if {$middle < $first || $middle >= $end} {
+        continue
     }
-    lassign $nearest start middle
-    set at [expr {$middle + $delay}]
-    if {$at > $last} {
-        fail [format "record ends at %.6g s, before chip %d is sampled at %.6g s" $last $index $at]
+    set index [expr {min(int(floor(($middle - $first)/$chip)), $count - 1)}]
+    set boundary [expr {$first + $index*$chip}]
+    if {$window eq "" || $window < $boundary} {
+        continue
     }
-    if {[separation $start] > $threshold} {
-        fail [format "the latch nodes are apart at the edge of chip %d (%.6g s), so it was not reset" \
-                  $index $start]
-    }
-    set decided_at [decision $start]
-    if {$decided_at eq ""} {
-        fail [format "the slicer does not decide in the evaluate phase of chip %d (edge at %.6g s)" \
-                  $index $middle]
-    }
+    set label [format "the edge at %.6g s in chip %d" $middle $index]
+    lassign [checked_decision $label $start $middle] decided_at decided
 
     set expected [string index $pattern $index]
-    set decided [expr {[sample $time $latched $at] > $threshold}]
     if {$decided != $expected} {
         incr errors
     }
@@ -233,20 +305,16 @@ for {set index 0} {$index < [string length $pattern]} {incr index} {
     if {$margin eq "" || $value < $margin} {
         set margin $value
     }
-    set value [expr {$sign*[difference $gatep $gaten $decided_at]}]
-    if {$pair_margin eq "" || $value < $pair_margin} {
-        set pair_margin $value
-    }
-    set change [expr {1000.0*abs([difference $out $avg $decided_at] - [difference $out $avg $start])}]
-    if {$kick eq "" || $change > $kick} {
-        set kick $change
-    }
+    incr judged
+    lset inside $index [expr {[lindex $inside $index] + 1}]
 }
 
-# FIGURES
+set index [lsearch -exact $inside 0]
+if {$index >= 0} {
+    fail [format "no decision inside chip %d (%.6g s to %.6g s) away from its boundary" \
+              $index [expr {$first + $index*$chip}] [expr {$first + ($index + 1)*$chip}]]
+}
 
-puts "chip_errors = $errors"
-puts [format "margin_mv = %.6g" $margin]
-puts [format "kick_mv = %.6g" $kick]
-puts [format "pair_margin_mv = %.6g" $pair_margin]
-puts "chips_judged = [string length $pattern]"
+figure decision_errors $errors
+figure decisions_judged $judged
+figure decision_margin_mv [format %.6g $margin]

@@ -89,7 +89,8 @@ proc clock_points {stop period} {
     return $points
 }
 
-# Falling and rising clock instants, and the data chip judged at each falling edge or -1
+# Falling and rising clock instants, the data chip judged at each falling edge or -1, and the
+# place of the edge as data chip and quarter (0 holds the chip boundary), if in the data
 proc clock_edges {clock} {
     set edges {}
     foreach {high low rising risen} [lrange $clock 1 end] {
@@ -99,7 +100,12 @@ proc clock_edges {clock} {
         if {abs($index - round($index)) < 1e-6 && round($index) >= 0} {
             set judged [expr {int(round($index))}]
         }
-        lappend edges [list $fall [expr {[lindex $rising 0] + 100e-9}] $judged]
+        set quarter [expr {round(($fall - $::first)/($::chip/4) - 0.5)}]
+        set place {}
+        if {$quarter >= 0 && $quarter < 4*[string length $::data]} {
+            set place [expr {$quarter/4}],[expr {$quarter%4}]
+        }
+        lappend edges [list $fall [expr {[lindex $rising 0] + 100e-9}] $judged $place]
     }
     return $edges
 }
@@ -120,10 +126,14 @@ proc slicer_points {edges offset options} {
     set minus [list {0.0 0.0}]
     set state 0.0
     for {set k 0} {$k < [llength $edges]} {incr k} {
-        lassign [lindex $edges $k] fall rise judged
+        lassign [lindex $edges $k] fall rise judged place
         set next [lindex $edges $k+1 2]
         set decide [option_at $options late $judged [dict get $options decide]]
-        set decided [expr {[pwl_value $offset $fall] > 0 ? $::vdd : 0.0}]
+        set decided [expr {[pwl_value $offset $fall] > 0}]
+        if {[dict get $options invert] || $place in [dict get $options wrong]} {
+            set decided [expr {!$decided}]
+        }
+        set decided [expr {$decided ? $::vdd : 0.0}]
         if {[option_at $options silent $judged 0]} {
             continue
         }
@@ -178,12 +188,13 @@ proc pair_points {edges options} {
 
 # Writes a record like wrdata's. Options: stop (clock held high after it), period (of the
 # clock), end (record end), swap (out and avg exchanged), columns (how many to keep), decide
-# (decision delay after the edge), every (kick in mV at edges that judge no chip) and, by data chip, kicks
-# (kick at its edge), late (its decision delay), pair (gate difference added), silent (no
-# decision) and held (latch not reset before its edge).
+# (decision delay after the edge), every (kick in mV at edges that judge no chip), invert (every
+# decision the wrong way), wrong (places of edges decided the wrong way, as data chip and
+# quarter) and, by data chip, kicks (kick at its edge), late (its decision delay), pair (gate
+# difference added), silent (no decision) and held (latch not reset before its edge).
 proc write_record {name changes args} {
     set defaults [dict create stop 1.0 period 125e-6 end $::record_end swap 0 columns 9 \
-                      decide 5e-6 every 0.0 kicks {} late {} pair {} silent {} held {}]
+                      decide 5e-6 every 0.0 invert 0 wrong {} kicks {} late {} pair {} silent {} held {}]
     set options [dict merge $defaults $args]
     set offset [offsets $changes]
     set clock [clock_points [dict get $options stop] [dict get $options period]]
@@ -482,5 +493,158 @@ test chips-4.11 {time running backwards is refused} -body {
     set swapped [lreplace $lines 300 301 [lindex $lines 301] [lindex $lines 300]]
     refused [judge [rewrite backwards.txt $swapped]]
 } -result {1 {} 1}
+
+# EVERY DECISION
+# Three of the four decisions in each chip are judged, the one at the boundary is not.
+
+proc decisions {result errors margin} {
+    set values [figures $result]
+    if {[dict size $values] < 3} {
+        return [list [dict get $result status] [dict get $result errors]]
+    }
+    list [dict get $result status] [dict keys $values] [dict get $values decision_errors] \
+        [near [dict get $values decision_margin_mv] $margin 1e-4] [dict get $values decisions_judged]
+}
+
+set every_keys {decision_errors decisions_judged decision_margin_mv}
+
+test every-1.1 {clean burst, worst chip early} -body {
+    decisions [judge $clean --every 1] 0 12.0
+} -result [list 0 $every_keys 0 ok 96]
+
+test every-1.2 {clean burst, worst chip late} -body {
+    decisions [judge [write_record late.txt $weak_late] --every 1] 0 12.0
+} -result [list 0 $every_keys 0 ok 96]
+
+test every-1.3 {wrong decision at a chip boundary is not counted} -body {
+    set file [write_record wrong_boundary.txt $weak_early wrong {5,0}]
+    list {*}[decisions [judge $file --every 1] 0 12.0] [judged [judge $file] 0 12.0]
+} -result [list 0 $every_keys 0 ok 96 {0 {chip_errors margin_mv kick_mv pair_margin_mv chips_judged} 0 ok 32}]
+
+test every-1.4 {wrong last decision inside a chip counts, where the centre judge misses it} -body {
+    set file [write_record wrong_late.txt $weak_early wrong {5,3}]
+    list {*}[decisions [judge $file --every 1] 1 12.0] [judged [judge $file] 0 12.0]
+} -result [list 0 $every_keys 1 ok 96 {0 {chip_errors margin_mv kick_mv pair_margin_mv chips_judged} 0 ok 32}]
+
+test every-1.5 {wrong decisions inside two chips count, the boundary one does not} -body {
+    decisions [judge [write_record wrong_three.txt $weak_early wrong {5,0 5,1 20,2}] --every 1] 2 12.0
+} -result [list 0 $every_keys 2 ok 96]
+
+test every-1.6 {inverted decisions are all wrong} -body {
+    decisions [judge [write_record inverted.txt $weak_early invert 1] --every 1] 96 12.0
+} -result [list 0 $every_keys 96 ok 96]
+
+test every-1.7 {out and avg exchanged turn every margin negative} -body {
+    decisions [judge [write_record swapped.txt $weak_early swap 1] --every 1] 0 -50.0
+} -result [list 0 $every_keys 0 ok 96]
+
+# Data chip 6 is a 1 that starts below avg, so the slicer reads 0 at its boundary.
+test every-1.8 {out - avg of the wrong sign at a chip boundary is left out} -body {
+    set changes [dict merge $weak_early {6 {-10.0 90.0}}]
+    set at_boundary [margin_at $changes 6 [expr {30e-6 + $decide}]]
+    set file [write_record late_rise.txt $changes]
+    list [string index $data 6] [expr {$at_boundary < 0}] {*}[decisions [judge $file --every 1] 0 12.0]
+} -result [list 1 1 0 $every_keys 0 ok 96]
+
+test every-1.9 {smallest margin at the first decision inside a chip} -body {
+    set changes {2 {-8.0 -40.0}}
+    set margin [margin_at $changes 2 [expr {155e-6 + $decide}]]
+    set at_boundary [margin_at $changes 2 [expr {30e-6 + $decide}]]
+    set file [write_record fading.txt $changes]
+    list [expr {$at_boundary < $margin - 5}] {*}[decisions [judge $file --every 1] 0 $margin]
+} -result [list 1 0 $every_keys 0 ok 96]
+
+test every-1.10 {smallest margin at the last decision inside a chip} -body {
+    set changes {2 {-40.0 -8.0}}
+    set margin [margin_at $changes 2 [expr {405e-6 + $decide}]]
+    set file [write_record growing.txt $changes]
+    list [expr {$margin < [margin_at $changes 2 [expr {280e-6 + $decide}]] - 5}] \
+        {*}[decisions [judge $file --every 1] 0 $margin]
+} -result [list 1 0 $every_keys 0 ok 96]
+
+# Data chip 13 is a 0 that crosses avg before its last decision.
+test every-1.11 {out - avg crossing late in a chip is one error and a negative margin} -body {
+    set changes [dict merge $weak_early {13 {-60.0 20.0}}]
+    set margin [margin_at $changes 13 [expr {405e-6 + $decide}]]
+    set file [write_record late_cross.txt $changes]
+    list [string index $data 13] [expr {$margin < 0}] {*}[decisions [judge $file --every 1] 1 $margin] \
+        [judged [judge $file] 0 12.0]
+} -result [list 0 1 0 $every_keys 1 ok 96 {0 {chip_errors margin_mv kick_mv pair_margin_mv chips_judged} 0 ok 32}]
+
+# FIGURE NAMES
+
+test every-2.1 {suffix on the figures of every decision} -body {
+    dict keys [figures [judge $clean --every 1 --suffix _10mv]]
+} -result {decision_errors_10mv decisions_judged_10mv decision_margin_mv_10mv}
+
+test every-2.2 {suffix on the figures of the centre decisions} -body {
+    dict keys [figures [judge $clean --suffix _first]]
+} -result {chip_errors_first margin_mv_first kick_mv_first pair_margin_mv_first chips_judged_first}
+
+test every-2.3 {every 0 is the centre judge} -body {
+    judged [judge $clean --every 0] 0 12.0
+} -result {0 {chip_errors margin_mv kick_mv pair_margin_mv chips_judged} 0 ok 32}
+
+# SLIPS BY A FACTOR OF TWO, EVERY DECISION
+
+test every-3.1 {twice the chip length runs off the record} -body {
+    refused [judge $clean --every 1 --chip [expr {2*$chip}]]
+} -result {1 {} 1}
+
+test every-3.2 {half the chip length gives errors} -body {
+    set result [judge $clean --every 1 --chip [expr {$chip/2}]]
+    list [dict get $result status] [expr {[dict get [figures $result] decision_errors] > 0}]
+} -result {0 1}
+
+test every-3.3 {half the first-chip time gives errors} -body {
+    set result [judge $clean --every 1 --first [expr {$first/2}]]
+    list [dict get $result status] [expr {[dict get [figures $result] decision_errors] > 0}]
+} -result {0 1}
+
+# REFUSED INPUT, EVERY DECISION
+
+test every-4.1 {every other than 0 or 1 is refused} -body {
+    list [refused [judge $clean --every 2]] [refused [judge $clean --every yes]]
+} -result {{1 {} 1} {1 {} 1}}
+
+test every-4.2 {suffix with a space or a dash is refused} -body {
+    list [refused [judge $clean --suffix "10 mv"]] [refused [judge $clean --suffix -10mv]]
+} -result {{1 {} 1} {1 {} 1}}
+
+test every-4.3 {clock edges only at chip boundaries are refused} -body {
+    refused [judge [write_record boundary_clock.txt $weak_early period $chip] --every 1]
+} -result {1 {} 1}
+
+test every-4.4 {clock that stops mid-burst is refused} -body {
+    refused [judge [write_record stopped.txt $weak_early stop 15e-3] --every 1]
+} -result {1 {} 1}
+
+test every-4.5 {missing file is refused} -body {
+    refused [judge absent.txt --every 1]
+} -result {1 {} 1}
+
+test every-4.6 {garbled number is refused} -body {
+    set lines [file_lines $clean]
+    lset lines 500 [string map {e- O-} [lindex $lines 500]]
+    refused [judge [rewrite garbled.txt $lines] --every 1]
+} -result {1 {} 1}
+
+test every-4.7 {record without the avg column is refused} -body {
+    refused [judge [write_record four.txt $weak_early columns 4] --every 1]
+} -result {1 {} 1}
+
+test every-4.8 {latch not reset before a decision inside a chip is refused} -body {
+    refused [judge [write_record held.txt $weak_early held {17 1}] --every 1]
+} -result {1 {} 1}
+
+test every-4.9 {slicer that does not decide inside a chip is refused} -body {
+    refused [judge [write_record silent.txt $weak_early silent {11 1}] --every 1]
+} -result {1 {} 1}
+
+test every-4.10 {record ending before the last decision is sampled is refused} -body {
+    set end [expr {$first + 31*$chip + 405e-6 + 30e-6}]
+    set file [write_record short_last.txt $weak_early end $end]
+    list [dict get [judge $file] status] [refused [judge $file --every 1]]
+} -result {0 {1 {} 1}}
 
 cleanupTests
