@@ -43,7 +43,7 @@ signoff: sources layout
 	signoff run $(CONFIG)
 
 crossings: sources layout
-	$(TCLSH) bench/crossings.tcl --jobs 2
+	$(TCLSH) bench/crossings.tcl
 
 # DATASHEET PLOTS
 # Reads a finished run, so it does not depend on signoff.

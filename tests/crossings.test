@@ -5,92 +5,76 @@ configure {*}$argv
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tests support.tcl]
 set script [file join $root bench crossings.tcl]
-set config tests/cases/crossings.toml
+set cases [file join $root tests cases]
 set scratch [makeDirectory crossing_runs]
-set crossings {ss_hot ff_low_supply ss_passives_low ff_passives_high}
+set well "Net input well current over 0.3 kT/q / R of the feedback pseudo-resistor"
+set headroom "Smallest source-drain voltage of the OTA's pMOS current sources, pair and the pseudo-resistor bias"
+set forward "Pair source-well forward bias at 70 C"
 cd $root
 
-# SAVED RUNS
+# RUN FOLDERS
 
-proc write_run {logs bench corner output code} {
-    file mkdir [file join $logs $bench]
-    set stem [file join $logs $bench $corner]
-    foreach {suffix content} [list log $output exit $code] {
-        set channel [open $stem.$suffix w]
-        puts -nonewline $channel $content
-        close $channel
+# Run folders as signoff sim leaves them, from bench, corner and case triples. A case of
+# "none" gives the folder without a table.md.
+proc runs_of {name triples} {
+    set runs [file join $::scratch $name]
+    file delete -force $runs
+    foreach {bench corner case} $triples {
+        set folder [file join $runs $bench $corner spec]
+        file mkdir $folder
+        if {$case ne "none"} {
+            file copy [file join $::cases $case] [file join $folder table.md]
+        }
+    }
+    return $runs
+}
+
+# op at three crossings, missed at the first and the last
+proc op_runs {name} {
+    runs_of $name {
+        op ss_hot crossings_op_ss_hot.md
+        op ff_low_supply crossings_op_ff_low_supply.md
+        op ss_passives_low crossings_op_ss_passives_low.md
     }
 }
 
-proc op_output {corner tail forward} {
-    set tail_status [expr {$tail >= 100 ? "met" : "missed"}]
-    set forward_status [expr {$forward <= 0 ? "met" : "missed"}]
-    join [list \
-        "op $corner: tail_vsd_mv=$tail, fwd_mv=$forward, idd_ua=1.01" \
-        "row tail_headroom, $tail_status on the schematic: $tail mV (at least 100) at $corner" \
-        "row pair_forward_bias_hot, $forward_status on the schematic: $forward mV (at most 0) at $corner" \
-        "Not a sign-off. Schematic of cadbas_bias; runs in build/signoff/cadbas_crossings.sim.op/spec"] \n
-}
-
-proc stb2_output {corner gain_margin} {
-    join [list \
-        "stb2 $corner: ugf_hz=19324, pm_deg=98.25, pm_min_deg=98.25, gm_db=$gain_margin, dc_loop_db=69.175" \
-        "row stage2_gm, met on the schematic: $gain_margin dB (at least 10) at $corner, 3sigma of 30 samples; 2 values" \
-        "Not a sign-off. Schematic of cadbas_ota; runs in build/signoff/cadbas_crossings.sim.stb2/spec"] \n
-}
-
-# Every crossing met, op's tail figure falling from 281 to 198 mV.
-proc good_runs {name} {
-    set logs [file join $::scratch $name]
-    file delete -force $logs
-    foreach corner $::crossings tail {281.58 260.1 198.31 301.2} gain_margin {17.2 16.6 17.8 16.4} {
-        write_run $logs op $corner [op_output $corner $tail -11.5] 0
-        write_run $logs stb2 $corner [stb2_output $corner $gain_margin] 0
-    }
-    return $logs
-}
-
-proc report {logs {benches {op stb2}}} {
-    set out [file join $::scratch [file tail $logs].rst]
+proc report {runs {benches op} {corners {ss_hot ff_low_supply ss_passives_low}}} {
+    set out $runs.rst
     file delete $out
-    set result [run_script $::script --report --config $::config --logs $logs --out $out --benches $benches]
+    set result [run_script $::script --report --benches $benches --corners $corners --runs $runs --out $out]
     dict set result note $out
     return $result
 }
 
-# A list-table of the note read back as rows of cells.
-proc table_of {result title} {
+proc note_lines {result} {
     set path [dict get $result note]
     if {![file exists $path]} {
-        return "no note: [dict get $result errors]"
+        return [list "no note: [dict get $result errors]"]
     }
     set channel [open $path r]
     set lines [split [read $channel] \n]
     close $channel
+    return $lines
+}
+
+# A list-table of the note read back as rows of cells.
+proc table_of {result title} {
+    set lines [note_lines $result]
     set start [lsearch -exact $lines ".. list-table:: $title"]
     if {$start < 0} {
         return "no table $title"
     }
     set rows {}
     foreach line [lrange $lines $start+3 end] {
-        if {[regexp {^   \* - (.*)$} $line -> item]} {
+        if {[regexp {^   \* - ?(.*)$} $line -> item]} {
             lappend rows [list $item]
-        } elseif {[regexp {^     - (.*)$} $line -> item]} {
+        } elseif {[regexp {^     - ?(.*)$} $line -> item]} {
             lset rows end [concat [lindex $rows end] [list $item]]
         } else {
             break
         }
     }
     return $rows
-}
-
-proc findings_of {result} {
-    set channel [open [dict get $result note] r]
-    set lines [split [read $channel] \n]
-    close $channel
-    set start [expr {[lsearch -exact $lines "Failures and missed rows"] + 3}]
-    set end [expr {[lsearch -exact $lines "Results"] - 2}]
-    lrange $lines $start $end
 }
 
 proc row_of {result title name} {
@@ -102,131 +86,140 @@ proc row_of {result title name} {
     return "no row $name"
 }
 
-proc summary {result} {
-    regexp {(\d+) failed runs, (\d+) missing figures, (\d+) rows missed, (\d+) rows not judged} \
-        [dict get $result output] -> runs figures missed unjudged
-    list [dict get $result status] $runs $figures $missed $unjudged
+# The lines of a section of the note, between its underline and the next heading.
+proc section_of {result title} {
+    set lines [note_lines $result]
+    set start [lsearch -exact $lines $title]
+    if {$start < 0} {
+        return "no section $title"
+    }
+    set found {}
+    foreach line [lrange $lines $start+3 end] {
+        if {$line eq ""} {
+            break
+        }
+        lappend found $line
+    }
+    return $found
 }
 
-# KNOWN OUTPUT
+proc summary {result} {
+    set counts "no summary"
+    regexp {: (\d+ failed runs, \d+ missed rows)$} [dict get $result output] -> counts
+    list [dict get $result status] $counts
+}
 
-test crossings-1.1 {runs that all pass give full tables and a zero exit} -body {
-    set result [report [good_runs good]]
-    list [summary $result] [table_of $result "op (bias)"]
-} -result {{0 0 0 0 0} {{{Figure or row} ss_hot ff_low_supply ss_passives_low ff_passives_high} {run ran ran ran ran} {tail_vsd_mv 281.58 260.1 198.31 301.2} {fwd_mv -11.5 -11.5 -11.5 -11.5} {idd_ua 1.01 1.01 1.01 1.01} {{row tail_headroom} met met met met} {{row pair_forward_bias_hot} {met (held at ff_hot only)} {met (held at ff_hot only)} {met (held at ff_hot only)} {met (held at ff_hot only)}}}}
+# KNOWN TABLES
 
-test crossings-1.2 {row of an included file is read, and a sample note after the corner is allowed} -body {
-    set result [report [good_runs included]]
-    list [row_of $result "stb2 (stage 2)" gm_db] [row_of $result "stb2 (stage 2)" "row stage2_gm"]
-} -result {{17.2 16.6 17.8 16.4} {met met met met}}
+test crossings-1.1 {met and missed rows give the table as signoff wrote it and a zero exit} -body {
+    set result [report [op_runs both]]
+    list [summary $result] [table_of $result op]
+} -result [list {0 {0 failed runs, 2 missed rows}} [list \
+    {Row Limit Unit ss_hot ff_low_supply ss_passives_low} \
+    {Run {} {} ran ran ran} \
+    [list $headroom {at least 100} mV {189.79, met on the schematic} {188.17, met on the schematic} {177.44, met on the schematic}] \
+    [list $forward {at most 0} mV {-11.687, met on the schematic} {-5.3162, met on the schematic} {71.59, missed on the schematic}] \
+    [list $well {at most 1} {} {1.0007, missed on the schematic} {0.65432, met on the schematic} {0.00079152, met on the schematic}]]]
 
-test crossings-1.3 {first line of the note says what generated it} -body {
-    set result [report [good_runs header]]
-    set channel [open [dict get $result note] r]
-    set first [gets $channel]
-    close $channel
-    string match "*Generated by bench/crossings.tcl*" $first
-} -result 1
+test crossings-1.2 {missed rows are listed in crossing order with value and limit} -body {
+    set result [report [op_runs listed]]
+    list [section_of $result "Missed rows"] [section_of $result "Failed runs"]
+} -result [list [list \
+    "- op at ss_hot: $well, 1.0007 (at most 1), missed on the schematic" \
+    "- op at ss_passives_low: $forward, 71.59 mV (at most 0), missed on the schematic"] \
+    {{Every run left a table that could be read, and signoff judged every row in it.}}]
 
-test crossings-1.4 {missed row with exit 1 is a run that ran, and the row counts as missed} -body {
-    set logs [good_runs missed]
-    write_run $logs op ff_low_supply [op_output ff_low_supply 88.2 -11.5] 1
-    set result [report $logs]
-    list [summary $result] [row_of $result "op (bias)" run] [row_of $result "op (bias)" "row tail_headroom"]
-} -result {{1 0 0 1 0} {ran ran ran ran} {met missed met met}}
+test crossings-1.3 {columns follow the order of the crossings given} -body {
+    set result [report [op_runs reversed] op {ss_passives_low ff_low_supply ss_hot}]
+    list [row_of $result op $forward] [section_of $result "Missed rows"]
+} -result [list {{at most 0} mV {71.59, missed on the schematic} {-5.3162, met on the schematic} {-11.687, met on the schematic}} [list \
+    "- op at ss_passives_low: $forward, 71.59 mV (at most 0), missed on the schematic" \
+    "- op at ss_hot: $well, 1.0007 (at most 1), missed on the schematic"]]
 
-test crossings-1.5 {row held at fewer corners is marked with them where missed} -body {
-    set logs [good_runs held]
-    write_run $logs op ss_passives_low [op_output ss_passives_low 198.31 71.7] 1
-    set result [report $logs]
-    list [summary $result] [lindex [row_of $result "op (bias)" "row pair_forward_bias_hot"] 2]
-} -result {{1 0 0 1 0} {missed (held at ff_hot only)}}
+test crossings-1.4 {a crossing with every row met has no findings} -body {
+    set result [report [op_runs quiet] op ff_low_supply]
+    list [summary $result] [section_of $result "Missed rows"]
+} -result {{0 {0 failed runs, 0 missed rows}} {{No row was missed.}}}
 
-test crossings-1.6 {corner table comes from the configuration} -body {
-    table_of [report [good_runs corners]] Crossings
-} -result {{Crossing Process {Supply (V)} {Temperature (C)} Resistors Capacitors} {ss_hot ss 0.54 70 high high} {ff_low_supply ff 0.54 70 low low} {ss_passives_low ss 0.54 0 low low} {ff_passives_high ff 0.66 70 high high}}
+test crossings-1.5 {note says what generated it, and the command and tree it ran on} -body {
+    set lines [note_lines [report [op_runs header]]]
+    list [string match "*Generated by bench/crossings.tcl*" [lindex $lines 0]] \
+         [llength [lsearch -all -regexp $lines {^The tables below were made by the following command, on (commit [0-9a-f]+( with uncommitted changes)?|a tree outside git):$}]] \
+         [llength [lsearch -all -glob $lines "   tclsh bench/crossings.tcl --report --benches op *"]]
+} -result {1 1 1}
 
-test crossings-1.7 {findings say when every run ran and every row was met} -body {
-    findings_of [report [good_runs quiet]]
-} -result {{Every run ran and every row was met.}}
+test crossings-1.6 {escaped bar in a row is read as text and escaped again in the note} -body {
+    set result [report [runs_of bar {chips ss_hot crossings_chips.md}] chips ss_hot]
+    list [dict get $result status] [lsearch -all -inline -glob [note_lines $result] "*out - avg*"]
+} -result {0 {{   * - Smallest judged margin \|out - avg\| at the slicer, 1 mV input}}}
 
-test crossings-1.8 {findings list each failure and missed row with its figure} -body {
-    set logs [good_runs listed]
-    write_run $logs op ff_low_supply [op_output ff_low_supply 88.2 -11.5] 1
-    write_run $logs stb2 ss_hot "SIGNOFF ERROR: ngspice stopped\n" 2
-    findings_of [report $logs]
-} -result {{- op at ff_low_supply: row tail_headroom missed, 88.2 mV (at least 100)} {- stb2 at ss_hot: failed, exit 2: SIGNOFF ERROR: ngspice stopped} {- stb2 at ss_hot: gm_db missing} {- stb2 at ss_hot: ugf_hz missing} {- stb2 at ss_hot: pm_deg missing} {- stb2 at ss_hot: pm_min_deg missing} {- stb2 at ss_hot: dc_loop_db missing} {- stb2 at ss_hot: row stage2_gm not judged}}
+# FAILED RUNS
 
-# FAILURES
+test crossings-2.1 {run with no table.md fails, and the note lists it} -body {
+    set result [report [runs_of absent {
+        op ss_hot crossings_op_ss_hot.md
+        op ff_low_supply none
+        op ss_passives_low crossings_op_ss_passives_low.md
+    }]]
+    list [summary $result] [row_of $result op Run] [lindex [row_of $result op $well] 3] \
+         [section_of $result "Failed runs"] [llength [section_of $result "Missed rows"]]
+} -result {{1 {1 failed runs, 2 missed rows}} {{} {} ran {failed: no table.md} ran} {no table} {{- op at ff_low_supply: no table.md}} 2}
 
-test crossings-2.1 {figure missing at one crossing is marked and fails} -body {
-    set logs [good_runs missing_figure]
-    set output [string map {", idd_ua=1.01" ""} [op_output ss_hot 281.58 -11.5]]
-    write_run $logs op ss_hot $output 0
-    set result [report $logs]
-    list [summary $result] [row_of $result "op (bias)" idd_ua]
-} -result {{1 0 1 0 0} {missing 1.01 1.01 1.01}}
+test crossings-2.2 {garbled table.md fails the run} -body {
+    set result [report [runs_of garbled {
+        op ss_hot crossings_garbled.md
+        op ff_low_supply crossings_op_ff_low_supply.md
+    }] op {ss_hot ff_low_supply}]
+    list [summary $result] [lrange [row_of $result op Run] 2 end] [section_of $result "Failed runs"]
+} -result {{1 {1 failed runs, 0 missed rows}} {{failed: unreadable line in table.md: \| Pair source-well forward bias at 70 C \| at most 0 \| -11.687 \| mV \| ss_h} ran} {{- op at ss_hot: unreadable line in table.md: \| Pair source-well forward bias at 70 C \| at most 0 \| -11.687 \| mV \| ss_h}}}
 
-test crossings-2.2 {crashed run is a failure with every figure missing and every row not judged} -body {
-    set logs [good_runs crashed]
-    write_run $logs stb2 ff_low_supply "SIGNOFF ERROR: ngspice stopped\n" 2
-    set result [report $logs]
-    list [summary $result] [lindex [row_of $result "stb2 (stage 2)" run] 1] \
-         [lindex [row_of $result "stb2 (stage 2)" gm_db] 1] \
-         [lindex [row_of $result "stb2 (stage 2)" "row stage2_gm"] 1]
-} -result {{1 1 5 0 1} {failed, exit 2: SIGNOFF ERROR: ngspice stopped} missing {not judged}}
+test crossings-2.3 {row that signoff could not measure fails the run} -body {
+    set result [report [runs_of unmeasured {
+        op ss_hot crossings_op_ss_hot.md
+        op ff_low_supply crossings_not_measured.md
+    }] op {ss_hot ff_low_supply}]
+    list [summary $result] [row_of $result op $headroom] [lindex [row_of $result op Run] 3]
+} -result [list {1 {1 failed runs, 1 missed rows}} {{at least 100} mV {189.79, met on the schematic} {not measured}} \
+               "failed: row '$headroom' not measured; row '$forward' not measured; row '$well' not measured"]
 
-test crossings-2.3 {crossing that was never run is a failure} -body {
-    set logs [good_runs absent]
-    file delete [file join $logs op ff_passives_high.exit]
-    set result [report $logs]
-    list [summary $result] [lindex [row_of $result "op (bias)" run] 3]
-} -result {{1 1 3 0 2} {not run}}
+test crossings-2.4 {table.md with no rows fails the run} -body {
+    set result [report [runs_of empty {op ss_hot crossings_no_rows.md}] op ss_hot]
+    list [summary $result] [section_of $result "Failed runs"]
+} -result {{1 {1 failed runs, 0 missed rows}} {{- op at ss_hot: table.md has no rows}}}
 
-test crossings-2.4 {bench with no deck is listed as missing at every crossing} -body {
-    set logs [good_runs no_deck]
-    foreach corner $crossings {
-        write_run $logs startup $corner "bench/startup.sp does not exist" missing
+test crossings-2.5 {another file in place of table.md fails the run} -body {
+    set result [report [runs_of csv {op ss_hot crossings_values.csv}] op ss_hot]
+    list [summary $result] [section_of $result "Failed runs"]
+} -result {{1 {1 failed runs, 0 missed rows}} {{- op at ss_hot: table.md has no row table}}}
+
+test crossings-2.6 {bench unknown to the configuration fails at every crossing} -body {
+    set result [report [op_runs unknown] {op range}]
+    list [summary $result] [table_of $result range] [section_of $result "Failed runs"]
+} -result {{1 {3 failed runs, 2 missed rows}} {{Row Limit Unit ss_hot ff_low_supply ss_passives_low} {Run {} {} {failed: no table.md} {failed: no table.md} {failed: no table.md}}} {{- range at ss_hot: no table.md} {- range at ff_low_supply: no table.md} {- range at ss_passives_low: no table.md}}}
+
+test crossings-2.7 {tables with different rows fail both runs} -body {
+    set result [report [runs_of different {
+        op ss_hot crossings_op_ss_hot.md
+        op ff_low_supply crossings_chips.md
+    }] op {ss_hot ff_low_supply}]
+    list [summary $result] [row_of $result op $headroom] \
+         [lindex [row_of $result op {Smallest judged margin \|out - avg\| at the slicer, 1 mV input}] 2]
+} -result {{1 {2 failed runs, 1 missed rows}} {{at least 100} mV {189.79, met on the schematic} absent} absent}
+
+test crossings-2.8 {runs fail at every crossing when signoff cannot be started} -body {
+    set runs [file join $scratch no_tool]
+    set saved $env(PATH)
+    set env(PATH) [makeDirectory empty_path]
+    try {
+        set result [run_script $script --benches {op pr_iv} --corners {ss_hot ff_low_supply} \
+                        --runs $runs --out $runs.rst]
+    } finally {
+        set env(PATH) $saved
     }
-    set result [report $logs {op stb2 startup}]
-    list [summary $result] [row_of $result "startup (whole circuit from a cold supply)" run]
-} -result {{1 4 0 0 0} {{missing: bench/startup.sp does not exist} {missing: bench/startup.sp does not exist} {missing: bench/startup.sp does not exist} {missing: bench/startup.sp does not exist}}}
-
-test crossings-2.5 {garbled row line fails the run} -body {
-    set logs [good_runs garbled_row]
-    write_run $logs op ss_hot [string map {"at ss_hot" "at"} [op_output ss_hot 281.58 -11.5]] 0
-    set result [report $logs]
-    list [summary $result] [string match "failed: unparsed row line*" [lindex [row_of $result "op (bias)" run] 0]]
-} -result {{1 1 0 0 2} 1}
-
-test crossings-2.6 {figure that is not a number fails the run and is missing} -body {
-    set logs [good_runs not_number]
-    write_run $logs stb2 ss_hot [string map {gm_db=17.2 gm_db=nan} [stb2_output ss_hot 17.2]] 0
-    set result [report $logs]
-    list [summary $result] [lindex [row_of $result "stb2 (stage 2)" run] 0] \
-         [lindex [row_of $result "stb2 (stage 2)" gm_db] 0]
-} -result {{1 1 1 0 0} {failed: gm_db is not a number (nan)} missing}
-
-test crossings-2.7 {run with a zero exit and no figures is a failure} -body {
-    set logs [good_runs silent]
-    write_run $logs op ss_hot "Not a sign-off.\n" 0
-    set result [report $logs]
-    list [summary $result] [lindex [row_of $result "op (bias)" run] 0]
-} -result {{1 1 3 0 2} {failed: 0 lines of figures}}
-
-test crossings-2.8 {exit 1 with every row met is a failure} -body {
-    set logs [good_runs exit_one]
-    write_run $logs op ss_hot [op_output ss_hot 281.58 -11.5] 1
-    set result [report $logs]
-    list [summary $result] [string match "failed, exit 1:*" [lindex [row_of $result "op (bias)" run] 0]]
-} -result {{1 1 0 0 0} 1}
-
-test crossings-2.9 {run with a figure line of another corner is a failure} -body {
-    set logs [good_runs other_corner]
-    write_run $logs op ss_hot [op_output ff_hot 281.58 -11.5] 0
-    set result [report $logs]
-    lindex [summary $result] 1
-} -result 1
+    dict set result note $runs.rst
+    list [summary $result] [llength [section_of $result "Failed runs"]] \
+         [llength [glob -nocomplain -directory [file join $runs pr_iv] *.log]]
+} -result {{1 {4 failed runs, 0 missed rows}} 4 2}
 
 # REFUSED ARGUMENTS
 
@@ -234,17 +227,12 @@ test crossings-3.1 {unknown option is refused} -body {
     refused [run_script $script --report --nothing]
 } -result {2 {} 1}
 
-test crossings-3.2 {configuration without the crossing corners is refused} -body {
-    refused [run_script $script --report --config tests/cases/crossings_limits.toml \
-                 --logs [file join $scratch none] --out [file join $scratch none.rst]]
+test crossings-3.2 {bench name that is no word is refused} -body {
+    refused [run_script $script --report --benches {op ../op} --runs [file join $scratch none]]
 } -result {2 {} 1}
 
-test crossings-3.3 {missing configuration is refused} -body {
-    refused [run_script $script --report --config tests/cases/absent.toml]
-} -result {2 {} 1}
-
-test crossings-3.4 {bench outside the crossing list is refused} -body {
-    refused [run_script $script --report --config $config --benches {op noise}]
+test crossings-3.3 {empty crossing list is refused} -body {
+    refused [run_script $script --report --corners {} --runs [file join $scratch none]]
 } -result {2 {} 1}
 
 cleanupTests
