@@ -10,8 +10,9 @@ vdd vdd 0 pwl(0 0 10u {vdd})
 iref vdd iref pwl(0 0 10u 50n)
 
 * RESET
-* Held high by the controller for 9 ms after the supply, released with a 200 ns edge
-vrst rstd 0 pwl(0 0 10u {vdd} 9m {vdd} 9.0002m 0)
+* Held high by the controller for 7.5 ms after the supply, released with a 200 ns edge, 2.5 ms
+* before the preamble
+vrst rstd 0 pwl(0 0 10u {vdd} 7.5m {vdd} 7.5002m 0)
 rrst rstd rst 10k
 
 * CLOCK
@@ -44,15 +45,15 @@ let settle_ms = 1e3*vecmax(late)
 print settle_ms
 
 * STEP AT RELEASE
-meas tran out_before find v(xdut.out) at=8.99m
-meas tran out_after find v(xdut.out) at=9.5m
+meas tran out_before find v(xdut.out) at=7.49m
+meas tran out_after find v(xdut.out) at=9.99m
 let release_step_mv = 1e3*(out_after - out_before)
 print release_step_mv
 * REFERENCES AT RELEASE
 let ref1 = 1e3*(v(xdut.xs1.ref) - v(xdut.vcm))
 let ref2 = 1e3*(v(xdut.xs2.ref) - v(xdut.vcm))
-meas tran ref1_mv find ref1 at=8.99m
-meas tran ref2_mv find ref2 at=8.99m
+meas tran ref1_mv find ref1 at=7.49m
+meas tran ref2_mv find ref2 at=7.49m
 let ref_distance_mv = abs(ref1_mv)
 if abs(ref2_mv) > ref_distance_mv
   let ref_distance_mv = abs(ref2_mv)

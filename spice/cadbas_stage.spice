@@ -86,18 +86,30 @@ xgrwa vss fb sky130_fd_pr__model__parasitic__diode_pd2nw area={first ? 30 : 25} 
 xgrwb vss vcm sky130_fd_pr__model__parasitic__diode_pd2nw area={first ? 30 : 25} perim={first ? 22 : 20} ; well of xgrb
 xgsa vga ib gs vss sky130_fd_pr__nfet_01v8 w={first ? 2.4 : 0.84} l=2 as=0.7 ad=0.7 ps=5.4 pd=5.4 ; a fraction of the element mirror's 8 squares at 2 nA, 0.3 nA in stage 1 and 0.1 nA in stage 2
 xgsb vgb ib gs vss sky130_fd_pr__nfet_01v8 w={first ? 2.4 : 0.84} l=2 as=0.7 ad=0.7 ps=5.4 pd=5.4 ; as xgsa
-xgsw gs rst vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; reset switch of both sinks
-xswa g rst vga vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; low threshold and wide, so it pulls g against the element amplifier's load
-xswp g rstb vga vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; passes vga when it is high, where xswa has no drive; standard threshold for its leakage when off
-xswb g rst vgb vss sky130_fd_pr__nfet_01v8_lvt w={first ? 4 : 0.42} l={first ? 0.5 : 8} as=0.29 ad=0.29 ps=2.58 pd=2.58 ; in stage 2 a stub too weak to pull g
+xgsw gs rd vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; reset switch of both sinks
+xswa g rd vga vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; low threshold and wide, so it pulls g against the element amplifier's load
+xswp g rdb vga vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; passes vga when it is high, where xswa has no drive; standard threshold for its leakage when off
+xswb g rd vgb vss sky130_fd_pr__nfet_01v8_lvt w={first ? 4 : 0.42} l={first ? 0.5 : 8} as=0.29 ad=0.29 ps=2.58 pd=2.58 ; in stage 2 a stub too weak to pull g
 
-* RESET INVERTER
+* RESET DELAY
+* The stage's own reset ends 1 to 2 ms after rst falls, as rd ramps down on 5.5 pF at 0.75 nA.
+* The reference elements are released by rst itself, so their gates' step of up to 2 mV on the
+* references comes while both loops still follow their + inputs, and the stages take it in.
+xdup rd rstb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 as=0.12 ad=0.12 ps=1.42 pd=1.42 ; narrow and long, so its leakage at ff_hot is a fifth of the sink
+xdsink rd vbn0 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=3.5 as=0.12 ad=0.12 ps=1.42 pd=1.42 ; 0.12 of the reference's 8 squares at 50 nA
+xcd1 rd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcd2 rd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcd3 rd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* RESET INVERTERS
 xinp rstb rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xinn rstb rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xidp rdb rd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42 ; low threshold, so it switches at the ramp's middle at ss_cold
+xidn rdb rd vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
 * REFERENCE START-UP
 * While rst is high the reference element's gate is pulled to vss, so the reference charges from
-* vcm at 0.75 nA or more at ss_cold.
+* vcm at 1 nA at ss_cold.
 xstr gr rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42 ; minimum width, long for leakage
 
 * AMPLIFIER
