@@ -223,9 +223,9 @@ proc mim {bus name top bottom x y} {
 set pair_width 4.83   ;# n-well of a W = 10 um, four-finger unit as the generator draws it
 set column_p 48.0
 set bus_p [expr {$column_p + 2.0}]
-set bus_p_end [bus P $bus_p {vdd vbp t5 tail vgp inn inp fa fb p8 o1x p9 o1 p7 out c}]
+set bus_p_end [bus P $bus_p {vdd vbp t5 tail vgp inn inp fa fb p8 o1x p9 o1 p7 out}]
 set column_n [expr {$bus_p_end + 16.0}]
-set bus_n_end [bus N [expr {$column_n + 2.0}] {vss o1x fa fb o1 c vbn0 n6 out}]
+set bus_n_end [bus N [expr {$column_n + 2.0}] {vss o1x fa fb o1 vbn0 n6 out}]
 
 # INPUT PAIR
 # Common centroid A B B A (A on inn, B on inp) with a dummy at each end. Every unit has its own
@@ -253,23 +253,26 @@ foreach {name drain well} $pair_row {
 set row_top [expr {[lindex $bbox 3] + $grid_gap}]
 
 # Bars across the row, by height above the row's centre
+# The dummies' vdd bar runs below the wells. Across them, at the bottom gate strap, it put
+# 0.7 fF of supply onto inp and 0.2 fF onto inn.
 set cy [geometry xm1a cy]
 set row_left [expr {[geometry dummy_w cx] - 3.0}]
-set row_bars [dict create vgp [geometry xm1a gate] tail 3.6 fa 1.8 fb 0.0 inn -1.8 inp -3.6 \
-    vdd [expr {-[geometry xm1a gate]}]]
+set row_bars [dict create vgp [geometry xm1a gate] tail 3.6 fa 1.8 fb 0.0 inn -1.8 inp -3.6]
+set dummy_strap [expr {$cy - [geometry xm1a gate]}]
+set vdd_bar -0.6
 foreach {name drain well} $pair_row {
     set xg [strap_gates $name]
     set xb [expr {[geometry $name cx] + [geometry $name guard]}]
     if {$well eq "vdd"} {
         # dummy: strips, gates and guard ring joined on the bottom strap, all on vdd
-        set ybottom [expr {$cy + [dict get $row_bars vdd]}]
-        rect m1 [expr {[stripe_x $name 0] - 0.115}] [expr {$ybottom - 0.115}] \
-            $xb [expr {$ybottom + 0.115}]
+        rect m1 [expr {[stripe_x $name 0] - 0.115}] [expr {$dummy_strap - 0.115}] \
+            $xb [expr {$dummy_strap + 0.115}]
         for {set k 0} {$k <= 4} {incr k} {
             set xs [stripe_x $name $k]
-            rect m1 [expr {$xs - 0.115}] $ybottom [expr {$xs + 0.115}] [expr {$cy - 4.0}]
+            rect m1 [expr {$xs - 0.115}] $dummy_strap [expr {$xs + 0.115}] [expr {$cy - 4.0}]
         }
-        via1 $xb $ybottom
+        via1 $xb $dummy_strap
+        rect m2 [expr {$xb - 0.13}] $vdd_bar [expr {$xb + 0.13}] $dummy_strap
         continue
     }
     via1 $xg [expr {$cy + [dict get $row_bars vgp]}]
@@ -280,6 +283,7 @@ foreach {name drain well} $pair_row {
 dict for {net height} $row_bars {
     bar P $net $row_left [expr {$cy + $height}]
 }
+bar P vdd $row_left $vdd_bar
 
 # PMOS COLUMN
 # name model w l nf source drain gate bulk, w per finger
@@ -288,17 +292,17 @@ set y [column P $column_p $row_top {
     {xm5a sky130_fd_pr__pfet_01v8_lvt 8 1 28 vdd t5 vbp vdd}
     {xm8a sky130_fd_pr__pfet_01v8_lvt 16 2 8 vdd p8 vbp vdd}
     {xm8b sky130_fd_pr__pfet_01v8_lvt 16 1 16 p8 o1x vbp vdd}
-    {xm9a sky130_fd_pr__pfet_01v8_lvt 16 2 12 vdd p9 vbp vdd}
-    {xm9b sky130_fd_pr__pfet_01v8_lvt 16 1 24 p9 o1 vbp vdd}
+    {xm9a sky130_fd_pr__pfet_01v8_lvt 16 2 8 vdd p9 vbp vdd}
+    {xm9b sky130_fd_pr__pfet_01v8_lvt 16 1 16 p9 o1 vbp vdd}
     {xm7a sky130_fd_pr__pfet_01v8_lvt 16 2 16 vdd p7 vbp vdd}
     {xm7b sky130_fd_pr__pfet_01v8_lvt 16 1 32 p7 out vbp vdd}
 }]
 set links_from $y
 
 # COMPENSATION
-# C1 (out to c) and C2 (out to fb), two 11 um units each, top plate on out
+# C2, four 11 um units from out to fb, top plate on out
 set y [expr {$y + 1.0}]
-foreach {name bottom} {xc2 fb xc2b fb xc1 c xc1b c} {
+foreach {name bottom} {xc2 fb xc2b fb xc2c fb xc2d fb} {
     set y [expr {[mim P $name out $bottom $column_p $y] + $mim_gap}]
 }
 
@@ -308,24 +312,26 @@ column N $column_n 0.0 {
     {xm3b sky130_fd_pr__nfet_01v8_lvt 28 1 8 fa o1x o1x vss}
     {xm4a sky130_fd_pr__nfet_01v8_lvt 28 2 4 vss fb o1x vss}
     {xm4b sky130_fd_pr__nfet_01v8_lvt 28 1 8 fb o1 o1x vss}
-    {xm11a sky130_fd_pr__nfet_01v8_lvt 8 1 1 vss c vbn0 vss}
-    {xm11b sky130_fd_pr__nfet_01v8_lvt 8 0.5 2 c o1 vbn0 vss}
     {xm6a sky130_fd_pr__nfet_01v8_lvt 16 2 4 vss n6 o1 vss}
-    {xm6b sky130_fd_pr__nfet_01v8_lvt 16 1 8 n6 out o1 vss}
+    {xm6b sky130_fd_pr__nfet_01v8_lvt 16 1 16 n6 out o1 vss}
 }
 
 # BUS LINKS
 set y [expr {$links_from - 8.0}]
-foreach net {fa fb o1x o1 c out} {
+foreach net {fa fb o1x o1 out} {
     link $net $y
     set y [expr {$y - 1.0}]
 }
+
+# No device uses vbn0 any more, so its pin is a short trunk of its own.
+tap N vbn0 0.0
+tap N vbn0 2.0
 draw_trunks
 
 # LABELS
 # Ports in the schematic's order, then the inner nets that the testbenches probe
 set ports {vdd vss inp inn out vbp vgp vbn0}
-set inner {tail fa fb o1 o1x c t5 p7 p8 p9 n6}
+set inner {tail fa fb o1 o1x t5 p7 p8 p9 n6}
 set index 0
 foreach net [concat $ports $inner] {
     if {[info exists trunk(P,$net)]} {

@@ -25,17 +25,36 @@ xcv0 vcm vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11                               
 xcv1 vcm vdd sky130_fd_pr__cap_mim_m3_1 w=11 l=11                                                ; vcm decap
 
 * PAIR GATE REPLICA
-* an input unit with its well and source on a copy of vcm carries 1.7x the pair's current density,
-* so the OTA tails settle a few mV below their wells. At ss_cold the sink runs out of headroom and
-* vgp rests near vss, which is where the pair is sized to work. The copy of the divider keeps the
-* replica's current off vcm, whose own divider carries only 0.3 nA at ss_cold.
+* an input unit with its well and source on a copy of vcm carries 1.3x the pair's current density,
+* so the OTA tails settle a few mV below their wells (8 mV at ff_hot). At ss_cold the sink runs
+* out of headroom and vgp rests near vss, which is where the pair is sized to work. The copy of
+* the divider keeps the replica's current off vcm, whose own divider carries only 0.3 nA at ss_cold.
 xv2 vcr vcr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=1 as=2.9 ad=2.9 ps=20.6 pd=20.6      ; copy of xv0
 xv3 vss vss vcr vcr sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=1 as=2.9 ad=2.9 ps=20.6 pd=20.6      ; copy of xv1
 xdv3 vss vcr sky130_fd_pr__model__parasitic__diode_pd2nw area=60 perim=32                         ; well of xv3, as xdv
-xr0 vgp vgp vcr vcr sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.6 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42  ; 0.7 squares at 1.8 nA against 80 squares a unit at 125 nA
+xr0 vgr vgr vcr vcr sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.6 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42  ; 0.7 squares at 1.4 nA against 80 squares a unit at 125 nA
 xdr vss vcr sky130_fd_pr__model__parasitic__diode_pd2nw area=12 perim=14                         ; well of xr0, 4 um by 3 um
-xn2 vgp iref vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2.8 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42 ; 0.15 of the 8 squares of xn0a, 1.8 nA at tt as a narrow single device
-xcgp vgp vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11                                                ; holds vgp against gate coupling
+xn2 vgr iref vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=3.1 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42 ; 1.4 nA for xr0 and 0.2 nA from xn3
+
+* gate filter
+* vgr follows vcr, half the supply ripple, and the pair's gate-to-well capacitance would put it
+* onto the summing nodes. vgp is therefore vgr through a low-pass of about 130 Hz to vss.
+* xn3 holds xn4's gate a fixed step above vgr, so xn4 conducts as about 0.5 GOhm at every
+* corner. Below vgr, as at power-up, xn4 turns on exponentially from the vgp side. Above vgr it
+* only carries its bias current, so the filter capacitor is large: the pair gates lift vgp by
+* 40 mV during a fast supply ramp at ss_cold, and vgp is back within 1 mV of vgr 7 ms later.
+xi4a q4 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=16 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58      ; 0.2 nA, wide enough to track the master at every corner
+xi4b vgg vbp q4 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58       ; self-cascode top, 4x the squares of xi4a
+xn3 vgg vgg vgr vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=1 as=2.32 ad=2.32 ps=16.58 pd=16.58     ; sets xn4's gate step
+xn4 vgr vgg vgp vss sky130_fd_pr__nfet_01v8_lvt w=2.6 l=2 nf=1 as=0.75 ad=0.75 ps=5.78 pd=5.78     ; xn3's length, so the ratio holds over the corners
+xcgp1 vgp vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11                                               ; filter capacitor, 2 pF in eight units
+xcgp2 vgp vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xcgp3 vgp vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xcgp4 vgp vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xcgp5 vgp vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xcgp6 vgp vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xcgp7 vgp vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xcgp8 vgp vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 
 * PSEUDO-RESISTOR BIAS
 * self-cascode copies of the master, so the elements keep their resistance at every corner;

@@ -31,23 +31,28 @@ xm4a fb o1x vss vss sky130_fd_pr__nfet_01v8_lvt w=112 l=2 nf=4 as=24.36 ad=16.24
 xm4b o1 o1x fb vss sky130_fd_pr__nfet_01v8_lvt w=224 l=1 nf=8 as=40.6 ad=32.48 ps=282.9 pd=226.3   ; matches xm3b; its source fb takes C2
 
 * FOLDING SOURCES
+* The two sources are equal and so is their load, so a supply step moves both alike and the
+* mirror cancels it. A third unit on o1 for a compensation branch came to the input as the
+* difference of their output conductances, which held the supply rejection at ss_cold near 30 dB.
 xm8a p8 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=128 l=2 nf=8 as=23.2 ad=18.56 ps=162.9 pd=130.3       ; 2 master units, 100 nA
 xm8b o1x vbp p8 vdd sky130_fd_pr__pfet_01v8_lvt w=256 l=1 nf=16 as=41.76 ad=37.12 ps=293.2 pd=260.6 ; self-cascode top, 4x the squares of the lower half
-xm9a p9 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=192 l=2 nf=12 as=32.48 ad=27.84 ps=228.1 pd=195.5      ; 3 units, 150 nA: xm8 plus the xm11 branch
-xm9b o1 vbp p9 vdd sky130_fd_pr__pfet_01v8_lvt w=384 l=1 nf=24 as=60.32 ad=55.68 ps=423.5 pd=391 ; self-cascode top, 4x the squares of the lower half
+xm9a p9 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=128 l=2 nf=8 as=23.2 ad=18.56 ps=162.9 pd=130.3       ; matches xm8a
+xm9b o1 vbp p9 vdd sky130_fd_pr__pfet_01v8_lvt w=256 l=1 nf=16 as=41.76 ad=37.12 ps=293.2 pd=260.6  ; matches xm8b
 
-* COMPENSATION BRANCH
-* common-gate xm11b feeds o1 from its source c, which takes C1 and is off the signal path
-xm11a c vbn0 vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=1 as=2.32 ad=2.32 ps=16.58 pd=16.58    ; 1 reference unit, 50 nA
-xm11b o1 vbn0 c vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=2 as=4.64 ad=2.32 ps=33.16 pd=16.58  ; common-gate device, 4x the squares of xm11a as in the reference
-xc1 out c sky130_fd_pr__cap_mim_m3_1 w=11 l=11                                                   ; C1, two units for 0.5 pF: one unit each left stage 1 at 45 degrees
-xc1b out c sky130_fd_pr__cap_mim_m3_1 w=11 l=11                                                  ; second unit of C1
-xc2 out fb sky130_fd_pr__cap_mim_m3_1 w=11 l=11                                                  ; C2, two units for 0.5 pF
+* COMPENSATION
+* C2 runs from out to fb, the source of the output-side cascode, so its current reaches o1
+* without a branch of its own. vbn0 stays in the port list but no device uses it.
+xc2 out fb sky130_fd_pr__cap_mim_m3_1 w=11 l=11                                                  ; C2, four units for 1 pF
 xc2b out fb sky130_fd_pr__cap_mim_m3_1 w=11 l=11                                                 ; second unit of C2
+xc2c out fb sky130_fd_pr__cap_mim_m3_1 w=11 l=11                                                 ; third unit of C2
+xc2d out fb sky130_fd_pr__cap_mim_m3_1 w=11 l=11                                                 ; fourth unit of C2
 
 * SECOND STAGE
+* The wide top device brings o1 to within 2 to 3.5 mV of o1x, so the two folding sources see
+* nearly equal source-drain voltages. At ss_cold they sit near the edge of saturation, where the
+* 9 mV that a 128 um top device left made their output conductances differ by 14 %, against 5 %.
 xm6a n6 o1 vss vss sky130_fd_pr__nfet_01v8_lvt w=64 l=2 nf=4 as=13.92 ad=9.28 ps=97.74 pd=65.16     ; 4 reference units, 200 nA
-xm6b out o1 n6 vss sky130_fd_pr__nfet_01v8_lvt w=128 l=1 nf=8 as=23.2 ad=18.56 ps=162.9 pd=130.3    ; self-cascode top, 4x the squares of xm6a
+xm6b out o1 n6 vss sky130_fd_pr__nfet_01v8_lvt w=256 l=1 nf=16 as=41.76 ad=37.12 ps=293.2 pd=260.6 ; self-cascode top, 8x the squares of xm6a
 xm7a p7 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=256 l=2 nf=16 as=41.76 ad=37.12 ps=293.2 pd=260.6     ; 4 master units, 200 nA
 xm7b out vbp p7 vdd sky130_fd_pr__pfet_01v8_lvt w=512 l=1 nf=32 as=78.88 ad=74.24 ps=553.9 pd=521.3 ; self-cascode top, 4x the squares of the lower half
 
