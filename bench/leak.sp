@@ -1,4 +1,4 @@
-CADBAS net junction current into each summing node, read across its pseudo-resistor
+CADBAS net junction current into each summing node and each reference, read across its pseudo-resistor
 
 .include $ROOT/spice/cadbas_ota_wells.spice
 .include $ROOT/spice/cadbas_stage.spice
@@ -29,12 +29,14 @@ op
 let vt = 8.617333e-5*(@rdet[temp] + 273.15)
 let inn1 = (v(s1) - v(xs1.inn))/(0.3*vt)
 let inn2 = (v(out) - v(xs2.inn))/(0.3*vt)
+let ref1 = (v(vcm) - v(xs1.ref))/(0.3*vt)
+let ref2 = (v(vcm) - v(xs2.ref))/(0.3*vt)
 let leak_budget = abs(inn1)
-foreach name inn1 inn2
+foreach name inn1 inn2 ref1 ref2
   if abs($name) > leak_budget
     let leak_budget = abs($name)
   end
 end
-print inn1 inn2 leak_budget
+print inn1 inn2 ref1 ref2 leak_budget
 .endc
 .end
