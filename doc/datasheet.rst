@@ -15,9 +15,9 @@ SystemVerilog model of the channel stands in for the transistors in the chip's s
  detector --100k--+-- in --|Cin1|--+--[OTA1]--+--|Cin2|--+--[OTA2]--+-- out -------+----> slicer inp
  (bench)          5p               +--|Cf1|---+          +--|Cf2|---+              |
                                    +--PR1-----+          +--PR2-----+              +--PRa--+-- avg --> slicer inn
-                           vcm --> both + inputs                                           Ca
+    vcm -PRr1- ref1 (11p) --> + of OTA1,  vcm -PRr2- ref2 (11p) --> + of OTA2             Ca
  iref --> bias --> OTA biases, pair gate replica, PR leg currents, vcm     clk --> slicer --> SR latch --> chip
- rst --> gate of PR1, PR2 and PRa pulled to vss while high
+ rst --> PRr gates to vss; PR1, PR2 gates to a twin's level until 2 ms after rst; PRa gate to a twin's level
                                    chip --> level shifter (future) --> cadbas_chiprx --> chip, chip_strobe, preamble
 
 Pins
@@ -44,7 +44,7 @@ Pins
      - 8 kHz slicer clock at vdd level. Low is evaluate.
    * - rst
      - input
-     - Start-up reset at vdd level, high from the supply ramp for at least 9 ms, low in use
+     - Start-up reset at vdd level, high from the supply ramp for 7.5 ms, low in use; the first packet may start 2.5 ms after it falls
    * - chip
      - output
      - Sliced chip, held by the SR latch. It changes after the falling clock edge, within the
@@ -114,23 +114,70 @@ process, 0.66 V, 70 C), with the passives at their matching corners.
 Start-up
 --------
 
-The operating points of the summing nodes and of the threshold are set through pseudo-resistors
-that carry a few pA once balanced, so from a cold supply the 11 pF summing nodes would need about
-a second. While rst is high, the gate of every pseudo-resistor is pulled to vss and the elements
-carry tens of pA to nA. The sequence is:
+The operating points of the summing nodes, the two references and the threshold are set through
+pseudo-resistors that carry a few pA once balanced, so from a cold supply they would need about a
+second. While rst is high the elements are made to conduct nA:
+
+- Each reference element has its gate on vss, so the 11 pF reference charges from vcm at 1 nA or
+  more at ss_cold.
+- Each feedback element has its gate held one source-gate voltage of a twin device below its
+  output (stage 2) or below the lower of its output and vcm (stage 1), at 0.1 to 0.3 nA from ib.
+  Near the operating point the element then stays near 100 MOhm, so both loops keep their margins
+  with rst high (rows ``stage1_pm_reset`` to ``stage2_gm_reset``, at least 45 degrees and 10 dB).
+  Far from it, at a rail, the element conducts all it can.
+- The averager element's gate is held below in by a twin at a tenth of its size.
+
+The stages hold their own reset for about 2 ms after rst falls, on a ramp of 5.5 pF at 0.75 nA.
+The references are released by rst itself, so the step of about 1.7 mV that their gates put on
+them as they rise comes while both loops still follow their + inputs.
+
+The sequence is:
 
 1. Ramp vdd and start iref. rst must be high from the start of the ramp.
-2. Hold rst high for at least 9 ms, then pull it low.
-3. The first chips may arrive 10 ms after the supply. The slicer then slices them without
-   error at every corner (bench ``startup``).
+2. Hold rst high for 7.5 ms, then pull it low. Both references are then within 2 mV of vcm
+   (row ``reference_at_release``).
+3. The first packet may start 2.5 ms after rst falls, 10 ms after the supply, which is what the
+   bench ``startup`` runs. It judges the eight preamble chips and the 32 chips after them
+   (rows ``startup_chips`` and ``startup_margin``).
 4. Hold rst of ``cadbas_chiprx`` high over at least one rising clock edge once its supply is
    up. Every register is reset on that edge, and the reset test (four edges, bench ``logic``)
    finds no unknown output after it.
 
-When rst falls, out steps by 25.6 mV at tt, 25.3 mV at ss_cold and -80.6 mV at ff_hot, and stage
-1's summing node settles within 5 mV by 0.15, 1.08 and 9.12 ms after the supply
-(``startup``, same run as the results below). The step costs start-up margin, which stands in
-the open items.
+In ``signoff run signoff/cadbas.toml`` at commit 95f49de (schematic, with the
+extracted OTA) the references were 0.52 mV from vcm at release at ss_cold and within 0.1 uV at tt
+and ff_hot. Over the 40 chips the smallest margin was 15.2 mV at tt and 15.6 mV at ff_hot, with no
+chip error. At ss_cold 2 chips failed (margin -16.7 mV), because stage 2 has not taken stage 1's
+late step when its reset ends. That row is open in ``signoff/pending``. Out moves by -73, +71 and
+-113 mV between the fall of rst and the preamble (tt, ss_cold, ff_hot, ``release_step_mv``).
+
+Supply rejection
+----------------
+
+Each stage amplifies its + input by 1 + Cin/Cf = 11, so the + inputs sit on references held to
+vss and filtered at about 4 Hz, not on vcm. The OTA's own paths from vdd are cancelled: the two
+folding sources are equal, the pair gates sit on the replica's level through a 130 Hz low-pass,
+and the compensation branch that took its current from vdd is gone. The bench ``psrr`` applies AC
+to vdd and to in in turn and prints the rejection referred to the input.
+
+In the same run the input-referred rejection at 1 kHz was 48.9, 50.1 and 46.3 dB (tt, ss_cold,
+ff_hot, row ``psrr_1k``, at least 40 dB). With an ideal reference the OTAs alone give 61.4, 56.6
+and 57.5 dB (``psrr_ota``, extracted OTA).
+
+Input range and overload recovery
+---------------------------------
+
+The chip recovery logic votes over every decision of a chip, so the benches ``range`` and
+``overload`` judge every slicer decision except the one taken at a chip edge. ``range`` runs the
+preamble and the 32 chips at 10 mV and at 50 mV. ``overload`` applies a 50 mV carrier for 10 ms
+and starts the 1 mV preamble 10 ms after it ends. It prints the time that out needs to come back
+within 10 mV of its level before the carrier (``recovery_ms``, 10 when it is not back by the
+preamble).
+
+In the same run every judged decision at 10 mV was right at every corner, and at 50 mV at tt and
+ss_cold. At ff_hot 9 decisions at 50 mV were wrong, because out swings rail to rail and the
+averager follows it within the second chip of a run of two. After the carrier out was not back
+within 10 mV when the packet started at any corner, and 17, 21 and 60 of the 120 decisions were
+wrong. Both rows are open in ``signoff/pending``.
 
 Results
 -------
@@ -446,9 +493,9 @@ Noise
 
 ngspice has no periodic noise analysis, so the noise is a .noise estimate of the channel with the
 slicer held in reset, and the slicer's own clocked noise is left out. Integrated from 200 Hz to
-4 kHz, the input-referred noise is 42.0 uV at tt, 55.0 uV at ss_cold and 44.2 uV at ff_hot,
-against the specification's stretch row of 25 uV. At ss_cold about 39 uV of it comes from vcm,
-which the + inputs take unfiltered (design review, C3).
+4 kHz, the input-referred noise is 38.5 uV at tt, 35.8 uV at ss_cold and 41.5 uV at ff_hot
+(``signoff run`` above), against the specification's stretch row of 25 uV. The references filter
+vcm's divider, so nearly all of it is now stage 1's OTA.
 
 .. figure:: plot_noise.png
 
@@ -617,9 +664,15 @@ The OTA follows the bulk-driven two-stage design with hybrid cascode compensatio
   sized from the drawn wells.
 - The pair's gate comes from a replica so that the source-well forward bias stays within 100 mV
   at every corner and vanishes when hot (-7.8 mV at ff_hot), because junction current there
-  would otherwise swamp the pseudo-resistors.
+  would otherwise swamp the pseudo-resistors. That gate reaches the pairs through a 130 Hz
+  low-pass, because a bulk-driven pair's gates are a second input and carried the replica's
+  supply ripple.
+- The hybrid compensation's common-gate branch is left out. It took its current from vdd, and
+  with it the supply reached out. C2 alone, 1 pF from out to the folding cascode's source,
+  compensates, the two folding sources are equal so their supply currents cancel through the
+  mirror, and the second stage's cascode is twice as wide.
 
-The drawn OTA is 19,325 um2 and gives 68.7 to 74.4 dB of DC gain into 2 pF on its extraction
+The drawn OTA gives 76.4 to 81.6 dB of DC gain into 2 pF on its extraction
 (``signoff run signoff/cadbas_ota.toml`` and ``ota_ac`` in the same CI run).
 
 .. figure:: cadbas_ota_layout.png
@@ -629,8 +682,5 @@ The drawn OTA is 19,325 um2 and gives 68.7 to 74.4 dB of DC gain into 2 pF on it
 Open items
 ----------
 
-``signoff/pending`` lists what is not met. In short: with rst high at ff_hot both stages run a
-40 kHz limit cycle until release; at ss_cold stage 2 and avg have not reached their levels when
-rst falls; the + inputs take vcm's noise and half the supply ripple; the release step costs
-start-up margin; four crossing figures outside the locked corners are missed; and both stretch
-rows are missed.
+``signoff/pending`` lists what is not met. In short: start-up at ss_cold, the overload recovery at
+every corner, the 50 mV packet at ff_hot, the crossings that stay missed and both stretch rows.

@@ -277,3 +277,74 @@ The reviewer found no fault in the reset nFET's off leakage at ff_hot (tens of p
 coupling between the stages through vcm (1 to 2 mV at out, inside ``chip_kick``). Slow supply
 ramps, other reset timings, reset stability at tt and ss_cold by AC, the crossings, supply
 rejection by simulation and mismatch during start-up were not checked.
+
+Review of the built specification
+---------------------------------
+
+A second review read the built circuit, its waveforms and runs beyond its rows. Figures in the
+failing cases are from the circuit before the fixes, as the review ran it. The runs named under
+"Covered by" are benches and rows of ``signoff/cadbas.toml`` at the three locked corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - AC on vdd with the input still: out at 1 kHz is +32.0 to +33.9 dB against the 40 dB signal
+       gain, 6 to 8 dB of rejection referred to the input. With an ideal vss-referred reference
+       the OTAs alone give 28.5 to 38.7 dB.
+     - high
+     - The + inputs move to filtered references (W1). In the OTA the folding sources are equal,
+       the compensation branch that took its current from vdd is removed (C2 alone, 1 pF), the
+       second stage's cascode is wider, and the pair gates sit on the replica's level through a
+       130 Hz low-pass.
+     - ``psrr``, row ``psrr_1k`` (at least 40 dB at 1 kHz); ``psrr_ota`` prints the OTAs' own
+       rejection with an ideal reference; fault ``reference_cap_on_vdd``.
+   * - W1
+     - Both + inputs sit on vcm = vdd/2, unfiltered, so out moves by 99 times vcm and the
+       divider gives half the input noise power at ss_cold.
+     - high
+     - Each stage's + input sits on its own reference, a balanced element from vcm (W/L 35, 3.0
+       to 4.6 GOhm) into 11 pF to vss. rst pulls its gate to vss, so it charges at 1 nA or more at
+       ss_cold. Nothing else touches the reference.
+     - ``startup`` prints each reference's distance from vcm at release (row
+       ``reference_at_release``, at most 2 mV); ``leak`` holds each reference's junction current
+       in its budget (row ``stage_leak_budget``).
+   * - G2
+     - With rst high the gates on vss put the feedback elements at MOhm: a 40 kHz limit cycle of
+       +/-80 mV at ff_hot for the whole reset.
+     - high
+     - In reset each feedback element's gate is held one source-gate voltage of a twin device
+       below its output (stage 2) or the lower of its output and vcm (stage 1), so it stays near
+       100 MOhm at its level and conducts far more at a rail.
+     - ``stb1`` and ``stb2`` with ``reset = 1``, rows ``stage1_pm_reset``, ``stage1_gm_reset``,
+       ``stage2_pm_reset`` and ``stage2_gm_reset``.
+   * - G3
+     - The packet after a release loses its preamble: out steps by +25.6 mV at tt and -80.6 mV
+       at ff_hot, and the first preamble chip reads about 0 mV at tt.
+     - high
+     - The stages hold their own reset 2 ms past rst, so the references' release step comes
+       while the loops follow their + inputs. The averager's reset holds its gate below in by a
+       twin, so its gate rises by about 80 mV at release, not from vss. rst is high for 7.5 ms and
+       the first packet starts 2.5 ms after it falls.
+     - ``startup`` judges the preamble and the 32 chips, rows ``startup_chips`` and
+       ``startup_margin`` (at least 15 mV). Missed at ss_cold, in ``signoff/pending``.
+   * - G4
+     - A 20 mV carrier holds out at 0 V for 5 ms after it ends, and a 30 mV packet at ff_hot
+       loses 15 of 32 chips to the vote.
+     - high
+     - Benches that judge every decision but the chip-edge one. No cure is built yet: the
+       feedback elements keep the charge of the overload for tens of ms.
+     - ``range`` (rows ``range_10mv``, ``range_50mv``) and ``overload`` (row
+       ``overload_decisions``, ``recovery_ms`` printed). Missed, in ``signoff/pending``.
+   * - G5
+     - The crossing runner parsed the configuration and signoff's printed lines.
+     - low
+     - ``make crossings`` runs ``signoff sim`` for each bench and crossing and builds
+       doc/crossings.rst from each run's spec/table.md.
+     - ``tests/crossings.test`` (known tables, a missing and a garbled table); doc/crossings.rst.

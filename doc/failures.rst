@@ -368,3 +368,74 @@ tt and ff_hot, so the pairs were forward biased when hot.
 
 Fix: the comparator device on the replica side is four times wider, so the replica settles
 about 35 mV below vcm and the pairs are reverse biased at ff_hot.
+
+Reset that keeps the loops stable
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Gates pulled to vss in reset put the feedback elements at 0.1 MOhm at ff_hot, so stage 1 had
+-326 degrees of phase margin with rst high (``stb1``, ``reset = 1``). Tries, each run through
+``startup`` and the stability benches at the three corners:
+
+- A copy of the replica feed, 120 times as strong, switched into the replica source by an nFET
+  on rst: with its source on that node the switch had 0.24 V of drive at ss_cold and passed
+  0.12 nA, so stage 1's element carried 14 pA in reset at ss_cold.
+- The gate held one twin source-gate voltage below fb alone, through an nFET switch: at tt stage
+  1 started with fb at 0.58 V, the switch had 0.17 V of drive and the element stayed off.
+- A twin below vcm alone: stable (47 to 80 degrees), but at ss_cold stage 1 sat at the rail for
+  3.5 ms while its reference rose, and stage 2 was still at the rail when rst fell.
+- Part of the replica switched off in reset: the switch's drop in use moved the stage element
+  to 14.3 GOhm and a symmetry of 1.71 at ss_cold.
+- Stage 1's element at L = 0.5 um for more current at ss_cold: 32 to 39 degrees with rst high at
+  ff_hot, because a diode twin cannot hold the gate above the source where the threshold is low.
+
+Fix: the twin below fb with an nFET and a pFET switch, and in stage 1 a second twin below vcm
+whose lower level wins. 58.7 degrees and 15 dB at least with rst high (``stb1``, ``stb2``).
+
+Release steps from the references
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+When rst fell, the reference elements' gates rose from vss and put +1.7 mV on both references
+within 1 ms (tt, +1.9 mV at ff_hot). Stage 1 amplifies its reference by 11 and stage 2 by 10
+again, so out fell by up to 190 mV and the first preamble chips failed. A 1 pF decap on stage 1's
+gate only spread the step over the packet: margins 12.5 mV at tt and 3 chip errors at ff_hot.
+
+Fix: the stages hold their own reset about 2 ms past rst, so the references' step comes while
+the loops still follow them.
+
+Start-up at ss_cold
+~~~~~~~~~~~~~~~~~~~
+The references start at 0 V while inn starts 0.27 V above them with the detector's level, so
+stage 1 sits at its lower rail until its element has moved that charge, and stage 2 then takes
+stage 1's step. At ss_cold the W/L 2 element of stage 2 carries 50 to 70 pA with its gate on vss,
+and a wider one leaves the symmetry bound at ff_hot. Runs of ``startup`` (40 chips):
+
+- rst 7.5 ms, stage 2's twin sink 0.1 nA: 1 error, margin -7.0 mV.
+- rst 7 ms, a slower stage reset ramp: 0 errors and 25.8 mV at ss_cold, but at tt stage 2 stuck
+  at its rail, because its 0.1 nA sink barely passed the element amplifier's load: 11 errors.
+- rst 6.5, 7 and 7.5 ms with a 0.3 nA sink and an inverter on the ramp: 20 chip errors at
+  ss_cold each time.
+
+The row stays missed at ss_cold (see ``signoff/pending``).
+
+vcm divider current when hot
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Both references charge from vcm in reset, 2 nA at ss_cold, where the W/L 5 divider carried
+0.3 nA and sagged. The divider is W/L 100 now (2.9 nA at ss_cold, ``op``), which draws 0.30 uA at
+tt and 11.5 uA at ff_hot. No row holds the current at ff_hot. It stands in ``signoff/pending``.
+
+OTA supply rejection
+~~~~~~~~~~~~~~~~~~~~
+With an ideal reference the OTAs gave 35.3, 28.4 and 38.7 dB at 1 kHz (tt, ss_cold, ff_hot,
+``psrr_ota``). Holding vgp still gave 38.6, 28.6 and 43.3 dB, and vbp tied to vdd 40.6, 37.7 and
+43.1 dB. The folding source on o1 was three units against two on o1x, so their supply currents
+did not cancel through the mirror. Equal sources with a twin sink on o1x gave 45.0, 47.4 and
+44.2 dB, but the sink held the mirror off for 150 us at power-up and start-up at ss_cold lost 12
+chips. A vgp filter that was too light left vgp 75 mV high at 9 ms at ss_cold. With xn4 at
+2.5 um, chan_ac at tt found a false operating point (out at -0.73 V). Fix: equal 100 nA sources,
+the compensation branch removed with C2 alone at 1 pF, xm6b 256 um, and vgp through a 0.5 GOhm
+element into 2 pF. 61.4, 56.6 and 57.5 dB with the ideal reference (extracted OTA).
+
+Overload
+~~~~~~~~
+After a 50 mV carrier of 10 ms, s1 sits 48 mV high at tt, because its element put about 50 fC on
+Cf during the carrier, and out stays at 0 V until 26 ms. At ff_hot stage 2's element copy runs
+out of range near vdd and its summing node is still 125 mV off 30 ms after the carrier
+(``overload``, before the reset rework). No cure is built. The row stays missed.

@@ -46,8 +46,8 @@ xcin40 in inn sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 * FEEDBACK
 * Cf is 1 pF, so the 21 GOhm pseudo-resistor across it sets the high-pass near 8 Hz and can carry
 * the input well's leakage at ff_hot. Stage 1's element (first=1) is W/L 8 at about 8 GOhm: its
-* 10 mV swing needs no symmetry, and it carries 200 pA in reset at ss_cold, where stage 2's
-* W/L 2 element carries 50 pA, so stage 1 settles first and hands stage 2 a still input.
+* 10 mV swing needs no symmetry. Stage 2's stays W/L 2, because wider elements leave the symmetry
+* bound at ff_hot.
 xcf1 fb inn sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 xcf2 fb inn sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 xcf3 fb inn sky130_fd_pr__cap_mim_m3_1 w=11 l=11
@@ -56,9 +56,10 @@ xrf inn fb ib g vdd vss cadbas_pr wp={first ? 8 : 4} lp={first ? 1 : 2} nfp={fir
 
 * REFERENCE
 * The + input sits on its own reference, held on vcm through a balanced element into 11 pF, so
-* the divider's noise and ripple are filtered above about 4 Hz. W/L 20 on a replica of W/L 176
-* gives about 3.6 GOhm, and in reset the element carries 0.75 nA at ss_cold with its gate on vss.
-* Nothing else touches ref, whose only loads are the element and the + input's wells.
+* the divider's noise and ripple are filtered above about 4 Hz. W/L 35 on a replica of W/L 308
+* gives 3.0 to 4.6 GOhm over the corners, and in reset the element carries 1 nA at ss_cold with
+* its gate on vss. Nothing else touches ref, whose only loads are the element and the + input's
+* wells.
 xrr vcm ref ibr gr vdd vss cadbas_pr wp=35 lp=1 nfp=7 wr=308 nfr=44 wellarea=80 wellperim=44
 xcr1 ref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcr2 ref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -74,7 +75,7 @@ xbr2 ibr vbp qr vdd sky130_fd_pr__pfet_01v8_lvt w=10.24 l=2.5 nf=2 as=2.97 ad=2.
 
 * RESET GATE
 * In reset the element's gate is pulled to vga, one source-gate voltage below fb of a twin of the
-* element at a current from iref. Near the operating point this holds the element where the loop
+* element at a current from ib. Near the operating point this holds the element where the loop
 * keeps its margins. With fb at the low rail vga reaches vss, so inn, which starts 0.27 V above
 * the reference, comes back at all the element can carry. Stage 1 also pulls to vgb, the same
 * below vcm, and takes the lower of the two: with fb high its element then feeds inn as fast as

@@ -15,9 +15,9 @@ simulations. The datasheet is doc/datasheet.rst.
  detector ──100k──┬── in ─┤Cin1├─┬─[OTA1]─┬─┤Cin2├─┬─[OTA2]─┬── out ─────────┬──────► slicer inp
  (bench)          5p             └─┤Cf1├──┘        └─┤Cf2├──┘                 │
                                  └─PR1────┘        └─PR2────┘                 └─PRa─┬─ avg ─► slicer inn
-                          vcm ─► both + inputs                                      Ca
+   vcm ─PRr1─ ref1 (11p) ─► + of OTA1,  vcm ─PRr2─ ref2 (11p) ─► + of OTA2           Ca
  iref ─► bias ─► OTA biases, pair gate replica, PR leg currents, vcm          clk ─► slicer ─► SR latch ─► chip
- rst ──► gate of PR1, PR2 and PRa pulled to vss while high
+ rst ──► PRr gates to vss; PR1, PR2 gates to a twin's level until 2 ms after rst; PRa gate to a twin's level
 ```
 
 ## Ports
@@ -28,7 +28,7 @@ simulations. The datasheet is doc/datasheet.rst.
 | in | input | Detector output, through its own 100 kOhm and 5 pF |
 | iref | input | 50 nA reference, sunk by the IP from vdd |
 | clk | input | 8 kHz slicer clock at vdd level, low is evaluate |
-| rst | input | Start-up reset at vdd level. It must be high from the supply ramp for 9 ms, and low in use. |
+| rst | input | Start-up reset at vdd level. It must be high from the supply ramp for 7.5 ms, and low in use. The first packet may start 2.5 ms after it falls. |
 | chip | output | Sliced chip, held by the SR latch, changes after the falling clock edge |
 
 The reset pulls the gate of every pseudo-resistor to vss, so the elements conduct tens of pA to
@@ -119,7 +119,7 @@ LVS and its extraction (verdict SIGNOFF PASS, 19,325 um2):
 | `make test` | Runs the tests of the project's own measurement code and ends with `N passed, N failed`. |
 | `make layout` | Draws the OTA with Magic into build/gds, writes its extraction and the input-well diode cell into build/layout. |
 | `make picture` | Writes doc/cadbas_ota_layout.png from the built GDS. |
-| `make crossings` | Runs each block's shortest bench and the whole circuit at the four crossings outside CI and writes doc/crossings.rst. |
+| `make crossings` | Runs `signoff sim` of `crossings/cadbas_crossings.toml` for each bench and each of the four crossings outside CI, two at a time, and writes doc/crossings.rst from each run's spec/table.md. |
 | `make error-rate` | Writes doc/error_rate.txt, the model's chip error rate at eight input levels on the parameters of one model run (default that of `signoff run` at tt), about 10 minutes. |
 | `make offsets` | Runs the slicer offset over 100 fixed-seed samples at tt and writes doc/slicer_offsets.txt. |
 | `make flow` | Takes the chip recovery logic through the stock OpenROAD flow into build/flow, runs the kit's KLayout DRC on the final GDS, and prints the routing, antenna and DRC violations, the setup slack at ss and the hold slack at ff. |
