@@ -183,7 +183,8 @@ Results
 -------
 
 The table is spec/table.md of ``signoff run signoff/cadbas.toml`` as ``.ci/run`` ran it on a
-fresh clone of commit 54c7841 on 2026-12-25 (verdict SIGNOFF PASS), at the three corners.
+fresh clone of commit c49abe2 on 2026-12-25 (verdict SIGNOFF OPEN, every failed row on
+``signoff/pending``), at the three corners.
 "extracted" marks a bench that simulates the OTA as extracted from its drawn layout in both
 stages, with every other block as its schematic with estimated junctions and wire loads.
 "schematic" marks a bench with no OTA in it, "model" the real-number model in Icarus with
@@ -203,49 +204,49 @@ Every figure in the sections below comes from the same run unless another run is
      - From
    * - OTA DC gain into 2 pF, extracted
      - at least 60
-     - 68.747
+     - 76.378
      - dB
      - ss_cold
      - extracted
    * - Stage 1 loop-gain crossover, extracted
      - at least 10000
-     - 16677
+     - 13397
      - Hz
      - ss_cold
      - extracted
    * - Stage 1 phase margin, extracted
      - at least 50
-     - 70.083
+     - 80.552
      - deg
-     - ss_cold
+     - ff_hot
      - extracted
    * - Stage 2 loop-gain crossover, extracted
      - at least 10000
-     - 17546
+     - 13727
      - Hz
-     - tt
+     - ss_cold
      - extracted
    * - Stage 2 phase margin, extracted
      - at least 50
-     - 100.65
+     - 91.133
      - deg
-     - ss_cold
+     - ff_hot
      - extracted
    * - Channel gain at 1 kHz
      - at least 38, at most 42
-     - 39.921
+     - 40.067
      - dB
-     - ss_cold
+     - ff_hot
      - extracted
    * - Channel lower -3 dB point
      - at most 200
-     - 32.834
+     - 33.097
      - Hz
      - ff_hot
      - extracted
    * - Channel upper -3 dB point
      - at least 4000
-     - 9793.4
+     - 11117
      - Hz
      - ss_cold
      - extracted
@@ -258,84 +259,120 @@ Every figure in the sections below comes from the same run unless another run is
    * - Chip errors in 32 chips after the preamble at 1 mV, typical
      - at most 0
      - 0
-     -
+     -  
      - tt
      - extracted
    * - Chip errors in 32 chips after the preamble at 1 mV, every corner
      - at most 0
      - 0
-     -
+     -  
      - tt
      - extracted
    * - Supply current at 0.6 V, 27 C
      - at most 4
-     - 2.0413
+     - 2.2271
      - uA
      - tt
      - extracted
    * - Model channel gain at 1 kHz against the transistors, magnitude of the difference
      - at most 1
-     - 0.00929
+     - 0.00941
      - dB
      - tt
      - model
    * - Chip recovery self-checking bench failures
      - at most 0
      - 0
-     -
-     - one run
+     -  
+     - tt
      - RTL
    * - Outputs unknown after reset
      - at most 0
      - 0
-     -
-     - one run
+     -  
+     - tt
      - RTL
    * - Routing and DRC violations of the chip recovery block
      - at most 0
      - 0
-     -
-     - one run
+     -  
+     - tt
      - routed
    * - Worst setup slack, slow corner, 5% derate
      - at least 0
      - 42500
      - ns
-     - one run
+     - tt
      - routed
    * - Worst hold slack, fast corner, 5% derate
      - at least 0
      - 0.1714
      - ns
-     - one run
+     - tt
      - routed
-   * - Input-referred noise, 200 Hz to 4 kHz, .noise estimate (stretch, missed)
+   * - Input-referred noise, 200 Hz to 4 kHz, .noise estimate
      - at most 25
-     - 55.007
+     - 41.543
      - uV
-     - ss_cold
+     - ff_hot
      - extracted
-   * - Chip error rate at 0.5 mV, slicer offset at 3 sigma, on the model (stretch, missed)
+   * - Chip error rate at 0.5 mV, slicer offset at 3 sigma, on the model
      - at most 0.001
-     - 0.03014
-     -
-     - ss_cold
+     - 0.02061
+     -  
+     - ff_hot
      - model
    * - Stage 1 gain margin, least over the phase crossings of -180 degrees
      - at least 10
-     - 22.368
+     - 21.473
      - dB
      - ff_hot
      - extracted
    * - Stage 2 gain margin, least over the phase crossings of -180 degrees
      - at least 10
-     - 18.261
+     - 15.001
      - dB
      - ff_hot
      - extracted
+   * - Stage 1 phase margin with rst held high
+     - at least 45
+     - 58.744
+     - deg
+     - ff_hot reset=1
+     - extracted
+   * - Stage 1 gain margin with rst held high
+     - at least 10
+     - 21.868
+     - dB
+     - ff_hot reset=1
+     - extracted
+   * - Stage 2 phase margin with rst held high
+     - at least 45
+     - 77.17
+     - deg
+     - ff_hot reset=1
+     - extracted
+   * - Stage 2 gain margin with rst held high
+     - at least 10
+     - 15.326
+     - dB
+     - tt reset=1
+     - extracted
+   * - Supply rejection at 1 kHz, referred to the input: gain from in to out over gain from vdd to out
+     - at least 40
+     - 46.263
+     - dB
+     - ff_hot
+     - extracted
+   * - Larger distance of the two stage references from vcm when rst falls, from a cold supply
+     - at most 2
+     - 0.51604
+     - mV
+     - ss_cold
+     - extracted
    * - Smallest source-drain voltage of the OTA's pMOS current sources, pair and the pseudo-resistor bias
      - at least 100
-     - 177.44
+     - 182.64
      - mV
      - ss_cold
      - extracted
@@ -347,85 +384,85 @@ Every figure in the sections below comes from the same run unless another run is
      - extracted
    * - Source-drain voltage of the pair's tail
      - at least 100
-     - 198.41
+     - 196.43
      - mV
      - ss_cold
      - extracted
    * - Pair source-well forward bias, larger of the two inputs
      - at most 100
-     - 71.59
+     - 73.575
      - mV
      - ss_cold
      - extracted
    * - Pair source-well forward bias at 70 C
      - at most 0
-     - -7.7954
+     - -8.2235
      - mV
      - ff_hot
      - extracted
    * - vcm against vdd/2
      - at least -15, at most 15
-     - -3.2033e-05
+     - -2.5444e-06
      - mV
-     - ss_cold
+     - ff_hot
      - extracted
    * - Net input well current over 0.3 kT/q / R of the feedback pseudo-resistor
      - at most 1
-     - 0.89362
-     -
+     - 0.80751
+     -  
      - ff_hot
      - extracted
    * - Stage pseudo-resistor, larger over smaller current at +/-100 mV
      - at most 1.5
-     - 1.4831
-     -
+     - 1.4899
+     -  
      - ff_hot
      - schematic
    * - Averager pseudo-resistor, larger over smaller current at +/-100 mV
      - at most 1.5
-     - 1.22
-     -
+     - 1.2203
+     -  
      - ss_cold
      - schematic
    * - Stage pseudo-resistor incremental resistance at zero bias
      - at least 16, at most 200
-     - 18.525
+     - 18.743
      - GOhm
      - ff_hot
      - schematic
    * - Stage pseudo-resistor voltage at zero current, magnitude
      - at most 7
-     - 0.55054
+     - 0.55694
      - mV
      - ff_hot
      - schematic
    * - Averager threshold shift under the 0/100 mV square
      - at least -5, at most 5
-     - 3.4125
+     - 3.6726
      - mV
      - ss_cold
      - schematic
    * - Averager small-signal time constant
      - at least 1, at most 4
-     - 1.3078
+     - 1.3281
      - ms
      - ff_hot
      - schematic
    * - Averager threshold shift under the 0/100 mV square, 3 sigma of 30 fixed-seed samples
      - at most 8
-     - 3.8971
+     - 4.7751
      - mV
      - tt, 3sigma of 30 samples
      - schematic
-   * - Smallest judged margin ``|out - avg|`` at the slicer, 1 mV input
+   * - Smallest judged margin \|out - avg\| at the slicer, 1 mV input
      - at least 15
-     - 34.369
+     - 34.077
      - mV
      - tt
      - extracted
    * - Change of out - avg from the evaluate edge to the decision, 1 mV input
      - at most 3
-     - 1.7572
+     - 1.5139
      - mV
      - ff_hot
      - extracted
@@ -435,49 +472,73 @@ Every figure in the sections below comes from the same run unless another run is
      - us
      - ss_cold
      - schematic
-   * - Chip errors from a cold supply, reset for 9 ms, preamble 10 ms after the supply, 32 chips at 1 mV
+   * - Chip errors over the preamble and 32 chips at 1 mV, from a cold supply, rst for 7.5 ms, preamble 10 ms after the supply
+     - at most 0
+     - 2
+     -  
+     - ss_cold
+     - extracted
+   * - Smallest judged margin at the slicer from a cold supply, preamble and 32 chips at 1 mV
+     - at least 15
+     - -16.704
+     - mV
+     - ss_cold
+     - extracted
+   * - Wrong decisions over the preamble and 32 chips at 10 mV, every decision but those at chip boundaries
      - at most 0
      - 0
-     -
+     -  
      - tt
      - extracted
-   * - Net junction current into each summing node over 0.3 kT/q / R of its pseudo-resistor, in place
+   * - Wrong decisions over the preamble and 32 chips at 50 mV, every decision but those at chip boundaries
+     - at most 0
+     - 9
+     -  
+     - ff_hot
+     - extracted
+   * - Wrong decisions over the preamble and 32 chips at 1 mV, 10 ms after a 10 ms carrier of 50 mV, every decision but those at chip boundaries
+     - at most 0
+     - 60
+     -  
+     - ff_hot
+     - extracted
+   * - Net junction current into each summing node and each reference over 0.3 kT/q / R of its pseudo-resistor, in place
      - at most 1
-     - 0.84637
-     -
+     - 0.83717
+     -  
      - ff_hot
      - extracted
    * - Chip errors in 32 chips at 1 mV, every one of 5 fixed-seed mismatch samples
      - at most 0
      - 0
-     -
+     -  
      - tt sample 1
      - extracted
    * - Smallest judged margin at the slicer, 1 mV input, every one of 5 fixed-seed mismatch samples
      - at least 15
-     - 33.639
+     - 33.313
      - mV
-     - tt sample 5
+     - tt sample 1
      - extracted
    * - Model channel gain at 1 kHz, from the stage gains of the transistors at the corner
      - at least 38, at most 42
-     - 39.969
+     - 40.034
      - dB
      - tt
      - model
 
-
 Every plot below is drawn by ``make plots`` from the run folders of the run named under Results
-(build/ci-54c7841 in the captions), and names its bench and corner in its own caption line.
+(build/ci-c49abe2 in the captions), and names its bench and corner in its own caption line.
 
 Channel gain and bandwidth
 --------------------------
 
 Each stage is a 40-unit MIM input capacitor over a 4-unit feedback capacitor, 20 dB, with a
-pseudo-resistor across the feedback capacitor for the high-pass corner. The channel gives 39.9
-to 40.0 dB at 1 kHz, with its lower -3 dB point at 16 to 33 Hz and its upper one at 9.8 to 12.0
+pseudo-resistor across the feedback capacitor for the high-pass corner. The channel gives 40.03
+to 40.07 dB at 1 kHz, with its lower -3 dB point at 16 to 33 Hz and its upper one at 11.1 to 14.3
 kHz over the three corners. Both stages are stable by Tian's method on the extracted OTA, with at
-least 70 degrees of phase margin and 18 dB of gain margin.
+least 80 degrees of phase margin and 15 dB of gain margin, and with rst held high at least 58
+degrees and 15 dB.
 
 .. figure:: plot_channel_gain.png
 
@@ -508,11 +569,11 @@ The slicer decides on the falling clock edge. With 1 mV of overdrive at the chan
 it decides within 0.18 us at ff_hot, 0.37 us at tt and 4.22 us at ss_cold (``slicer_dt``,
 schematic). Its input offset with no trim has a sigma of 1.51 mV over 30 fixed-seed samples at
 tt (``slicer_os``, schematic). In the whole circuit at 1 mV the smallest margin at the decision
-is 34.4 mV and out - avg moves by at most 1.76 mV between the edge and the decision (``chips``).
+is 34.1 mV and out - avg moves by at most 1.51 mV between the edge and the decision (``chips``).
 
 .. figure:: plot_chips.png
 
-   Whole circuit at tt, the corner of the smallest judged margin (34.4 mV): out, avg, clk and
+   Whole circuit at tt, the corner of the smallest judged margin (34.1 mV): out, avg, clk and
    chip around the first judged chips (``chips``, extracted OTA).
 
 .. figure:: plot_slicer_offset.png
@@ -540,7 +601,8 @@ estimates too.
 The bench ``model`` simulates the blocks at each corner, writes the parameters, runs the model in
 Icarus and compares its 1 kHz gain with the transistors'. The 3-sigma slicer offset (4.54 mV) is
 typed in from the ``slicer_os`` run at tt of the CI run on commit 126a345 and stands for every
-corner. Parameters and figures of the run named under Results:
+corner. The parameters and figures below are those of the CI run on commit 54c7841, before the
+references and the OTA's supply paths were changed. They were not rebuilt for this circuit:
 
 .. list-table::
    :header-rows: 1

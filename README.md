@@ -49,67 +49,79 @@ The chip recovery block `cadbas_chiprx` (rtl/cadbas_chiprx.sv) has these ports:
 ## Results
 
 The first table is spec/table.md of `signoff run signoff/cadbas.toml` as `.ci/run` ran it on a
-fresh clone of commit 54c7841 on 2026-12-25, at the three locked corners (verdict SIGNOFF PASS).
-In those runs the OTA in both stages, in `op` and in `ota_ac` is its extraction from the drawn
-layout, with the input-well diodes sized from the drawn wells, and every other block is its
-schematic with estimated junctions and wire loads. signoff words every row of this kind of
-configuration "on the schematic", also where the extracted OTA was simulated. The model rows
-come from the real-number model in Icarus with that corner's block simulations, the logic rows
-from Icarus and the flow rows from the routed block. Both stretch rows are missed.
+fresh clone of commit c49abe2 on 2026-12-25, at the three locked corners (verdict SIGNOFF OPEN:
+every failed row is on `signoff/pending`). In those runs the OTA in both stages, in `op` and in
+`ota_ac` is its extraction from the drawn layout, with the input-well diodes sized from the drawn
+wells, and every other block is its schematic with estimated junctions and wire loads. signoff
+words every row of this kind of configuration "on the schematic", also where the extracted OTA
+was simulated. The model rows come from the real-number model in Icarus with that corner's block
+simulations, the logic rows from Icarus and the flow rows from the routed block. Both stretch rows
+are missed, and so are the start-up rows at ss_cold, the overload row and the 50 mV range row at
+ff_hot.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| OTA DC gain into 2 pF, extracted | at least 60 | 68.747 | dB | ss_cold | 68.747 | 74.443 | met on the schematic |
-| Stage 1 loop-gain crossover, extracted | at least 10000 | 16677 | Hz | ss_cold | 16677 | 20759 | met on the schematic |
-| Stage 1 phase margin, extracted | at least 50 | 70.083 | deg | ss_cold | 70.083 | 77.807 | met on the schematic |
-| Stage 2 loop-gain crossover, extracted | at least 10000 | 17546 | Hz | tt | 17546 | 20525 | met on the schematic |
-| Stage 2 phase margin, extracted | at least 50 | 100.65 | deg | ss_cold | 100.65 | 108.48 | met on the schematic |
-| Channel gain at 1 kHz | at least 38, at most 42 | 39.921 | dB | ss_cold | 39.921 | 40.013 | met on the schematic |
-| Channel lower -3 dB point | at most 200 | 32.834 | Hz | ff_hot | 16 | 32.834 | met on the schematic |
-| Channel upper -3 dB point | at least 4000 | 9793.4 | Hz | ss_cold | 9793.4 | 11958 | met on the schematic |
+| OTA DC gain into 2 pF, extracted | at least 60 | 76.378 | dB | ss_cold | 76.378 | 81.638 | met on the schematic |
+| Stage 1 loop-gain crossover, extracted | at least 10000 | 13397 | Hz | ss_cold | 13397 | 16350 | met on the schematic |
+| Stage 1 phase margin, extracted | at least 50 | 80.552 | deg | ff_hot | 80.552 | 83.086 | met on the schematic |
+| Stage 2 loop-gain crossover, extracted | at least 10000 | 13727 | Hz | ss_cold | 13727 | 16278 | met on the schematic |
+| Stage 2 phase margin, extracted | at least 50 | 91.133 | deg | ff_hot | 91.133 | 92.588 | met on the schematic |
+| Channel gain at 1 kHz | at least 38, at most 42 | 40.067 | dB | ff_hot | 40.029 | 40.067 | met on the schematic |
+| Channel lower -3 dB point | at most 200 | 33.097 | Hz | ff_hot | 16.089 | 33.097 | met on the schematic |
+| Channel upper -3 dB point | at least 4000 | 11117 | Hz | ss_cold | 11117 | 14324 | met on the schematic |
 | Slicer offset sigma, no trim, schematic | at most 6 | 1.5149 | mV | tt, sigma of 30 samples | 1.5149 | 1.5149 | met on the schematic |
 | Chip errors in 32 chips after the preamble at 1 mV, typical | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Chip errors in 32 chips after the preamble at 1 mV, every corner | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Supply current at 0.6 V, 27 C | at most 4 | 2.0413 | uA | tt | 2.0413 | 2.0413 | met on the schematic |
-| Model channel gain at 1 kHz against the transistors, magnitude of the difference | at most 1 | 0.00929 | dB | tt | 0.00929 | 0.00929 | met on the schematic |
+| Supply current at 0.6 V, 27 C | at most 4 | 2.2271 | uA | tt | 2.2271 | 2.2271 | met on the schematic |
+| Model channel gain at 1 kHz against the transistors, magnitude of the difference | at most 1 | 0.00941 | dB | tt | 0.00941 | 0.00941 | met on the schematic |
 | Chip recovery self-checking bench failures | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Routing and DRC violations of the chip recovery block | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Worst setup slack, slow corner, 5% derate | at least 0 | 42500 | ns | tt | 42500 | 42500 | met |
 | Worst hold slack, fast corner, 5% derate | at least 0 | 0.1714 | ns | tt | 0.1714 | 0.1714 | met |
-| Input-referred noise, 200 Hz to 4 kHz, .noise estimate | at most 25 | 55.007 | uV | ss_cold | 41.975 | 55.007 | missed on the schematic (stretch) |
-| Chip error rate at 0.5 mV, slicer offset at 3 sigma, on the model | at most 0.001 | 0.03014 |  | ss_cold | 0.00993 | 0.03014 | missed on the schematic (stretch) |
-| Stage 1 gain margin, least over the phase crossings of -180 degrees | at least 10 | 22.368 | dB | ff_hot | 22.368 | 25.865 | met on the schematic |
-| Stage 2 gain margin, least over the phase crossings of -180 degrees | at least 10 | 18.261 | dB | ff_hot | 18.261 | 19.48 | met on the schematic |
-| Smallest source-drain voltage of the OTA's pMOS current sources, pair and the pseudo-resistor bias | at least 100 | 177.44 | mV | ss_cold | 177.44 | 244.81 | met on the schematic |
+| Input-referred noise, 200 Hz to 4 kHz, .noise estimate | at most 25 | 41.543 | uV | ff_hot | 35.815 | 41.543 | missed on the schematic (stretch) |
+| Chip error rate at 0.5 mV, slicer offset at 3 sigma, on the model | at most 0.001 | 0.02061 |  | ff_hot | 0.00344 | 0.02061 | missed on the schematic (stretch) |
+| Stage 1 gain margin, least over the phase crossings of -180 degrees | at least 10 | 21.473 | dB | ff_hot | 21.473 | 22.368 | met on the schematic |
+| Stage 2 gain margin, least over the phase crossings of -180 degrees | at least 10 | 15.001 | dB | ff_hot | 15.001 | 15.266 | met on the schematic |
+| Stage 1 phase margin with rst held high | at least 45 | 58.744 | deg | ff_hot reset=1 | 58.744 | 82.573 | met on the schematic |
+| Stage 1 gain margin with rst held high | at least 10 | 21.868 | dB | ff_hot reset=1 | 21.868 | 22.384 | met on the schematic |
+| Stage 2 phase margin with rst held high | at least 45 | 77.17 | deg | ff_hot reset=1 | 77.17 | 92.539 | met on the schematic |
+| Stage 2 gain margin with rst held high | at least 10 | 15.326 | dB | tt reset=1 | 15.326 | 16.291 | met on the schematic |
+| Supply rejection at 1 kHz, referred to the input: gain from in to out over gain from vdd to out | at least 40 | 46.263 | dB | ff_hot | 46.263 | 50.113 | met on the schematic |
+| Larger distance of the two stage references from vcm when rst falls, from a cold supply | at most 2 | 0.51604 | mV | ss_cold | 3.0586e-06 | 0.51604 | met on the schematic |
+| Smallest source-drain voltage of the OTA's pMOS current sources, pair and the pseudo-resistor bias | at least 100 | 182.64 | mV | ss_cold | 182.64 | 249.48 | met on the schematic |
 | Drain-source voltage of the nMOS copy under the pMOS master (vbp) | at least 100 | 117.95 | mV | ss_cold | 117.95 | 555.45 | met on the schematic |
-| Source-drain voltage of the pair's tail | at least 100 | 198.41 | mV | ss_cold | 198.41 | 342.65 | met on the schematic |
-| Pair source-well forward bias, larger of the two inputs | at most 100 | 71.59 | mV | ss_cold | -7.7954 | 71.59 | met on the schematic |
-| Pair source-well forward bias at 70 C | at most 0 | -7.7954 | mV | ff_hot | -7.7954 | -7.7954 | met on the schematic |
-| vcm against vdd/2 | at least -15, at most 15 | -3.2033e-05 | mV | ss_cold | -3.2033e-05 | -8.4744e-07 | met on the schematic |
-| Net input well current over 0.3 kT/q / R of the feedback pseudo-resistor | at most 1 | 0.89362 |  | ff_hot | 0.00079152 | 0.89362 | met on the schematic |
-| Stage pseudo-resistor, larger over smaller current at +/-100 mV | at most 1.5 | 1.4831 |  | ff_hot | 1.0154 | 1.4831 | met on the schematic |
-| Averager pseudo-resistor, larger over smaller current at +/-100 mV | at most 1.5 | 1.22 |  | ss_cold | 1.0076 | 1.22 | met on the schematic |
-| Stage pseudo-resistor incremental resistance at zero bias | at least 16, at most 200 | 18.525 | GOhm | ff_hot | 18.525 | 22.986 | met on the schematic |
-| Stage pseudo-resistor voltage at zero current, magnitude | at most 7 | 0.55054 | mV | ff_hot | 0.0031487 | 0.55054 | met on the schematic |
-| Averager threshold shift under the 0/100 mV square | at least -5, at most 5 | 3.4125 | mV | ss_cold | 0.88451 | 3.4125 | met on the schematic |
-| Averager small-signal time constant | at least 1, at most 4 | 1.3078 | ms | ff_hot | 1.3078 | 3.4814 | met on the schematic |
-| Averager threshold shift under the 0/100 mV square, 3 sigma of 30 fixed-seed samples | at most 8 | 3.8971 | mV | tt, 3sigma of 30 samples | -1.3723 | 3.8971 | met on the schematic |
-| Smallest judged margin \|out - avg\| at the slicer, 1 mV input | at least 15 | 34.369 | mV | tt | 34.369 | 34.496 | met on the schematic |
-| Change of out - avg from the evaluate edge to the decision, 1 mV input | at most 3 | 1.7572 | mV | ff_hot | 0.32318 | 1.7572 | met on the schematic |
+| Source-drain voltage of the pair's tail | at least 100 | 196.43 | mV | ss_cold | 196.43 | 338.22 | met on the schematic |
+| Pair source-well forward bias, larger of the two inputs | at most 100 | 73.575 | mV | ss_cold | -8.2235 | 73.575 | met on the schematic |
+| Pair source-well forward bias at 70 C | at most 0 | -8.2235 | mV | ff_hot | -8.2235 | -8.2235 | met on the schematic |
+| vcm against vdd/2 | at least -15, at most 15 | -2.5444e-06 | mV | ff_hot | -2.5444e-06 | -1.8921e-07 | met on the schematic |
+| Net input well current over 0.3 kT/q / R of the feedback pseudo-resistor | at most 1 | 0.80751 |  | ff_hot | 0.00035568 | 0.80751 | met on the schematic |
+| Stage pseudo-resistor, larger over smaller current at +/-100 mV | at most 1.5 | 1.4899 |  | ff_hot | 1.0154 | 1.4899 | met on the schematic |
+| Averager pseudo-resistor, larger over smaller current at +/-100 mV | at most 1.5 | 1.2203 |  | ss_cold | 1.009 | 1.2203 | met on the schematic |
+| Stage pseudo-resistor incremental resistance at zero bias | at least 16, at most 200 | 18.743 | GOhm | ff_hot | 18.743 | 22.988 | met on the schematic |
+| Stage pseudo-resistor voltage at zero current, magnitude | at most 7 | 0.55694 | mV | ff_hot | 0.0032089 | 0.55694 | met on the schematic |
+| Averager threshold shift under the 0/100 mV square | at least -5, at most 5 | 3.6726 | mV | ss_cold | 1.0762 | 3.6726 | met on the schematic |
+| Averager small-signal time constant | at least 1, at most 4 | 1.3281 | ms | ff_hot | 1.3281 | 3.4784 | met on the schematic |
+| Averager threshold shift under the 0/100 mV square, 3 sigma of 30 fixed-seed samples | at most 8 | 4.7751 | mV | tt, 3sigma of 30 samples | -2.4337 | 4.7751 | met on the schematic |
+| Smallest judged margin \|out - avg\| at the slicer, 1 mV input | at least 15 | 34.077 | mV | tt | 34.077 | 35.135 | met on the schematic |
+| Change of out - avg from the evaluate edge to the decision, 1 mV input | at most 3 | 1.5139 | mV | ff_hot | 0.30234 | 1.5139 | met on the schematic |
 | Slicer decision time with 1 mV overdrive at the channel's common mode | at most 20 | 4.2226 | us | ss_cold | 0.17647 | 4.2226 | met on the schematic |
-| Chip errors from a cold supply, reset for 9 ms, preamble 10 ms after the supply, 32 chips at 1 mV | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Net junction current into each summing node over 0.3 kT/q / R of its pseudo-resistor, in place | at most 1 | 0.84637 |  | ff_hot | 0.00013618 | 0.84637 | met on the schematic |
+| Chip errors over the preamble and 32 chips at 1 mV, from a cold supply, rst for 7.5 ms, preamble 10 ms after the supply | at most 0 | 2 |  | ss_cold | 0 | 2 | missed on the schematic |
+| Smallest judged margin at the slicer from a cold supply, preamble and 32 chips at 1 mV | at least 15 | -16.704 | mV | ss_cold | -16.704 | 15.629 | missed on the schematic |
+| Wrong decisions over the preamble and 32 chips at 10 mV, every decision but those at chip boundaries | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Wrong decisions over the preamble and 32 chips at 50 mV, every decision but those at chip boundaries | at most 0 | 9 |  | ff_hot | 0 | 9 | missed on the schematic |
+| Wrong decisions over the preamble and 32 chips at 1 mV, 10 ms after a 10 ms carrier of 50 mV, every decision but those at chip boundaries | at most 0 | 60 |  | ff_hot | 17 | 60 | missed on the schematic |
+| Net junction current into each summing node and each reference over 0.3 kT/q / R of its pseudo-resistor, in place | at most 1 | 0.83717 |  | ff_hot | 0.00055335 | 0.83717 | met on the schematic |
 | Chip errors in 32 chips at 1 mV, every one of 5 fixed-seed mismatch samples | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met on the schematic |
-| Smallest judged margin at the slicer, 1 mV input, every one of 5 fixed-seed mismatch samples | at least 15 | 33.639 | mV | tt sample 5 | 33.639 | 35.877 | met on the schematic |
-| Model channel gain at 1 kHz, from the stage gains of the transistors at the corner | at least 38, at most 42 | 39.969 | dB | tt | 39.969 | 39.969 | met on the schematic |
+| Smallest judged margin at the slicer, 1 mV input, every one of 5 fixed-seed mismatch samples | at least 15 | 33.313 | mV | tt sample 1 | 33.313 | 35.504 | met on the schematic |
+| Model channel gain at 1 kHz, from the stage gains of the transistors at the corner | at least 38, at most 42 | 40.034 | dB | tt | 40.034 | 40.034 | met on the schematic |
 
 The drawn OTA alone passes `signoff run signoff/cadbas_ota.toml` in the same CI run, with DRC,
-LVS and its extraction (verdict SIGNOFF PASS, 19,325 um2):
+LVS and its extraction (verdict SIGNOFF PASS):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| OTA DC gain into 2 pF, extracted | at least 60 | 68.747 | dB | ss_cold | 68.747 | 74.443 | met |
+| OTA DC gain into 2 pF, extracted | at least 60 | 76.378 | dB | ss_cold | 76.378 | 81.638 | met |
 
 ## Use
 
