@@ -17,7 +17,7 @@ SystemVerilog model of the channel stands in for the transistors in the chip's s
                                    +--PR1-----+          +--PR2-----+              +--PRa--+-- avg --> slicer inn
     vcm -PRr1- ref1 (11p) --> + of OTA1,  vcm -PRr2- ref2 (11p) --> + of OTA2             Ca
  iref --> bias --> OTA biases, pair gate replica, PR leg currents, vcm     clk --> slicer --> SR latch --> chip
- rst --> PRr gates to vss; PR1, PR2 gates to a twin's level until 2 ms after rst; PRa gate to a twin's level
+ rst --> PRr gates to vss; PR1, PR2 gates to a twin's level until shortly after rst; PRa gate to a twin's level
                                    chip --> level shifter (future) --> cadbas_chiprx --> chip, chip_strobe, preamble
 
 Pins
@@ -127,9 +127,10 @@ second. While rst is high the elements are made to conduct nA:
   Far from it, at a rail, the element conducts all it can.
 - The averager element's gate is held below in by a twin at a tenth of its size.
 
-The stages hold their own reset for about 2 ms after rst falls, on a ramp of 5.5 pF at 0.75 nA.
-The references are released by rst itself, so the step of about 1.7 mV that their gates put on
-them as they rise comes while both loops still follow their + inputs.
+The stages hold their own reset for a while after rst falls, on a ramp of 5.5 pF (stage 1 lets
+go about 0.8 ms after rst at tt). The references are released by rst itself, so the first part
+of the step of about 1.7 mV that their gates put on them as they rise comes while both loops
+still follow their + inputs. The rest reaches out as the release step below.
 
 The sequence is:
 

@@ -328,9 +328,9 @@ failing cases are from the circuit before the fixes, as the review ran it. The r
      - The packet after a release loses its preamble: out steps by +25.6 mV at tt and -80.6 mV
        at ff_hot, and the first preamble chip reads about 0 mV at tt.
      - high
-     - The stages hold their own reset 2 ms past rst, so the references' release step comes
-       while the loops follow their + inputs. The averager's reset holds its gate below in by a
-       twin, so its gate rises by about 80 mV at release, not from vss. rst is high for 7.5 ms and
+     - The stages hold their own reset past rst (stage 1 about 0.8 ms at tt), so part of the
+       references' release step comes while the loops follow their + inputs. The averager's
+       reset holds its gate below in by a twin, so its gate does not rise from vss at release. rst is high for 7.5 ms and
        the first packet starts 2.5 ms after it falls.
      - ``startup`` judges the preamble and the 32 chips, rows ``startup_chips`` and
        ``startup_margin`` (at least 15 mV). Missed at ss_cold, in ``signoff/pending``.

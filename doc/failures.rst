@@ -397,8 +397,9 @@ within 1 ms (tt, +1.9 mV at ff_hot). Stage 1 amplifies its reference by 11 and s
 again, so out fell by up to 190 mV and the first preamble chips failed. A 1 pF decap on stage 1's
 gate only spread the step over the packet: margins 12.5 mV at tt and 3 chip errors at ff_hot.
 
-Fix: the stages hold their own reset about 2 ms past rst, so the references' step comes while
-the loops still follow them.
+Fix, in part: the stages hold their own reset past rst, so the first part of the references'
+step comes while the loops still follow them. At tt stage 1 lets go about 0.8 ms after rst, while
+the step takes about 1 ms, and out still moves by -73 mV before the preamble.
 
 Start-up at ss_cold
 ~~~~~~~~~~~~~~~~~~~
@@ -407,7 +408,8 @@ stage 1 sits at its lower rail until its element has moved that charge, and stag
 stage 1's step. At ss_cold the W/L 2 element of stage 2 carries 50 to 70 pA with its gate on vss,
 and a wider one leaves the symmetry bound at ff_hot. Runs of ``startup`` (40 chips):
 
-- rst 7.5 ms, stage 2's twin sink 0.1 nA: 1 error, margin -7.0 mV.
+- rst 7.5 ms, stage 2's twin sink 0.1 nA: 1 error, margin -7.0 mV with the earlier OTA, and 2
+  errors, -16.7 mV with the OTA of the supply work (the circuit as built, ``signoff run``).
 - rst 7 ms, a slower stage reset ramp: 0 errors and 25.8 mV at ss_cold, but at tt stage 2 stuck
   at its rail, because its 0.1 nA sink barely passed the element amplifier's load: 11 errors.
 - rst 6.5, 7 and 7.5 ms with a 0.3 nA sink and an inverter on the ramp: 20 chip errors at

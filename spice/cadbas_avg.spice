@@ -9,8 +9,8 @@ xpr in out ib g vdd vss cadbas_pr wp=80 lp=2 nfp=20 wr=12 nfr=3 wellarea=520 wel
 
 * START-UP
 * While rst is high the element's gate is pulled to one source-gate voltage below in of a tenth of
-* the element at 0.1 nA from ib, so the element carries about 1 nA, which brings out to in within
-* ms, and its gate needs to rise only by about 80 mV at release. With the gate pulled to vss
+* the element at half of ib, so the element carries a few nA, which brings out to in within ms,
+* and its gate needs to rise far less at release than from vss. With the gate pulled to vss
 * instead it rose for several ms after release, with out followed by the averager all that time.
 xgr in vg vg in sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 as=2.32 ad=2.32 ps=17.2 pd=17.2 ; a tenth of the element
 xgrw vss in sky130_fd_pr__model__parasitic__diode_pd2nw area=40 perim=28 ; well of xgr

@@ -93,9 +93,10 @@ xswp g rdb vga vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=
 xswb g rd vgb vss sky130_fd_pr__nfet_01v8_lvt w={first ? 4 : 0.42} l={first ? 0.5 : 8} as=0.29 ad=0.29 ps=2.58 pd=2.58 ; in stage 2 a stub too weak to pull g
 
 * RESET DELAY
-* The stage's own reset ends 1 to 2 ms after rst falls, as rd ramps down on 5.5 pF at 0.75 nA.
-* The reference elements are released by rst itself, so their gates' step of up to 2 mV on the
-* references comes while both loops still follow their + inputs, and the stages take it in.
+* The stage's own reset ends after rst falls, as rd ramps down on 5.5 pF (stage 1 lets go about
+* 0.8 ms later at tt). The reference elements are released by rst itself, so the first part of
+* their gates' step of up to 2 mV on the references comes while both loops still follow their +
+* inputs, and the stages take it in.
 xdup rd rstb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 as=0.12 ad=0.12 ps=1.42 pd=1.42 ; narrow and long, so its leakage at ff_hot is a fifth of the sink
 xdsink rd vbn0 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=3.5 as=0.12 ad=0.12 ps=1.42 pd=1.42 ; 0.12 of the reference's 8 squares at 50 nA
 xcd1 rd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30

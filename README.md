@@ -17,7 +17,7 @@ simulations. The datasheet is doc/datasheet.rst.
                                  └─PR1────┘        └─PR2────┘                 └─PRa─┬─ avg ─► slicer inn
    vcm ─PRr1─ ref1 (11p) ─► + of OTA1,  vcm ─PRr2─ ref2 (11p) ─► + of OTA2           Ca
  iref ─► bias ─► OTA biases, pair gate replica, PR leg currents, vcm          clk ─► slicer ─► SR latch ─► chip
- rst ──► PRr gates to vss; PR1, PR2 gates to a twin's level until 2 ms after rst; PRa gate to a twin's level
+ rst ──► PRr gates to vss; PR1, PR2 gates to a twin's level until shortly after rst; PRa gate to a twin's level
 ```
 
 ## Ports
