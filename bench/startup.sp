@@ -45,6 +45,7 @@ let settle_ms = 1e3*vecmax(late)
 print settle_ms
 
 * STEP AT RELEASE
+* From just before rst falls to just before the preamble, so it takes in the stages' own release
 meas tran out_before find v(xdut.out) at=7.49m
 meas tran out_after find v(xdut.out) at=9.99m
 let release_step_mv = 1e3*(out_after - out_before)

@@ -61,7 +61,7 @@ xrf inn fb ib g vdd vss cadbas_pr wp={first ? 8 : 4} lp={first ? 1 : 2} nfp={fir
 * its gate on vss. Nothing else touches ref, whose only loads are the element and the + input's
 * wells.
 xrr vcm ref ibr gr vdd vss cadbas_pr wp=35 lp=1 nfp=7 wr=308 nfr=44 wellarea=80 wellperim=44
-xcr1 ref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcr1 ref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; six 1.8 pF units for the 11 pF of the 4 Hz corner
 xcr2 ref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcr3 ref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcr4 ref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -99,15 +99,15 @@ xswb g rd vgb vss sky130_fd_pr__nfet_01v8_lvt w={first ? 4 : 0.42} l={first ? 0.
 * inputs, and the stages take it in.
 xdup rd rstb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 as=0.12 ad=0.12 ps=1.42 pd=1.42 ; narrow and long, so its leakage at ff_hot is a fifth of the sink
 xdsink rd vbn0 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=3.5 as=0.12 ad=0.12 ps=1.42 pd=1.42 ; 0.12 of the reference's 8 squares at 50 nA
-xcd1 rd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcd1 rd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; three 1.8 pF units set the ramp with the sink
 xcd2 rd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcd3 rd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * RESET INVERTERS
-xinp rstb rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xinn rstb rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xidp rdb rd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42 ; low threshold, so it switches at the ramp's middle at ss_cold
-xidn rdb rd vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xinp rstb rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 ; minimum size, standard threshold for fA when off; rst is static
+xinn rstb rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 ; as xinp
+xidp rdb rd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42 ; low threshold, so it still switches on the slow ramp at ss_cold
+xidn rdb rd vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42 ; as xidp
 
 * REFERENCE START-UP
 * While rst is high the reference element's gate is pulled to vss, so the reference charges from
