@@ -313,6 +313,11 @@ Bench slips
   master at 100 mV or more (118 mV at ss_cold, ``op``).
 - The averager first took the pseudo-resistor from a file of its own, which the sign-off tool
   does not pass to a listed cell. cadbas_pr is a listed leaf cell.
+- The reference-capacitor fault patch was cut against the stage cell before a reason was added
+  beside its first capacitor, and then no longer applied, so the faults group of ``signoff run``
+  failed (``.ci/run`` on fb22583). The patch is cut again from the cell as it stands, and every
+  patch under tests/faults is tried with ``patch --dry-run`` before a commit that touches the
+  files it patches.
 
 Earlier first cut
 -----------------
