@@ -20,8 +20,8 @@ cdet in 0 5p
 vref ref 0 dc {vdd/2}
 
 xbias vdd 0 iref vcm vbp vgp ib1 ib2 ib3 cadbas_bias
-xs1 vdd 0 in s1 s1 ref vbp vgp iref ib1 0 cadbas_stage first=1
-xs2 vdd 0 s1 out out ref vbp vgp iref ib2 0 cadbas_stage
+xs1 vdd 0 in s1 s1 ref vbp vgp iref ib1 0 0 cadbas_stage first=1
+xs2 vdd 0 s1 out out ref vbp vgp iref ib2 0 0 cadbas_stage
 xavg vdd 0 out avg ib3 0 cadbas_avg
 xsl vdd 0 out avg clk chip cadbas_slicer
 

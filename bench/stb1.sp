@@ -19,8 +19,8 @@ rdet det in 100k
 cdet in 0 5p
 
 xbias vdd 0 iref vcm vbp vgp ib1 ib2 ib3 cadbas_bias
-xs1 vdd 0 in drv x vcm vbp vgp iref ib1 rst cadbas_stage first=1
-xs2 vdd 0 x out out vcm vbp vgp iref ib2 rst cadbas_stage
+xs1 vdd 0 in drv x vcm vbp vgp iref ib1 rst rst cadbas_stage first=1
+xs2 vdd 0 x out out vcm vbp vgp iref ib2 rst rst cadbas_stage
 xavg vdd 0 out avg ib3 rst cadbas_avg
 xsl vdd 0 out avg clk chip cadbas_slicer
 

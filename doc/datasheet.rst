@@ -17,7 +17,8 @@ SystemVerilog model of the channel stands in for the transistors in the chip's s
                                    +--PR1-----+          +--PR2-----+              +--PRa--+-- avg --> slicer inn
     vcm -PRr1- ref1 (11p) --> + of OTA1,  vcm -PRr2- ref2 (11p) --> + of OTA2             Ca
  iref --> bias --> OTA biases, pair gate replica, PR leg currents, vcm     clk --> slicer --> SR latch --> chip
- rst --> PRr gates to vss; PR1, PR2 gates to a twin's level until shortly after rst; PRa gate to a twin's level
+ out --> clip detector --> rl = rst or out held at a rail for 1.5 to 3.5 ms, until 1 to 2.5 ms after it is back
+ rst --> PRr gates to vss;  rl --> PR1, PR2 gates to a twin's level until shortly after rl; PRa gate to a twin's level
                                    chip --> level shifter (future) --> cadbas_chiprx --> chip, chip_strobe, preamble
 
 Pins
@@ -120,11 +121,11 @@ second. While rst is high the elements are made to conduct nA:
 
 - Each reference element has its gate on vss, so the 11 pF reference charges from vcm at 1 nA or
   more at ss_cold.
-- Each feedback element has its gate held one source-gate voltage of a twin device below its
-  output (stage 2) or below the lower of its output and vcm (stage 1), at 0.1 to 0.3 nA from ib.
-  Near the operating point the element then stays near 100 MOhm, so both loops keep their margins
-  with rst high (rows ``stage1_pm_reset`` to ``stage2_gm_reset``, at least 45 degrees and 10 dB).
-  Far from it, at a rail, the element conducts all it can.
+- Each feedback element has its gate held one source-gate voltage of a twin device below the
+  lower of its output and vcm, at 0.3 nA (stage 1) or 0.1 nA (stage 2) from ib. Near the
+  operating point both loops then keep their margins with rst high (rows ``stage1_pm_reset`` to
+  ``stage2_gm_reset``, at least 45 degrees and 10 dB). Far from it, at a rail, the element
+  conducts all it can.
 - The averager element's gate is held below in by a twin at a tenth of its size.
 
 The stages hold their own reset for a while after rst falls, on a ramp of 5.5 pF (stage 1 lets

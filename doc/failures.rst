@@ -442,7 +442,48 @@ element into 2 pF. 61.4, 56.6 and 57.5 dB with the ideal reference (extracted OT
 
 Overload
 ~~~~~~~~
-After a 50 mV carrier of 10 ms, s1 sits 48 mV high at tt, because its element put about 50 fC on
-Cf during the carrier, and out stays at 0 V until 26 ms. At ff_hot stage 2's element copy runs
-out of range near vdd and its summing node is still 125 mV off 30 ms after the carrier
-(``overload``, before the reset rework). No cure is built. The row stays missed.
+After a 50 mV carrier of 10 ms, s1 sat 110 mV high at tt, because stage 1's element carried its
+bounded 11 pA off the summing node for the whole carrier (106 fC on 1 pF), and stage 2 held out at
+0 V until 28 ms, so the packet 10 ms after the carrier lost its preamble (17, 21 and 60 wrong
+decisions of 120 at tt, ss_cold and ff_hot). A bound on the elements' large-signal current cannot
+cure this alone, because the charge moved during the carrier comes back at the same bounded rate.
+The cure is a local reset of both stages and the averager, raised by a clip detector on out.
+Runs of ``overload`` through ``signoff sim`` on a development copy of the deck that also writes the
+internal nodes:
+
+- Both stages and the averager held in reset for 1 ms, 1.5 ms after each edge of the carrier, by
+  an ideal source (tt): 21 wrong decisions. Stage 1 was still slewing when the reset ended, and
+  stage 2 was left at a rail.
+- The clip detector, with the reset ending as out came back within 0.12 to 0.17 V of vcm: 0
+  wrong decisions at ff_hot (margin 24.0 mV), 29 at tt. Stage 1 was still settling when stage 2
+  was released, and its tail drove stage 2 to the other rail.
+- A hold of 1.2 to 2.4 ms after out is back: 0 at ff_hot (30.5 mV), 33 at tt, and at ss_cold the
+  slicer did not decide at the first preamble edge, with out and avg both at vdd. In reset, stage
+  2's element carried about 25 pA with out at a rail, because its gate sat only one twin
+  source-gate voltage (65 mV at tt) below out.
+- Stage 2's gate also pulled to the twin level below vcm, as stage 1's, taking the lower: 20 wrong
+  decisions at tt, and no decision again at ss_cold, where both elements carry tens of pA in reset.
+- The same with the element of the next entry, whose reset current is five times larger at
+  ss_cold: 0 wrong decisions at tt (margin 14.1 mV) and at ss_cold (18.4 mV, out back within 10 mV
+  7.6 ms after the carrier).
+
+Fix: the clip detector (cadbas_ovl), the hold, stage 2 pulled to the lower twin level and the
+element of the next entry.
+
+Element gate out of reach at 0.54 V when hot
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+At ff, 70 C and 0.54 V (crossing ff_low_supply), stage 2's element unit leaks 0.83 nA with its gate
+on its source, so the gate must sit 0.23 V above the shared source s, which at +100 mV is 0.58 V,
+above the supply. The gate reached 0.526 V, the amplifier's load fell into triode and the replica
+source lagged s by 52 mV, which gave pr_symmetry 2.99 and 14.9 GOhm (``pr_iv`` at the crossing).
+Tries, each run through ``pr_iv`` at the three corners and the crossing:
+
+- Every well of the cell on g instead of s and x: 1.69 and 18.6 GOhm at ff_low_supply.
+- Two units in series a side and the replica at twice the density, with the feed widened to one
+  W = 1 um device: the wider device's threshold differs from its narrow twin's (0.241 against
+  0.212 V), so x sat 43 mV above s, 2.27 at ff_low_supply and 80 GOhm at ff_hot.
+
+Fix: wells on g, two units in series a side, and the doubled replica feed built of repeated
+copies of the original devices. pr_iv gives 1.25, 1.10 and 18.9 GOhm at ff_low_supply and meets
+its rows at the three corners and the other crossings. With the gate on vss the elements now
+carry five times more in reset at ss_cold (stage 2 1.25 nA against 0.22 nA at 50 mV).

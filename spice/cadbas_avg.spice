@@ -5,7 +5,7 @@
 * at the replica's source-gate voltage. That current and a 4 pF hold keep the charge the
 * pair's source node pumps into out at each input edge to 0.9 to 3.4 mV of threshold shift
 * over the corners (avg_sq).
-xpr in out ib g vdd vss cadbas_pr wp=80 lp=2 nfp=20 wr=12 nfr=3 wellarea=520 wellperim=100
+xpr in out ib g vdd vss cadbas_pra wp=80 lp=2 nfp=20 wr=12 nfr=3 wellarea=520 wellperim=100
 
 * START-UP
 * While rst is high the element's gate is pulled to one source-gate voltage below in of a tenth of

@@ -1,4 +1,4 @@
-.subckt cadbas_stage vdd vss in out fb vcm vbp vgp vbn0 ib rst first=0
+.subckt cadbas_stage vdd vss in out fb vcm vbp vgp vbn0 ib rst rl first=0
 
 * INPUT CAPACITOR
 * Cin is 40 unit cells and Cf is 4, for a gain of -10
@@ -81,7 +81,7 @@ xbr2 ibr vbp qr vdd sky130_fd_pr__pfet_01v8_lvt w=10.24 l=2.5 nf=2 as=2.97 ad=2.
 * below vcm, and takes the lower of the two: with fb high its element then feeds inn as fast as
 * the reference rises. Stage 2 keeps to vga, so while stage 1 is at a rail its summing node lags
 * its reference by what stage 1 will later add.
-xgra fb vga vga fb sky130_fd_pr__pfet_01v8_lvt w={first ? 8 : 4} l={first ? 1 : 2} nf={first ? 2 : 1} as={first ? 2.32 : 1.16} ad={first ? 2.32 : 1.16} ps={first ? 17.2 : 8.6} pd={first ? 17.2 : 8.6} ; twin of the element's device
+xgra fb vga vga fb sky130_fd_pr__pfet_01v8_lvt w={first ? 8 : 4} l={first ? 1 : 2} nf={first ? 2 : 1} as={first ? 2.32 : 1.16} ad={first ? 2.32 : 1.16} ps={first ? 17.2 : 8.6} pd={first ? 17.2 : 8.6} ; a copy of one element unit, its well on its source
 xgrb vcm vgb vgb vcm sky130_fd_pr__pfet_01v8_lvt w={first ? 8 : 4} l={first ? 1 : 2} nf={first ? 2 : 1} as={first ? 2.32 : 1.16} ad={first ? 2.32 : 1.16} ps={first ? 17.2 : 8.6} pd={first ? 17.2 : 8.6} ; twin on vcm
 xgrwa vss fb sky130_fd_pr__model__parasitic__diode_pd2nw area={first ? 30 : 25} perim={first ? 22 : 20} ; well of xgra, as the element's
 xgrwb vss vcm sky130_fd_pr__model__parasitic__diode_pd2nw area={first ? 30 : 25} perim={first ? 22 : 20} ; well of xgrb
@@ -90,22 +90,22 @@ xgsb vgb ib gs vss sky130_fd_pr__nfet_01v8 w={first ? 2.4 : 0.84} l=2 as=0.7 ad=
 xgsw gs rd vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; reset switch of both sinks
 xswa g rd vga vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; low threshold and wide, so it pulls g against the element amplifier's load
 xswp g rdb vga vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; passes vga when it is high, where xswa has no drive; standard threshold for its leakage when off
-xswb g rd vgb vss sky130_fd_pr__nfet_01v8_lvt w={first ? 4 : 0.42} l={first ? 0.5 : 8} as=0.29 ad=0.29 ps=2.58 pd=2.58 ; in stage 2 a stub too weak to pull g
+xswb g rd vgb vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; as xswa
 
 * RESET DELAY
-* The stage's own reset ends after rst falls, as rd ramps down on 5.5 pF (stage 1 lets go about
-* 0.8 ms later at tt). The reference elements are released by rst itself, so the first part of
-* their gates' step of up to 2 mV on the references comes while both loops still follow their +
-* inputs, and the stages take it in.
-xdup rd rstb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 as=0.12 ad=0.12 ps=1.42 pd=1.42 ; narrow and long, so its leakage at ff_hot is a fifth of the sink
+* The stage's own reset follows rl, which is rst or the clip detector's reset, and ends after rl
+* falls, as rd ramps down on 5.5 pF (stage 1 lets go about 0.8 ms later at tt). The reference
+* elements are released by rst itself, so the first part of their gates' step of up to 2 mV on
+* the references comes while both loops still follow their + inputs, and the stages take it in.
+xdup rd rlb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 as=0.12 ad=0.12 ps=1.42 pd=1.42 ; narrow and long, so its leakage at ff_hot is a fifth of the sink
 xdsink rd vbn0 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=3.5 as=0.12 ad=0.12 ps=1.42 pd=1.42 ; 0.12 of the reference's 8 squares at 50 nA
 xcd1 rd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; three 1.8 pF units set the ramp with the sink
 xcd2 rd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcd3 rd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * RESET INVERTERS
-xinp rstb rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 ; minimum size, standard threshold for fA when off; rst is static
-xinn rstb rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 ; as xinp
+xinp rlb rl vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 ; minimum size, standard threshold for fA when off; rl is static
+xinn rlb rl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 ; as xinp
 xidp rdb rd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42 ; low threshold, so it still switches on the slow ramp at ss_cold
 xidn rdb rd vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42 ; as xidp
 
