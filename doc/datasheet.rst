@@ -168,18 +168,45 @@ and 57.5 dB (``psrr_ota``, extracted OTA).
 Input range and overload recovery
 ---------------------------------
 
-The chip recovery logic votes over every decision of a chip, so the benches ``range`` and
-``overload`` judge every slicer decision except the one taken at a chip edge. ``range`` runs the
-preamble and the 32 chips at 10 mV and at 50 mV. ``overload`` applies a 50 mV carrier for 10 ms
-and starts the 1 mV preamble 10 ms after it ends. It prints the time that out needs to come back
-within 10 mV of its level before the carrier (``recovery_ms``, 10 when it is not back by the
-preamble).
+A strong carrier drives out to a rail, and while it lasts stage 1's element carries its bounded
+current off the summing node, so after the carrier s1 sits about 0.1 V off and out stays at the
+other rail for 15 ms. The clip detector ``cadbas_ovl`` shortens this. It compares out with vcm
+through a pair of devices of 60 to 1 in size on each side, so it reacts once out lies 0.12 to
+0.17 V beyond vcm at every corner. A timer for each rail charges from a fixed source while out
+stays there, and once it trips the detector raises rl, the local reset of both stages and the
+averager, and holds it for a while after out is back inside the window. rst also raises rl, and
+only rst resets the references.
 
-In the same run every judged decision at 10 mV was right at every corner, and at 50 mV at tt and
-ss_cold. At ff_hot 9 decisions at 50 mV were wrong, because out swings rail to rail and the
-averager follows it within the second chip of a run of two. After the carrier out was not back
-within 10 mV when the packet started at any corner, and 17, 21 and 60 of the 120 decisions were
-wrong. Both rows are open in ``signoff/pending``.
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Clip detector
+     - Value
+     - Bench
+   * - Out at a rail before rl rises
+     - 1.5 to 3.4 ms
+     - ``clip``
+   * - rl after out is back inside the window
+     - 1.2 to 2.4 ms
+     - ``clip``
+   * - rl during rail-to-rail runs of 1 ms
+     - below 0.1 % of vdd
+     - ``clip``
+   * - Supply current
+     - 0.2 nA (ss_cold) to 63 nA (ff_hot)
+     - ``clip``
+
+The runs of two chips of a strong packet hold out at a rail for 1 ms, which the timers do not
+reach, so a packet never resets the channel. A carrier resets it twice, once after it starts
+and once after it ends. The chip recovery logic votes over every decision of a chip, so the
+benches ``range`` and ``overload`` judge every slicer decision except the one taken at a chip
+edge. ``range`` runs the preamble and the 32 chips at 10 mV and at 50 mV. ``overload`` applies a
+50 mV carrier for 10 ms and starts the 1 mV preamble 10 ms after it ends. It prints the time that
+out needs to come back within 10 mV of its level before the carrier (``recovery_ms``, 10 when it
+is not back by the preamble).
+
+RESULTS_RANGE_OVERLOAD
 
 Results
 -------

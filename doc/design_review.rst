@@ -338,10 +338,13 @@ failing cases are from the circuit before the fixes, as the review ran it. The r
      - A 20 mV carrier holds out at 0 V for 5 ms after it ends, and a 30 mV packet at ff_hot
        loses 15 of 32 chips to the vote.
      - high
-     - Benches that judge every decision but the chip-edge one. No cure is built yet: the
-       feedback elements keep the charge of the overload for tens of ms.
-     - ``range`` (rows ``range_10mv``, ``range_50mv``) and ``overload`` (row
-       ``overload_decisions``, ``recovery_ms`` printed). Missed, in ``signoff/pending``.
+     - Benches that judge every decision but the chip-edge one. A clip detector on out
+       (cadbas_ovl) resets both stages and the averager once out has stayed at a rail for
+       1.5 to 3.5 ms, longer than the 1 ms runs of a strong packet, and holds the reset for 1
+       to 2.5 ms after out is back. The 50 mV packet at ff_hot is still open.
+     - ``range`` (rows ``range_10mv``, ``range_50mv``), ``overload`` (row
+       ``overload_decisions``, ``recovery_ms`` printed) and ``clip`` (rows ``clip_runs_flag``,
+       ``clip_trip_low`` to ``clip_hold_high``). range_50mv at ff_hot is in ``signoff/pending``.
    * - G5
      - The crossing runner parsed the configuration and signoff's printed lines.
      - low
