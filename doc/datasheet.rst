@@ -145,12 +145,12 @@ The sequence is:
    up. Every register is reset on that edge, and the reset test (four edges, bench ``logic``)
    finds no unknown output after it.
 
-In ``signoff run signoff/cadbas.toml`` at commit 95f49de (schematic, with the
-extracted OTA) the references were 0.52 mV from vcm at release at ss_cold and within 0.1 uV at tt
-and ff_hot. Over the 40 chips the smallest margin was 15.2 mV at tt and 15.6 mV at ff_hot, with no
-chip error. At ss_cold 2 chips failed (margin -16.7 mV), because stage 2 has not taken stage 1's
-late step when its reset ends. That row is open in ``signoff/pending``. Out moves by -73, +71 and
--113 mV between the fall of rst and the preamble (tt, ss_cold, ff_hot, ``release_step_mv``).
+In the run named under Results the references were 0.17 mV from vcm at release at ff_hot and
+within 0.02 mV at tt and ss_cold. Over the 40 chips no chip was wrong at any corner, and the
+smallest margin was 21.9 mV at tt, 12.5 mV at ss_cold and 33.1 mV at ff_hot. The ss_cold margin
+misses the 15 mV of ``startup_margin``, because stage 2 still takes stage 1's late step after its
+own reset ends. That row is open in ``signoff/pending``. Out moves by -57, +51 and -65 mV between
+the fall of rst and the preamble (tt, ss_cold, ff_hot, ``release_step_mv``).
 
 Supply rejection
 ----------------
@@ -161,9 +161,9 @@ folding sources are equal, the pair gates sit on the replica's level through a 1
 and the compensation branch that took its current from vdd is gone. The bench ``psrr`` applies AC
 to vdd and to in in turn and prints the rejection referred to the input.
 
-In the same run the input-referred rejection at 1 kHz was 48.9, 50.1 and 46.3 dB (tt, ss_cold,
-ff_hot, row ``psrr_1k``, at least 40 dB). With an ideal reference the OTAs alone give 61.4, 56.6
-and 57.5 dB (``psrr_ota``, extracted OTA).
+In the run named under Results the input-referred rejection at 1 kHz was 51.8, 52.1 and 49.4 dB
+(tt, ss_cold, ff_hot, row ``psrr_1k``, at least 40 dB). With an ideal reference the OTAs alone
+gave 61.4, 56.6 and 57.5 dB (``psrr_ota``, extracted OTA, in the CI run on commit c49abe2).
 
 Input range and overload recovery
 ---------------------------------
@@ -206,14 +206,20 @@ edge. ``range`` runs the preamble and the 32 chips at 10 mV and at 50 mV. ``over
 out needs to come back within 10 mV of its level before the carrier (``recovery_ms``, 10 when it
 is not back by the preamble).
 
-RESULTS_RANGE_OVERLOAD
+In the run named under Results every judged decision was right at 10 mV and at 50 mV at every
+corner, with margins of at least 127 mV. After the carrier, 0 of the 120 judged decisions were
+wrong at every corner, with margins of 19.0, 17.0 and 25.4 mV (tt, ss_cold, ff_hot). Out came
+back within 10 mV of its level 7.7 ms after the carrier at ss_cold and 6.5 ms at ff_hot. At tt it
+was not yet within 10 mV when the packet started (``recovery_ms`` 10), and the averager followed
+its last drift. A packet may therefore start 10 ms after a carrier ends.
 
 Results
 -------
 
-The table is spec/table.md of ``signoff run signoff/cadbas.toml`` as ``.ci/run`` ran it on a
-fresh clone of commit c49abe2 on 2026-12-25 (verdict SIGNOFF OPEN, every failed row on
-``signoff/pending``), at the three corners.
+The table is spec/table.md of ``signoff run signoff/cadbas.toml`` on the circuit of commit
+5821300, run in the working folder on 2026-12-26 at the three corners. Its verdict was SIGNOFF FAIL
+only because ``signoff/pending`` still listed two rows that the run met, which were then taken off
+the list. The one failed row, ``startup_margin`` at ss_cold, is on it.
 "extracted" marks a bench that simulates the OTA as extracted from its drawn layout in both
 stages, with every other block as its schematic with estimated junctions and wire loads.
 "schematic" marks a bench with no OTA in it, "model" the real-number model in Icarus with
@@ -239,43 +245,43 @@ Every figure in the sections below comes from the same run unless another run is
      - extracted
    * - Stage 1 loop-gain crossover, extracted
      - at least 10000
-     - 13397
+     - 13388
      - Hz
      - ss_cold
      - extracted
    * - Stage 1 phase margin, extracted
      - at least 50
-     - 80.552
+     - 80.627
      - deg
      - ff_hot
      - extracted
    * - Stage 2 loop-gain crossover, extracted
      - at least 10000
-     - 13727
+     - 13709
      - Hz
      - ss_cold
      - extracted
    * - Stage 2 phase margin, extracted
      - at least 50
-     - 91.133
+     - 90.743
      - deg
      - ff_hot
      - extracted
    * - Channel gain at 1 kHz
      - at least 38, at most 42
-     - 40.067
+     - 40.09
      - dB
-     - ff_hot
+     - tt
      - extracted
    * - Channel lower -3 dB point
      - at most 200
-     - 33.097
+     - 29.629
      - Hz
      - ff_hot
      - extracted
    * - Channel upper -3 dB point
      - at least 4000
-     - 11117
+     - 11062
      - Hz
      - ss_cold
      - extracted
@@ -299,13 +305,13 @@ Every figure in the sections below comes from the same run unless another run is
      - extracted
    * - Supply current at 0.6 V, 27 C
      - at most 4
-     - 2.2271
+     - 2.2321
      - uA
      - tt
      - extracted
    * - Model channel gain at 1 kHz against the transistors, magnitude of the difference
      - at most 1
-     - 0.00941
+     - 0.00915
      - dB
      - tt
      - model
@@ -341,63 +347,63 @@ Every figure in the sections below comes from the same run unless another run is
      - routed
    * - Input-referred noise, 200 Hz to 4 kHz, .noise estimate
      - at most 25
-     - 41.543
+     - 41.592
      - uV
      - ff_hot
      - extracted
    * - Chip error rate at 0.5 mV, slicer offset at 3 sigma, on the model
      - at most 0.001
-     - 0.02061
+     - 0.01854
      -  
      - ff_hot
      - model
    * - Stage 1 gain margin, least over the phase crossings of -180 degrees
      - at least 10
-     - 21.473
+     - 21.364
      - dB
      - ff_hot
      - extracted
    * - Stage 2 gain margin, least over the phase crossings of -180 degrees
      - at least 10
-     - 15.001
+     - 15.154
      - dB
-     - ff_hot
+     - tt
      - extracted
    * - Stage 1 phase margin with rst held high
      - at least 45
-     - 58.744
+     - 68.588
      - deg
      - ff_hot reset=1
      - extracted
    * - Stage 1 gain margin with rst held high
      - at least 10
-     - 21.868
+     - 21.774
      - dB
      - ff_hot reset=1
      - extracted
    * - Stage 2 phase margin with rst held high
      - at least 45
-     - 77.17
+     - 84.706
      - deg
      - ff_hot reset=1
      - extracted
    * - Stage 2 gain margin with rst held high
      - at least 10
-     - 15.326
+     - 15.449
      - dB
      - tt reset=1
      - extracted
    * - Supply rejection at 1 kHz, referred to the input: gain from in to out over gain from vdd to out
      - at least 40
-     - 46.263
+     - 49.411
      - dB
      - ff_hot
      - extracted
    * - Larger distance of the two stage references from vcm when rst falls, from a cold supply
      - at most 2
-     - 0.51604
+     - 0.16743
      - mV
-     - ss_cold
+     - ff_hot
      - extracted
    * - Smallest source-drain voltage of the OTA's pMOS current sources, pair and the pseudo-resistor bias
      - at least 100
@@ -437,61 +443,61 @@ Every figure in the sections below comes from the same run unless another run is
      - extracted
    * - Net input well current over 0.3 kT/q / R of the feedback pseudo-resistor
      - at most 1
-     - 0.80751
+     - 0.87528
      -  
      - ff_hot
      - extracted
    * - Stage pseudo-resistor, larger over smaller current at +/-100 mV
      - at most 1.5
-     - 1.4899
-     -  
-     - ff_hot
-     - schematic
-   * - Averager pseudo-resistor, larger over smaller current at +/-100 mV
-     - at most 1.5
-     - 1.2203
+     - 1.2564
      -  
      - ss_cold
      - schematic
+   * - Averager pseudo-resistor, larger over smaller current at +/-100 mV
+     - at most 1.5
+     - 1.2309
+     -  
+     - ff_hot
+     - schematic
    * - Stage pseudo-resistor incremental resistance at zero bias
      - at least 16, at most 200
-     - 18.743
+     - 20.206
      - GOhm
-     - ff_hot
+     - tt
      - schematic
    * - Stage pseudo-resistor voltage at zero current, magnitude
      - at most 7
-     - 0.55694
+     - 4.4679
      - mV
      - ff_hot
      - schematic
    * - Averager threshold shift under the 0/100 mV square
      - at least -5, at most 5
-     - 3.6726
+     - 1.3377
      - mV
      - ss_cold
      - schematic
    * - Averager small-signal time constant
      - at least 1, at most 4
-     - 1.3281
+     - 1.3297
      - ms
      - ff_hot
      - schematic
    * - Averager threshold shift under the 0/100 mV square, 3 sigma of 30 fixed-seed samples
      - at most 8
-     - 4.7751
+     - 4.6311
      - mV
      - tt, 3sigma of 30 samples
      - schematic
    * - Smallest judged margin \|out - avg\| at the slicer, 1 mV input
      - at least 15
-     - 34.077
+     - 34.011
      - mV
      - tt
      - extracted
    * - Change of out - avg from the evaluate edge to the decision, 1 mV input
      - at most 3
-     - 1.5139
+     - 1.2853
      - mV
      - ff_hot
      - extracted
@@ -503,13 +509,13 @@ Every figure in the sections below comes from the same run unless another run is
      - schematic
    * - Chip errors over the preamble and 32 chips at 1 mV, from a cold supply, rst for 7.5 ms, preamble 10 ms after the supply
      - at most 0
-     - 2
+     - 0
      -  
-     - ss_cold
+     - tt
      - extracted
    * - Smallest judged margin at the slicer from a cold supply, preamble and 32 chips at 1 mV
      - at least 15
-     - -16.704
+     - 12.479
      - mV
      - ss_cold
      - extracted
@@ -521,19 +527,49 @@ Every figure in the sections below comes from the same run unless another run is
      - extracted
    * - Wrong decisions over the preamble and 32 chips at 50 mV, every decision but those at chip boundaries
      - at most 0
-     - 9
+     - 0
      -  
-     - ff_hot
+     - tt
      - extracted
    * - Wrong decisions over the preamble and 32 chips at 1 mV, 10 ms after a 10 ms carrier of 50 mV, every decision but those at chip boundaries
      - at most 0
-     - 60
+     - 0
+     -  
+     - tt
+     - extracted
+   * - Local reset over the supply during rail-to-rail runs of 1 ms, as a 50 mV packet drives out
+     - at most 0.1
+     - 0.00072706
      -  
      - ff_hot
-     - extracted
+     - schematic
+   * - Time from out clipping at vss to the local reset
+     - at least 1.3, at most 4
+     - 1.5672
+     - ms
+     - ff_hot
+     - schematic
+   * - Time from out clipping at vdd to the local reset
+     - at least 1.3, at most 4
+     - 1.5975
+     - ms
+     - ff_hot
+     - schematic
+   * - Time from out leaving vss to the end of the local reset
+     - at least 0.8, at most 3
+     - 1.1808
+     - ms
+     - ff_hot
+     - schematic
+   * - Time from out leaving vdd to the end of the local reset
+     - at least 0.8, at most 3
+     - 1.1808
+     - ms
+     - ff_hot
+     - schematic
    * - Net junction current into each summing node and each reference over 0.3 kT/q / R of its pseudo-resistor, in place
      - at most 1
-     - 0.83717
+     - 0.50336
      -  
      - ff_hot
      - extracted
@@ -545,28 +581,28 @@ Every figure in the sections below comes from the same run unless another run is
      - extracted
    * - Smallest judged margin at the slicer, 1 mV input, every one of 5 fixed-seed mismatch samples
      - at least 15
-     - 33.313
+     - 32.602
      - mV
-     - tt sample 1
+     - tt sample 5
      - extracted
    * - Model channel gain at 1 kHz, from the stage gains of the transistors at the corner
      - at least 38, at most 42
-     - 40.034
+     - 40.081
      - dB
      - tt
      - model
 
 Every plot below is drawn by ``make plots`` from the run folders of the run named under Results
-(build/ci-c49abe2 in the captions), and names its bench and corner in its own caption line.
+(build/signoff/cadbas in the captions), and names its bench and corner in its own caption line.
 
 Channel gain and bandwidth
 --------------------------
 
 Each stage is a 40-unit MIM input capacitor over a 4-unit feedback capacitor, 20 dB, with a
-pseudo-resistor across the feedback capacitor for the high-pass corner. The channel gives 40.03
-to 40.07 dB at 1 kHz, with its lower -3 dB point at 16 to 33 Hz and its upper one at 11.1 to 14.3
+pseudo-resistor across the feedback capacitor for the high-pass corner. The channel gives 40.07
+to 40.09 dB at 1 kHz, with its lower -3 dB point at 17 to 30 Hz and its upper one at 11.1 to 14.3
 kHz over the three corners. Both stages are stable by Tian's method on the extracted OTA, with at
-least 80 degrees of phase margin and 15 dB of gain margin, and with rst held high at least 58
+least 80 degrees of phase margin and 15 dB of gain margin, and with rst held high at least 68
 degrees and 15 dB.
 
 .. figure:: plot_channel_gain.png
@@ -583,7 +619,7 @@ Noise
 
 ngspice has no periodic noise analysis, so the noise is a .noise estimate of the channel with the
 slicer held in reset, and the slicer's own clocked noise is left out. Integrated from 200 Hz to
-4 kHz, the input-referred noise is 38.5 uV at tt, 35.8 uV at ss_cold and 41.5 uV at ff_hot
+4 kHz, the input-referred noise is 38.4 uV at tt, 35.8 uV at ss_cold and 41.6 uV at ff_hot
 (``signoff run`` above), against the specification's stretch row of 25 uV. The references filter
 vcm's divider, so nearly all of it is now stage 1's OTA.
 
@@ -598,11 +634,11 @@ The slicer decides on the falling clock edge. With 1 mV of overdrive at the chan
 it decides within 0.18 us at ff_hot, 0.37 us at tt and 4.22 us at ss_cold (``slicer_dt``,
 schematic). Its input offset with no trim has a sigma of 1.51 mV over 30 fixed-seed samples at
 tt (``slicer_os``, schematic). In the whole circuit at 1 mV the smallest margin at the decision
-is 34.1 mV and out - avg moves by at most 1.51 mV between the edge and the decision (``chips``).
+is 34.0 mV and out - avg moves by at most 1.29 mV between the edge and the decision (``chips``).
 
 .. figure:: plot_chips.png
 
-   Whole circuit at tt, the corner of the smallest judged margin (34.1 mV): out, avg, clk and
+   Whole circuit at tt, the corner of the smallest judged margin (34.0 mV): out, avg, clk and
    chip around the first judged chips (``chips``, extracted OTA).
 
 .. figure:: plot_slicer_offset.png
@@ -773,5 +809,6 @@ The drawn OTA gives 76.4 to 81.6 dB of DC gain into 2 pF on its extraction
 Open items
 ----------
 
-``signoff/pending`` lists what is not met. In short: start-up at ss_cold, the overload recovery at
-every corner, the 50 mV packet at ff_hot, the crossings that stay missed and both stretch rows.
+``signoff/pending`` lists what is not met. In short: the start-up margin at ss_cold, the drift of
+avg on long strong packets, the averager element at one crossing, the crossings not run for this
+circuit, the vcm divider's current when hot and both stretch rows.

@@ -341,10 +341,12 @@ failing cases are from the circuit before the fixes, as the review ran it. The r
      - Benches that judge every decision but the chip-edge one. A clip detector on out
        (cadbas_ovl) resets both stages and the averager once out has stayed at a rail for
        1.5 to 3.5 ms, longer than the 1 ms runs of a strong packet, and holds the reset for 1
-       to 2.5 ms after out is back. The 50 mV packet at ff_hot is still open.
+       to 2.5 ms after out is back. The averager takes out through a follower that keeps
+       its element's input below 0.47 V when hot, so its current stays bounded.
      - ``range`` (rows ``range_10mv``, ``range_50mv``), ``overload`` (row
        ``overload_decisions``, ``recovery_ms`` printed) and ``clip`` (rows ``clip_runs_flag``,
-       ``clip_trip_low`` to ``clip_hold_high``). range_50mv at ff_hot is in ``signoff/pending``.
+       ``clip_trip_low`` to ``clip_hold_high``), fault ``clip_timer_cap_small``. Met at the
+       three corners.
    * - G5
      - The crossing runner parsed the configuration and signoff's printed lines.
      - low

@@ -420,7 +420,10 @@ and a wider one leaves the symmetry bound at ff_hot. Runs of ``startup`` (40 chi
 - rst 6.5, 7 and 7.5 ms with a 0.3 nA sink and an inverter on the ramp: 20 chip errors at
   ss_cold each time.
 
-The row stays missed at ss_cold (see ``signoff/pending``).
+With the element of the entry "Element gate out of reach at 0.54 V when hot", stage 2's reset
+to the lower twin level and the clip detector (entry Overload), ``signoff run`` on commit 5821300
+gives no chip error at ss_cold and a margin of 12.5 mV. The margin row stays missed at ss_cold (see
+``signoff/pending``).
 
 vcm divider current when hot
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -471,7 +474,7 @@ Fix: the clip detector (cadbas_ovl), the hold, stage 2 pulled to the lower twin 
 element of the next entry.
 
 Element gate out of reach at 0.54 V when hot
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 At ff, 70 C and 0.54 V (crossing ff_low_supply), stage 2's element unit leaks 0.83 nA with its gate
 on its source, so the gate must sit 0.23 V above the shared source s, which at +100 mV is 0.58 V,
 above the supply. The gate reached 0.526 V, the amplifier's load fell into triode and the replica
@@ -487,3 +490,24 @@ Fix: wells on g, two units in series a side, and the doubled replica feed built 
 copies of the original devices. pr_iv gives 1.25, 1.10 and 18.9 GOhm at ff_low_supply and meets
 its rows at the three corners and the other crossings. With the gate on vss the elements now
 carry five times more in reset at ss_cold (stage 2 1.25 nA against 0.22 nA at 50 mV).
+
+Averager following a 50 mV packet when hot
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+At ff_hot the averager's replica needs the element's gate about 0.19 V above its shared source
+(0.014 V below it at tt). With in above about 0.45 V the gate amplifier would have to drive the
+gate above vdd, so it stopped at the rail and the element carried up to 5.9 nA with out at mid.
+On a 50 mV packet avg slewed about 1.3 V/ms and 9 decisions were wrong (``range`` at ff_hot).
+Tries, each run through ``range`` at ff_hot and ``avg_sq`` and ``pr_iv`` at the three corners:
+
+- An nFET follower of W = 300 um between out and the element, its gate held 0.15 V below vdd at
+  ff_hot: range met, but the follower's junctions drew about 65 pA from in, and
+  pr_avg_symmetry rose to 2.57 at ff_hot.
+- The same at W = 100 um (8 pA) with the reset twin still on in: every averager row and range met
+  at the three corners, but from a cold supply at ss_cold the reset twin put the element's gate
+  only 20 mV below the limited node, avg stayed near 0.06 V through the reset, and ``startup``
+  gave 7 chip errors.
+
+Fix: the W = 100 um follower with the reset twin on the follower's output. range_50mv gives 0
+wrong decisions at the three corners (margins 90, 60 and 199 mV at tt, ss_cold and ff_hot), and
+the shift at ss_cold falls from 3.7 to 1.3 mV, because the follower takes about 4 mV off the top
+of the square there.

@@ -17,7 +17,8 @@ simulations. The datasheet is doc/datasheet.rst.
                                  └─PR1────┘        └─PR2────┘                 └─PRa─┬─ avg ─► slicer inn
    vcm ─PRr1─ ref1 (11p) ─► + of OTA1,  vcm ─PRr2─ ref2 (11p) ─► + of OTA2           Ca
  iref ─► bias ─► OTA biases, pair gate replica, PR leg currents, vcm          clk ─► slicer ─► SR latch ─► chip
- rst ──► PRr gates to vss; PR1, PR2 gates to a twin's level until shortly after rst; PRa gate to a twin's level
+ out ──► clip detector ──► rl = rst or out held at a rail for 1.5 to 3.5 ms, until 1 to 2.5 ms after it is back
+ rst ──► PRr gates to vss;  rl ──► PR1, PR2 gates to a twin's level until shortly after rl; PRa gate to a twin's level
 ```
 
 ## Ports
@@ -31,9 +32,12 @@ simulations. The datasheet is doc/datasheet.rst.
 | rst | input | Start-up reset at vdd level. It must be high from the supply ramp for 7.5 ms, and low in use. The first packet may start 2.5 ms after it falls. |
 | chip | output | Sliced chip, held by the SR latch, changes after the falling clock edge |
 
-The reset pulls the gate of every pseudo-resistor to vss, so the elements conduct tens of pA to
-nA instead of a few pA and bring the summing nodes, stage outputs and the threshold to their
-operating points. No start-up device sits on a summing node, out or avg.
+The reset pulls the gates of the pseudo-resistors toward vss, so the elements conduct tens of pA
+to nA instead of a few pA and bring the summing nodes, stage outputs and the threshold to their
+operating points. No start-up device sits on a summing node, out or avg. A clip detector on out
+raises the same local reset of both stages and the averager after a strong carrier has held out
+at a rail for 1.5 to 3.5 ms, so the channel is back for the next packet 10 ms after the carrier.
+Packets up to 50 mV do not trip it, because their runs of two chips hold out at a rail for 1 ms.
 
 The chip recovery block `cadbas_chiprx` (rtl/cadbas_chiprx.sv) has these ports:
 
@@ -48,75 +52,81 @@ The chip recovery block `cadbas_chiprx` (rtl/cadbas_chiprx.sv) has these ports:
 
 ## Results
 
-The first table is spec/table.md of `signoff run signoff/cadbas.toml` as `.ci/run` ran it on a
-fresh clone of commit c49abe2 on 2026-12-25, at the three locked corners (verdict SIGNOFF OPEN:
-every failed row is on `signoff/pending`). In those runs the OTA in both stages, in `op` and in
-`ota_ac` is its extraction from the drawn layout, with the input-well diodes sized from the drawn
-wells, and every other block is its schematic with estimated junctions and wire loads. signoff
-words every row of this kind of configuration "on the schematic", also where the extracted OTA
-was simulated. The model rows come from the real-number model in Icarus with that corner's block
+The first table is spec/table.md of `signoff run signoff/cadbas.toml` on the circuit of commit
+5821300, run in the working folder on 2026-12-26 at the three locked corners. Its verdict was
+SIGNOFF FAIL only because `signoff/pending` still listed the start-up chip row and the 50 mV range
+row, which that run met; both were then taken off the list, and the one failed row left,
+startup_margin at ss_cold, is on it. In that run the OTA in both stages, in `op` and in `ota_ac`
+is its extraction from the drawn layout, with the input-well diodes sized from the drawn wells,
+and every other block is its schematic with estimated junctions and wire loads. signoff words
+every row of this kind of configuration "on the schematic", also where the extracted OTA was
+simulated. The model rows come from the real-number model in Icarus with that corner's block
 simulations, the logic rows from Icarus and the flow rows from the routed block. Both stretch rows
-are missed, and so are the start-up rows at ss_cold, the overload row and the 50 mV range row at
-ff_hot.
+are missed, and so is the start-up margin at ss_cold (12.5 mV against 15 mV, with no chip error).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | OTA DC gain into 2 pF, extracted | at least 60 | 76.378 | dB | ss_cold | 76.378 | 81.638 | met on the schematic |
-| Stage 1 loop-gain crossover, extracted | at least 10000 | 13397 | Hz | ss_cold | 13397 | 16350 | met on the schematic |
-| Stage 1 phase margin, extracted | at least 50 | 80.552 | deg | ff_hot | 80.552 | 83.086 | met on the schematic |
-| Stage 2 loop-gain crossover, extracted | at least 10000 | 13727 | Hz | ss_cold | 13727 | 16278 | met on the schematic |
-| Stage 2 phase margin, extracted | at least 50 | 91.133 | deg | ff_hot | 91.133 | 92.588 | met on the schematic |
-| Channel gain at 1 kHz | at least 38, at most 42 | 40.067 | dB | ff_hot | 40.029 | 40.067 | met on the schematic |
-| Channel lower -3 dB point | at most 200 | 33.097 | Hz | ff_hot | 16.089 | 33.097 | met on the schematic |
-| Channel upper -3 dB point | at least 4000 | 11117 | Hz | ss_cold | 11117 | 14324 | met on the schematic |
+| Stage 1 loop-gain crossover, extracted | at least 10000 | 13388 | Hz | ss_cold | 13388 | 16303 | met on the schematic |
+| Stage 1 phase margin, extracted | at least 50 | 80.627 | deg | ff_hot | 80.627 | 83.122 | met on the schematic |
+| Stage 2 loop-gain crossover, extracted | at least 10000 | 13709 | Hz | ss_cold | 13709 | 16228 | met on the schematic |
+| Stage 2 phase margin, extracted | at least 50 | 90.743 | deg | ff_hot | 90.743 | 92.309 | met on the schematic |
+| Channel gain at 1 kHz | at least 38, at most 42 | 40.09 | dB | tt | 40.066 | 40.09 | met on the schematic |
+| Channel lower -3 dB point | at most 200 | 29.629 | Hz | ff_hot | 16.795 | 29.629 | met on the schematic |
+| Channel upper -3 dB point | at least 4000 | 11062 | Hz | ss_cold | 11062 | 14275 | met on the schematic |
 | Slicer offset sigma, no trim, schematic | at most 6 | 1.5149 | mV | tt, sigma of 30 samples | 1.5149 | 1.5149 | met on the schematic |
 | Chip errors in 32 chips after the preamble at 1 mV, typical | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Chip errors in 32 chips after the preamble at 1 mV, every corner | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Supply current at 0.6 V, 27 C | at most 4 | 2.2271 | uA | tt | 2.2271 | 2.2271 | met on the schematic |
-| Model channel gain at 1 kHz against the transistors, magnitude of the difference | at most 1 | 0.00941 | dB | tt | 0.00941 | 0.00941 | met on the schematic |
+| Supply current at 0.6 V, 27 C | at most 4 | 2.2321 | uA | tt | 2.2321 | 2.2321 | met on the schematic |
+| Model channel gain at 1 kHz against the transistors, magnitude of the difference | at most 1 | 0.00915 | dB | tt | 0.00915 | 0.00915 | met on the schematic |
 | Chip recovery self-checking bench failures | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Routing and DRC violations of the chip recovery block | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Worst setup slack, slow corner, 5% derate | at least 0 | 42500 | ns | tt | 42500 | 42500 | met |
 | Worst hold slack, fast corner, 5% derate | at least 0 | 0.1714 | ns | tt | 0.1714 | 0.1714 | met |
-| Input-referred noise, 200 Hz to 4 kHz, .noise estimate | at most 25 | 41.543 | uV | ff_hot | 35.815 | 41.543 | missed on the schematic (stretch) |
-| Chip error rate at 0.5 mV, slicer offset at 3 sigma, on the model | at most 0.001 | 0.02061 |  | ff_hot | 0.00344 | 0.02061 | missed on the schematic (stretch) |
-| Stage 1 gain margin, least over the phase crossings of -180 degrees | at least 10 | 21.473 | dB | ff_hot | 21.473 | 22.368 | met on the schematic |
-| Stage 2 gain margin, least over the phase crossings of -180 degrees | at least 10 | 15.001 | dB | ff_hot | 15.001 | 15.266 | met on the schematic |
-| Stage 1 phase margin with rst held high | at least 45 | 58.744 | deg | ff_hot reset=1 | 58.744 | 82.573 | met on the schematic |
-| Stage 1 gain margin with rst held high | at least 10 | 21.868 | dB | ff_hot reset=1 | 21.868 | 22.384 | met on the schematic |
-| Stage 2 phase margin with rst held high | at least 45 | 77.17 | deg | ff_hot reset=1 | 77.17 | 92.539 | met on the schematic |
-| Stage 2 gain margin with rst held high | at least 10 | 15.326 | dB | tt reset=1 | 15.326 | 16.291 | met on the schematic |
-| Supply rejection at 1 kHz, referred to the input: gain from in to out over gain from vdd to out | at least 40 | 46.263 | dB | ff_hot | 46.263 | 50.113 | met on the schematic |
-| Larger distance of the two stage references from vcm when rst falls, from a cold supply | at most 2 | 0.51604 | mV | ss_cold | 3.0586e-06 | 0.51604 | met on the schematic |
+| Input-referred noise, 200 Hz to 4 kHz, .noise estimate | at most 25 | 41.592 | uV | ff_hot | 35.784 | 41.592 | missed on the schematic (stretch) |
+| Chip error rate at 0.5 mV, slicer offset at 3 sigma, on the model | at most 0.001 | 0.01854 |  | ff_hot | 0.00223 | 0.01854 | missed on the schematic (stretch) |
+| Stage 1 gain margin, least over the phase crossings of -180 degrees | at least 10 | 21.364 | dB | ff_hot | 21.364 | 22.319 | met on the schematic |
+| Stage 2 gain margin, least over the phase crossings of -180 degrees | at least 10 | 15.154 | dB | tt | 15.154 | 15.526 | met on the schematic |
+| Stage 1 phase margin with rst held high | at least 45 | 68.588 | deg | ff_hot reset=1 | 68.588 | 80.452 | met on the schematic |
+| Stage 1 gain margin with rst held high | at least 10 | 21.774 | dB | ff_hot reset=1 | 21.774 | 22.396 | met on the schematic |
+| Stage 2 phase margin with rst held high | at least 45 | 84.706 | deg | ff_hot reset=1 | 84.706 | 92.115 | met on the schematic |
+| Stage 2 gain margin with rst held high | at least 10 | 15.449 | dB | tt reset=1 | 15.449 | 16.014 | met on the schematic |
+| Supply rejection at 1 kHz, referred to the input: gain from in to out over gain from vdd to out | at least 40 | 49.411 | dB | ff_hot | 49.411 | 52.066 | met on the schematic |
+| Larger distance of the two stage references from vcm when rst falls, from a cold supply | at most 2 | 0.16743 | mV | ff_hot | 0.01444 | 0.16743 | met on the schematic |
 | Smallest source-drain voltage of the OTA's pMOS current sources, pair and the pseudo-resistor bias | at least 100 | 182.64 | mV | ss_cold | 182.64 | 249.48 | met on the schematic |
 | Drain-source voltage of the nMOS copy under the pMOS master (vbp) | at least 100 | 117.95 | mV | ss_cold | 117.95 | 555.45 | met on the schematic |
 | Source-drain voltage of the pair's tail | at least 100 | 196.43 | mV | ss_cold | 196.43 | 338.22 | met on the schematic |
 | Pair source-well forward bias, larger of the two inputs | at most 100 | 73.575 | mV | ss_cold | -8.2235 | 73.575 | met on the schematic |
 | Pair source-well forward bias at 70 C | at most 0 | -8.2235 | mV | ff_hot | -8.2235 | -8.2235 | met on the schematic |
-| vcm against vdd/2 | at least -15, at most 15 | -2.5444e-06 | mV | ff_hot | -2.5444e-06 | -1.8921e-07 | met on the schematic |
-| Net input well current over 0.3 kT/q / R of the feedback pseudo-resistor | at most 1 | 0.80751 |  | ff_hot | 0.00035568 | 0.80751 | met on the schematic |
-| Stage pseudo-resistor, larger over smaller current at +/-100 mV | at most 1.5 | 1.4899 |  | ff_hot | 1.0154 | 1.4899 | met on the schematic |
-| Averager pseudo-resistor, larger over smaller current at +/-100 mV | at most 1.5 | 1.2203 |  | ss_cold | 1.009 | 1.2203 | met on the schematic |
-| Stage pseudo-resistor incremental resistance at zero bias | at least 16, at most 200 | 18.743 | GOhm | ff_hot | 18.743 | 22.988 | met on the schematic |
-| Stage pseudo-resistor voltage at zero current, magnitude | at most 7 | 0.55694 | mV | ff_hot | 0.0032089 | 0.55694 | met on the schematic |
-| Averager threshold shift under the 0/100 mV square | at least -5, at most 5 | 3.6726 | mV | ss_cold | 1.0762 | 3.6726 | met on the schematic |
-| Averager small-signal time constant | at least 1, at most 4 | 1.3281 | ms | ff_hot | 1.3281 | 3.4784 | met on the schematic |
-| Averager threshold shift under the 0/100 mV square, 3 sigma of 30 fixed-seed samples | at most 8 | 4.7751 | mV | tt, 3sigma of 30 samples | -2.4337 | 4.7751 | met on the schematic |
-| Smallest judged margin \|out - avg\| at the slicer, 1 mV input | at least 15 | 34.077 | mV | tt | 34.077 | 35.135 | met on the schematic |
-| Change of out - avg from the evaluate edge to the decision, 1 mV input | at most 3 | 1.5139 | mV | ff_hot | 0.30234 | 1.5139 | met on the schematic |
+| vcm against vdd/2 | at least -15, at most 15 | -2.5444e-06 | mV | ff_hot | -2.5444e-06 | -1.9143e-07 | met on the schematic |
+| Net input well current over 0.3 kT/q / R of the feedback pseudo-resistor | at most 1 | 0.87528 |  | ff_hot | 0.00034687 | 0.87528 | met on the schematic |
+| Stage pseudo-resistor, larger over smaller current at +/-100 mV | at most 1.5 | 1.2564 |  | ss_cold | 1.0413 | 1.2564 | met on the schematic |
+| Averager pseudo-resistor, larger over smaller current at +/-100 mV | at most 1.5 | 1.2309 |  | ff_hot | 1.0006 | 1.2309 | met on the schematic |
+| Stage pseudo-resistor incremental resistance at zero bias | at least 16, at most 200 | 20.206 | GOhm | tt | 20.206 | 21.985 | met on the schematic |
+| Stage pseudo-resistor voltage at zero current, magnitude | at most 7 | 4.4679 | mV | ff_hot | 0.0044737 | 4.4679 | met on the schematic |
+| Averager threshold shift under the 0/100 mV square | at least -5, at most 5 | 1.3377 | mV | ss_cold | 0.58639 | 1.3377 | met on the schematic |
+| Averager small-signal time constant | at least 1, at most 4 | 1.3297 | ms | ff_hot | 1.3297 | 3.4903 | met on the schematic |
+| Averager threshold shift under the 0/100 mV square, 3 sigma of 30 fixed-seed samples | at most 8 | 4.6311 | mV | tt, 3sigma of 30 samples | -2.7034 | 4.6311 | met on the schematic |
+| Smallest judged margin \|out - avg\| at the slicer, 1 mV input | at least 15 | 34.011 | mV | tt | 34.011 | 35.536 | met on the schematic |
+| Change of out - avg from the evaluate edge to the decision, 1 mV input | at most 3 | 1.2853 | mV | ff_hot | 0.24417 | 1.2853 | met on the schematic |
 | Slicer decision time with 1 mV overdrive at the channel's common mode | at most 20 | 4.2226 | us | ss_cold | 0.17647 | 4.2226 | met on the schematic |
-| Chip errors over the preamble and 32 chips at 1 mV, from a cold supply, rst for 7.5 ms, preamble 10 ms after the supply | at most 0 | 2 |  | ss_cold | 0 | 2 | missed on the schematic |
-| Smallest judged margin at the slicer from a cold supply, preamble and 32 chips at 1 mV | at least 15 | -16.704 | mV | ss_cold | -16.704 | 15.629 | missed on the schematic |
+| Chip errors over the preamble and 32 chips at 1 mV, from a cold supply, rst for 7.5 ms, preamble 10 ms after the supply | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Smallest judged margin at the slicer from a cold supply, preamble and 32 chips at 1 mV | at least 15 | 12.479 | mV | ss_cold | 12.479 | 33.072 | missed on the schematic |
 | Wrong decisions over the preamble and 32 chips at 10 mV, every decision but those at chip boundaries | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Wrong decisions over the preamble and 32 chips at 50 mV, every decision but those at chip boundaries | at most 0 | 9 |  | ff_hot | 0 | 9 | missed on the schematic |
-| Wrong decisions over the preamble and 32 chips at 1 mV, 10 ms after a 10 ms carrier of 50 mV, every decision but those at chip boundaries | at most 0 | 60 |  | ff_hot | 17 | 60 | missed on the schematic |
-| Net junction current into each summing node and each reference over 0.3 kT/q / R of its pseudo-resistor, in place | at most 1 | 0.83717 |  | ff_hot | 0.00055335 | 0.83717 | met on the schematic |
+| Wrong decisions over the preamble and 32 chips at 50 mV, every decision but those at chip boundaries | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Wrong decisions over the preamble and 32 chips at 1 mV, 10 ms after a 10 ms carrier of 50 mV, every decision but those at chip boundaries | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Local reset over the supply during rail-to-rail runs of 1 ms, as a 50 mV packet drives out | at most 0.1 | 0.00072706 |  | ff_hot | 1.3974e-07 | 0.00072706 | met on the schematic |
+| Time from out clipping at vss to the local reset | at least 1.3, at most 4 | 1.5672 | ms | ff_hot | 1.5672 | 3.3428 | met on the schematic |
+| Time from out clipping at vdd to the local reset | at least 1.3, at most 4 | 1.5975 | ms | ff_hot | 1.5975 | 3.2159 | met on the schematic |
+| Time from out leaving vss to the end of the local reset | at least 0.8, at most 3 | 1.1808 | ms | ff_hot | 1.1808 | 2.4391 | met on the schematic |
+| Time from out leaving vdd to the end of the local reset | at least 0.8, at most 3 | 1.1808 | ms | ff_hot | 1.1808 | 2.4498 | met on the schematic |
+| Net junction current into each summing node and each reference over 0.3 kT/q / R of its pseudo-resistor, in place | at most 1 | 0.50336 |  | ff_hot | 0.0037752 | 0.50336 | met on the schematic |
 | Chip errors in 32 chips at 1 mV, every one of 5 fixed-seed mismatch samples | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met on the schematic |
-| Smallest judged margin at the slicer, 1 mV input, every one of 5 fixed-seed mismatch samples | at least 15 | 33.313 | mV | tt sample 1 | 33.313 | 35.504 | met on the schematic |
-| Model channel gain at 1 kHz, from the stage gains of the transistors at the corner | at least 38, at most 42 | 40.034 | dB | tt | 40.034 | 40.034 | met on the schematic |
+| Smallest judged margin at the slicer, 1 mV input, every one of 5 fixed-seed mismatch samples | at least 15 | 32.602 | mV | tt sample 5 | 32.602 | 35.475 | met on the schematic |
+| Model channel gain at 1 kHz, from the stage gains of the transistors at the corner | at least 38, at most 42 | 40.081 | dB | tt | 40.081 | 40.081 | met on the schematic |
 
-The drawn OTA alone passes `signoff run signoff/cadbas_ota.toml` in the same CI run, with DRC,
+The drawn OTA alone passed `signoff run signoff/cadbas_ota.toml` in the CI run on commit c49abe2, with DRC,
 LVS and its extraction (verdict SIGNOFF PASS):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
@@ -153,7 +163,7 @@ interface. `make plots` and its test use gnuplot (Debian package gnuplot-nox).
 
 | Folder | Contents |
 |---|---|
-| `spice/` | One block a file: bias, OTA, the OTA's input-well diodes (written by the layout script), pseudo-resistor, gain stage, averager, slicer and the top. |
+| `spice/` | One block a file: bias, OTA, the OTA's input-well diodes (written by the layout script), the stage pseudo-resistor, the averager's pseudo-resistor, gain stage, averager, clip detector, slicer and the top. |
 | `layout/` | The Magic Tcl script that draws and extracts the OTA, and the picture script. |
 | `bench/` | ngspice testbenches, the Tcl post scripts that measure loop gain and judge chips, the crossing runner, and the generators of the chip sources and of the time-step marks that the chips benches include. |
 | `signoff/` | `cadbas.toml` (kind models), `cadbas_ota.toml` (kind analog, the drawn OTA), the locked `cadbas.limits.toml` and `pending`. |
