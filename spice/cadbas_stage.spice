@@ -77,10 +77,9 @@ xbr2 ibr vbp qr vdd sky130_fd_pr__pfet_01v8_lvt w=10.24 l=2.5 nf=2 as=2.97 ad=2.
 * In reset the element's gate is pulled to vga, one source-gate voltage below fb of a twin of the
 * element at a current from ib. Near the operating point this holds the element where the loop
 * keeps its margins. With fb at the low rail vga reaches vss, so inn, which starts 0.27 V above
-* the reference, comes back at all the element can carry. Stage 1 also pulls to vgb, the same
+* the reference, comes back at all the element can carry. Each stage also pulls to vgb, the same
 * below vcm, and takes the lower of the two: with fb high its element then feeds inn as fast as
-* the reference rises. Stage 2 keeps to vga, so while stage 1 is at a rail its summing node lags
-* its reference by what stage 1 will later add.
+* the reference rises, and after a carrier stage 2 leaves the high rail within the clip reset.
 xgra fb vga vga fb sky130_fd_pr__pfet_01v8_lvt w={first ? 8 : 4} l={first ? 1 : 2} nf={first ? 2 : 1} as={first ? 2.32 : 1.16} ad={first ? 2.32 : 1.16} ps={first ? 17.2 : 8.6} pd={first ? 17.2 : 8.6} ; a copy of one element unit, its well on its source
 xgrb vcm vgb vgb vcm sky130_fd_pr__pfet_01v8_lvt w={first ? 8 : 4} l={first ? 1 : 2} nf={first ? 2 : 1} as={first ? 2.32 : 1.16} ad={first ? 2.32 : 1.16} ps={first ? 17.2 : 8.6} pd={first ? 17.2 : 8.6} ; twin on vcm
 xgrwa vss fb sky130_fd_pr__model__parasitic__diode_pd2nw area={first ? 30 : 25} perim={first ? 22 : 20} ; well of xgra, as the element's
