@@ -43,8 +43,40 @@ test: sources
 signoff: sources layout
 	signoff run $(CONFIG)
 
-crossings: sources layout
-	$(TCLSH) bench/crossings.tcl
+# CROSSING RUNS
+# Every bench runs at every crossing corner as its own target, so `make -j 2 crossings` runs two
+# signoff sims at a time, each on one core. A run is written to BENCH-CROSSING.tmp, with what
+# signoff printed in BENCH-CROSSING.log, and is moved to BENCH-CROSSING only when signoff has
+# judged every row met or missed. signoff sim exits 1 both for a missed row and for a run that
+# gave no figure, so its exit status alone cannot tell a finding from a failed run.
+CROSSING_SHORT ?= op ota_ac pr_iv avg_sq slicer_dt psrr stb1 stb2 chan_ac
+CROSSING_LONG ?= chips startup range overload
+CROSSING_BENCHES ?= $(CROSSING_SHORT) $(CROSSING_LONG)
+CROSSINGS ?= ss_hot ff_low_supply ss_passives_low ff_passives_high
+CROSSING_CONFIG := crossings/cadbas_crossings.toml
+CROSSING_FOLDER := build/crossings
+CROSSING_RUNS = $(foreach bench,$(CROSSING_BENCHES),$(foreach crossing,$(CROSSINGS),$(CROSSING_FOLDER)/$(bench)-$(crossing)))
+CROSSING_INPUTS := $(CROSSING_CONFIG) $(wildcard signoff/*.toml spice/*.spice) layout/cadbas_ota.tcl \
+                   $(filter-out bench/crossings_join.tcl,$(wildcard bench/*))
+
+crossings: $(addsuffix /spec/table.md,$(CROSSING_RUNS))
+	$(TCLSH) bench/crossings_join.tcl $(CROSSING_RUNS) >$(CROSSING_FOLDER)/crossings.rst
+	mv $(CROSSING_FOLDER)/crossings.rst doc/crossings.rst
+
+$(CROSSING_FOLDER)/%/spec/table.md: $(CROSSING_INPUTS) | sources layout
+	@rm -rf $(CROSSING_FOLDER)/$* $(CROSSING_FOLDER)/$*.tmp
+	@mkdir -p $(CROSSING_FOLDER)
+	@echo "$*: signoff sim, printing into $(CROSSING_FOLDER)/$*.log"
+	@run=$*; status=0; \
+	signoff sim $(CROSSING_CONFIG) $${run%%-*} --corner $${run#*-} --samples 0 -j 1 --out $(CROSSING_FOLDER)/$*.tmp \
+	    >$(CROSSING_FOLDER)/$*.log 2>&1 || status=$$?; \
+	table=$(CROSSING_FOLDER)/$*.tmp/spec/table.md; \
+	if [ $$status -gt 1 ] || [ ! -f $$table ] || ! awk 'NR > 2 && !/\| (met|missed)[^|]*\|$$/ {bad = 1} END {exit bad || NR < 3}' $$table; then \
+	    tail -n 20 $(CROSSING_FOLDER)/$*.log; \
+	    echo "$*: failed with signoff sim exit $$status, or a row neither met nor missed (see $(CROSSING_FOLDER)/$*.log)" >&2; \
+	    exit 1; \
+	fi
+	@mv $(CROSSING_FOLDER)/$*.tmp $(CROSSING_FOLDER)/$*
 
 # DATASHEET PLOTS
 # Reads a finished run, so it does not depend on signoff.

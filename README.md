@@ -141,7 +141,7 @@ LVS and its extraction (verdict SIGNOFF PASS):
 | `make test` | Runs the tests of the project's own measurement code and ends with `N passed, N failed`. |
 | `make layout` | Draws the OTA with Magic into build/gds, writes its extraction and the input-well diode cell into build/layout. |
 | `make picture` | Writes doc/cadbas_ota_layout.png from the built GDS. |
-| `make crossings` | Runs `signoff sim` of `crossings/cadbas_crossings.toml` for each bench and each of the four crossings outside CI, two at a time, and writes doc/crossings.rst from each run's spec/table.md. |
+| `make -j 2 crossings` | Runs `signoff sim` of `crossings/cadbas_crossings.toml` outside CI for each bench of `CROSSING_BENCHES` (by default `CROSSING_SHORT` and `CROSSING_LONG`) at each corner of `CROSSINGS`, every pair its own target in build/crossings/BENCH-CROSSING, then writes doc/crossings.rst from each run's spec/table.md. A run that leaves no table, or a row neither met nor missed, fails make. A finished run is made again only after a file in spice/, bench/ or crossings/, a .toml file in signoff/ or the layout script changes. |
 | `make error-rate` | Writes doc/error_rate.txt, the model's chip error rate at eight input levels on the parameters of one model run (default that of `signoff run` at tt), about 10 minutes. |
 | `make offsets` | Runs the slicer offset over 100 fixed-seed samples at tt and writes doc/slicer_offsets.txt. |
 | `make flow` | Takes the chip recovery logic through the stock OpenROAD flow into build/flow, runs the kit's KLayout DRC on the final GDS, and prints the routing, antenna and DRC violations, the setup slack at ss and the hold slack at ff. |
@@ -165,7 +165,7 @@ interface. `make plots` and its test use gnuplot (Debian package gnuplot-nox).
 |---|---|
 | `spice/` | One block a file: bias, OTA, the OTA's input-well diodes (written by the layout script), the stage pseudo-resistor, the averager's pseudo-resistor, gain stage, averager, clip detector, slicer and the top. |
 | `layout/` | The Magic Tcl script that draws and extracts the OTA, and the picture script. |
-| `bench/` | ngspice testbenches, the Tcl post scripts that measure loop gain and judge chips, the crossing runner, and the generators of the chip sources and of the time-step marks that the chips benches include. |
+| `bench/` | ngspice testbenches, the Tcl post scripts that measure loop gain and judge chips, the script that joins the tables of the crossing runs, and the generators of the chip sources and of the time-step marks that the chips benches include. |
 | `signoff/` | `cadbas.toml` (kind models), `cadbas_ota.toml` (kind analog, the drawn OTA), the locked `cadbas.limits.toml` and `pending`. |
 | `model/` | The real-number channel model, its Icarus records, the model bench and the decks it adds to the block benches. |
 | `rtl/` | The chip recovery logic. |
