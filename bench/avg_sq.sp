@@ -2,13 +2,14 @@ Threshold averager under the preamble square
 
 vdd vdd 0 {vdd}
 iref vdd iref 50n
-xbias vdd 0 iref vcm vbp vgp ib1 ib2 ib3 cadbas_bias
+xbias vdd 0 iref vcm vcmr vbp vgp ib1 ib2 ib3 cadbas_bias
 xavg vdd 0 in out ib3 0 cadbas_avg
 
 * INPUT
-* Carrier-off level with a 10 mV step for the small-signal time constant, then the
+* Carrier-off level 50 mV below vcm with a 10 mV step for the small-signal time constant, then the
 * 0/100 mV square at 500 Hz from 16 ms on.
-vlevel base 0 pwl(0 {vdd/2-0.05} 2m {vdd/2-0.05} 2.01m {vdd/2-0.04} 12m {vdd/2-0.04} 12.01m {vdd/2-0.05})
+ecm cm 0 vcm 0 1
+vlevel base cm pwl(0 -0.05 2m -0.05 2.01m -0.04 12m -0.04 12.01m -0.05)
 vsquare in base pulse(0 0.1 16m 10u 10u 0.49m 1m)
 
 .tran 10u 56m 0 20u

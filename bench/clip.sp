@@ -2,14 +2,16 @@ Clip detector on a strong packet's runs, then a carrier at each rail
 
 vdd vdd 0 {vdd}
 iref vdd iref 50n
-xbias vdd 0 iref vcm vbp vgp ib1 ib2 ib3 cadbas_bias
+xbias vdd 0 iref vcm vcmr vbp vgp ib1 ib2 ib3 cadbas_bias
 
 * CHANNEL OUTPUT
 * Rail-to-rail runs of 1 ms from 1 to 7 ms, as a packet of two-chip runs at 50 mV drives out,
 * then out at vss from 9 to 13 ms and at vdd from 16 to 20 ms
-vout out 0 pwl(0 {vdd/2} 1m {vdd/2} 1.001m 0 2m 0 2.001m {vdd} 3m {vdd} 3.001m 0 4m 0
-+ 4.001m {vdd} 5m {vdd} 5.001m 0 6m 0 6.001m {vdd} 7m {vdd} 7.001m {vdd/2} 9m {vdd/2}
-+ 9.001m 0 13m 0 13.001m {vdd/2} 16m {vdd/2} 16.001m {vdd} 20m {vdd} 20.001m {vdd/2})
+* A level of 0, 1/2 and 1 puts out at vss, vcm and vdd.
+vlevel level 0 pwl(0 0.5 1m 0.5 1.001m 0 2m 0 2.001m 1 3m 1 3.001m 0 4m 0
++ 4.001m 1 5m 1 5.001m 0 6m 0 6.001m 1 7m 1 7.001m 0.5 9m 0.5
++ 9.001m 0 13m 0 13.001m 0.5 16m 0.5 16.001m 1 20m 1 20.001m 0.5)
+bout out 0 v = v(level) < 0.5 ? 2*v(level)*v(vcm) : v(vcm) + (2*v(level) - 1)*(v(vdd) - v(vcm))
 
 vrst rstd 0 0
 rrst rstd rst 10k

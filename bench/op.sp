@@ -4,12 +4,13 @@ CADBAS operating point, headroom and input well current
 
 vdd vdd 0 {vdd}
 iref vdd iref 50n
-xbias vdd 0 iref vcm vbp vgp ib1 ib2 ib3 cadbas_bias
+xbias vdd 0 iref vcm vcmr vbp vgp ib1 ib2 ib3 cadbas_bias
 
 * OTA AS IN A STAGE
-* inp sits on a source and inn is held by a 1 GOhm feedback path, so each input well's net
-* current is read from a source current or from the drop across rfb
-vinp inp 0 dc {vdd/2}
+* inp sits on a copy of vcm, as on its reference, and inn is held by a 1 GOhm feedback path, so
+* each input well's net current is read from a source current or from the drop across rfb
+ecm cm 0 vcm 0 1
+vinp inp cm dc 0
 vdd_ota vdd_ota 0 {vdd}
 xdut vdd_ota 0 inp inn out vbp vgp iref cadbas_ota
 xwells inp inn 0 cadbas_ota_wells
@@ -18,8 +19,8 @@ cfb inn 0 1
 cload out 0 2p
 
 * PSEUDO-RESISTOR FOR THE JUNCTION BUDGET
-vpa pa 0 dc {vdd/2}
-vpb pm 0 dc {vdd/2}
+vpa pa cm dc 0
+vpb pm cm dc 0
 vstep pb pm dc -1m
 xpr pa pb ib1 gop vdd 0 cadbas_pr
 
@@ -67,7 +68,8 @@ foreach name vsd_fa vsd_fb vsd_fold_a vsd_fold_b vsd_load vsd_ib
   end
 end
 
-let vcm_err_mv = 1000*(v(vcm) - v(vdd)/2)
+let vcm_mv = 1000*v(vcm)
+let vcmr_mv = 1000*v(vcmr)
 let well_inn_pa = 1e12*well_inn
 let well_inp_pa = 1e12*well_inp
 let pr_r_op_gohm = 1e-9*r_pr
@@ -79,11 +81,15 @@ let idd_ua = -1e6*(i(vdd) + i(vdd_ota))
 let idd_ota_na = -1e9*i(vdd_ota)
 let id_master_na = 1e9*@m.xbias.xp0a.msky130_fd_pr__pfet_01v8_lvt[id]
 let id_ib_na = 1e9*@m.xbias.xi1a.msky130_fd_pr__pfet_01v8_lvt[id]
-let id_vcm_na = 1e9*@m.xbias.xv0.msky130_fd_pr__pfet_01v8_lvt[id]
+let vcm_source_na = 1e9*@m.xbias.xq0a.msky130_fd_pr__pfet_01v8_lvt[id]
+let vcmr_source_na = 1e9*@m.xbias.xq1a.msky130_fd_pr__pfet_01v8_lvt[id]
+if vcmr_source_na > vcm_source_na
+  let vcm_source_na = vcmr_source_na
+end
 let id_replica_na = 1e9*@m.xbias.xr0.msky130_fd_pr__pfet_01v8_lvt[id]
-print idd_ota_na id_master_na id_ib_na id_vcm_na id_replica_na
+print idd_ota_na id_master_na id_ib_na vcm_source_na id_replica_na
 print v(vcm) v(vgp) v(vbp) v(xdut.tail) v(xdut.fa) v(xdut.fb) v(xdut.o1) v(xdut.o1x) v(out) v(inn) v(ib1)
 print vsd_tail vsd_fa vsd_fb vsd_fold_a vsd_fold_b vsd_load vsd_ib
-print tail_vsd_mv fwd_mv pmos_vsd_min_mv master_sink_vds_mv vcm_err_mv well_inn_pa well_inp_pa pr_r_op_gohm well_budget idd_ua
+print tail_vsd_mv fwd_mv pmos_vsd_min_mv master_sink_vds_mv vcm_mv vcmr_mv well_inn_pa well_inp_pa pr_r_op_gohm well_budget idd_ua
 .endc
 .end

@@ -4,10 +4,11 @@ CADBAS OTA open-loop gain into 2 pF
 
 vdd vdd 0 {vdd}
 iref vdd iref 50n
-xbias vdd 0 iref vcm vbp vgp ib1 ib2 ib3 cadbas_bias
+xbias vdd 0 iref vcm vcmr vbp vgp ib1 ib2 ib3 cadbas_bias
 
-* DC feedback through a corner near 1e-10 Hz
-vin inp 0 dc {vdd/2} ac 1
+* Input on a copy of vcm, DC feedback through a corner near 1e-10 Hz
+ecm cm 0 vcm 0 1
+vin inp cm dc 0 ac 1
 xdut vdd 0 inp inn out vbp vgp iref cadbas_ota
 xwells inp inn 0 cadbas_ota_wells
 rfb out inn 1e9

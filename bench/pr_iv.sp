@@ -1,13 +1,13 @@
-Balanced pseudo-resistor I-V around mid-supply
+Balanced pseudo-resistor I-V around vcm
 
 vdd vdd 0 {vdd}
 iref vdd iref 50n
-xbias vdd 0 iref vcm vbp vgp ib1 ib2 ib3 cadbas_bias
+xbias vdd 0 iref vcm vcmr vbp vgp ib1 ib2 ib3 cadbas_bias
 
 * STAGE ELEMENT AND AVERAGER, EACH ON THE BIAS OUTPUT IT HAS IN USE
-* The averager cell itself is swept from its input, with its output on the mid-supply source;
+* The averager cell itself is swept from its input, with its output on a copy of vcm;
 * its hold capacitor carries no current at DC.
-vmid a 0 {vdd/2}
+ecm a 0 vcm 0 1
 vsweep b a 0
 vstage b bstage 0
 vavg b bavg 0

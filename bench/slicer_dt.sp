@@ -1,6 +1,5 @@
-Slicer decision time and supply current, 1 mV overdrive at mid-supply
+Slicer decision time and supply current, 1 mV overdrive at the channel common mode
 
-.param vcm = {vdd/2}
 .param overdrive = 1m
 .param half = 62.5u
 .param period = 125u
@@ -15,12 +14,18 @@ vgnd vss 0 0
 vclk clksrc vss pulse({vdd} 0 {first} 200n 200n {half-200n} {period})
 rclk clksrc clk 10k
 
+* CHANNEL COMMON MODE
+* The bias cell on a supply of its own gives vcm, so the slicer's current is read alone.
+vbias vddb 0 {vdd}
+ibias vddb iref 50n
+xbias vddb vss iref vcm vcmr vbp vgp ib1 ib2 ib3 cadbas_bias
+ecm cm vss vcm vss 1
+
 * INPUTS
-* A decision near threshold has both inputs at the channel's output level, which rests within
-* 6 mV of vdd/2 at every corner (chan_ac operating point). The overdrive changes sign halfway
-* through each reset phase, so every decision flips chip.
-vinp inp vss pulse({vcm+overdrive/2} {vcm-overdrive/2} {first+1.5*half} 1u 1u {period-1u} {2*period})
-vinn inn vss pulse({vcm-overdrive/2} {vcm+overdrive/2} {first+1.5*half} 1u 1u {period-1u} {2*period})
+* A decision near threshold has both inputs at the channel's output level, which rests on vcm.
+* The overdrive changes sign halfway through each reset phase, so every decision flips chip.
+vinp inp cm pulse({overdrive/2} {-overdrive/2} {first+1.5*half} 1u 1u {period-1u} {2*period})
+vinn inn cm pulse({-overdrive/2} {overdrive/2} {first+1.5*half} 1u 1u {period-1u} {2*period})
 
 xdut vdd vss inp inn clk chip cadbas_slicer
 

@@ -1,6 +1,5 @@
 Slicer input offset by bisection on the differential input
 
-.param vcm = {vdd/2}
 .param half = 62.5u
 .param period = 125u
 .param first = 5u
@@ -13,11 +12,18 @@ vgnd vss 0 0
 vclk clksrc vss pulse({vdd} 0 {first} 200n 200n {half-200n} {period})
 rclk clksrc clk 10k
 
+* CHANNEL COMMON MODE
+* The bias cell on a supply of its own gives vcm, so the slicer's current is read alone.
+vbias vddb 0 {vdd}
+ibias vddb iref 50n
+xbias vddb vss iref vcm vcmr vbp vgp ib1 ib2 ib3 cadbas_bias
+ecm cm vss vcm vss 1
+
 * INPUTS
 * The first trial is the low end of the search, inp 15 mV below inn. The control block then
-* moves both levels about vcm.
-vinp inp vss {vcm-7.5m}
-vinn inn vss {vcm+7.5m}
+* moves both levels about vcm, the channel common mode.
+vinp inp cm -7.5m
+vinn inn cm 7.5m
 
 xdut vdd vss inp inn clk chip cadbas_slicer
 
@@ -36,8 +42,10 @@ set ends = 1
 
 tran 5n 70u 0 5n
 meas tran vsupply find v(vdd) at=1u
-meas tran vplus find v(inp) at=1u
-meas tran vminus find v(inn) at=1u
+let plus = v(inp) - v(cm)
+let minus = v(inn) - v(cm)
+meas tran vplus find plus at=1u
+meas tran vminus find minus at=1u
 let vmid = (vplus + vminus)/2
 set vsupply = $&vsupply
 set vmid = $&vmid

@@ -33,7 +33,7 @@ cchip chip 0 5f
 .control
 set wr_singlescale
 set wr_vecnames
-save v(xdut.vcm) v(xdut.xs1.ref) v(xdut.xs2.ref) v(clk) v(chip) v(xdut.out) v(xdut.avg) v(xdut.xsl.outp) v(xdut.xsl.outn) v(xdut.xsl.gatep) v(xdut.xsl.gaten) v(xdut.xs1.inn)
+save i(vdd) v(xdut.vcm) v(xdut.xs1.ref) v(xdut.xs2.ref) v(clk) v(chip) v(xdut.out) v(xdut.avg) v(xdut.xsl.outp) v(xdut.xsl.outn) v(xdut.xsl.gatep) v(xdut.xsl.gaten) v(xdut.xs1.inn)
 tran 0.5u 30.2m 0 2u
 
 * SUMMING NODE SETTLING
@@ -43,6 +43,12 @@ let final = inn[length(inn)-1]
 let late = time*(abs(inn - final) gt 5m)
 let settle_ms = 1e3*vecmax(late)
 print settle_ms
+
+* SUPPLY CURRENT IN RESET
+* From 2 ms, once the references have charged, to just before rst falls
+meas tran idd_reset avg i(vdd) from=2m to=7.4m
+let idd_reset_ua = -1e6*idd_reset
+print idd_reset_ua
 
 * STEP AT RELEASE
 * From just before rst falls to just before the preamble, so it takes in the stages' own release

@@ -18,9 +18,9 @@ vdet det 0 dc {vdd/2}
 rdet det in 100k
 cdet in 0 5p
 
-xbias vdd 0 iref vcm vbp vgp ib1 ib2 ib3 cadbas_bias
-xs1 vdd 0 in drv x vcm vbp vgp iref ib1 rst rst cadbas_stage first=1
-xs2 vdd 0 x out out vcm vbp vgp iref ib2 rst rst cadbas_stage
+xbias vdd 0 iref vcm vcmr vbp vgp ib1 ib2 ib3 cadbas_bias
+xs1 vdd 0 in drv x vcm vcmr vbp vgp iref ib1 rst rst cadbas_stage first=1
+xs2 vdd 0 x out out vcm vcmr vbp vgp iref ib2 rst rst cadbas_stage
 xavg vdd 0 out avg ib3 rst cadbas_avg
 xsl vdd 0 out avg clk chip cadbas_slicer
 

@@ -353,3 +353,106 @@ failing cases are from the circuit before the fixes, as the review ran it. The r
      - ``make crossings`` runs ``signoff sim`` for each bench and crossing and builds
        doc/crossings.rst from each run's spec/table.md.
      - ``tests/crossings.test`` (known tables, a missing and a garbled table); doc/crossings.rst.
+
+Review of the margins
+---------------------
+
+A third review read the circuit that met every locked row, ran it beyond its rows and then read
+the changed plan (K1 to K5) with runs on a scratch copy. Figures in the failing cases are from
+the circuit before the fixes, as the review ran it. Each run named under "Covered by" is a bench
+of ``signoff/cadbas.toml`` at the three locked corners unless it says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - The chips bench draws 14.2 uA at ff_hot (2.23 uA at tt), 11.5 uA of it in the vcm
+       divider of W/L 100 and 0.58 uA in the replica's own vdd/2 copy.
+     - high
+     - No vdd/2 divider is left. vcm, and vcmr for the stages' reset twins, are copies of iref
+       into poly to vss, 29 to 41 nA each.
+     - ``chips``, row ``supply_current_corners`` (at most 4 uA at every corner); ``op``, rows
+       ``vcm_current`` (at most 50 nA) and ``vcm_level``; ``startup`` prints the current with rst
+       high (``idd_reset_ua``).
+   * - H2
+     - A 30 mV step of vdd in 10 us mid-packet costs 1 to 9 chips of 32 at every corner: each
+       reference follows vdd/2 through a 3 to 5 Hz corner, within a factor of two of its stage's
+       high-pass, and out's mean moves by about 125 mV.
+     - high
+     - The + inputs, the replica and the twins take their level from vcm, now made from iref and
+       poly to vss. The references stay filtered at 4 Hz for vcm's noise. The decade-below
+       option was run and rejected (Design failures, "Supply step and the references").
+     - ``supply_step``, row ``supply_step_decisions`` (no wrong decision, every decision but
+       those at chip edges), ``out_move_mv`` printed; ``psrr``, row ``psrr_1k``; ``startup``,
+       row ``reference_at_release``.
+   * - H3
+     - Step marks after every clock edge make the models configuration take 1949 s, CI 36
+       minutes.
+     - medium
+     - The marks are cut to what the latch needs at its decision, and each deck holds one
+       whole circuit (``range_10mv`` and ``range_50mv``).
+     - Chip errors, margin and kick before and after at the three corners (Design failures,
+       "Step marks and CI time"); the time of ``.ci/run`` in the README.
+   * - H4
+     - startup_margin is 12.5 mV at ss_cold against 15 mV.
+     - medium
+     - The references and their start-up changed with H2; the start-up rows were run again.
+     - ``startup``, rows ``startup_chips`` and ``startup_margin``.
+   * - H5
+     - The crossing runner is a 310-line job queue, and the long benches were never run at the
+       crossings for the current circuit.
+     - low
+     - ``make crossings`` runs each bench at each crossing as a make target and
+       ``bench/crossings_join.tcl`` joins signoff's own tables.
+     - ``tests/crossings.test``; doc/crossings.rst, with chips, startup, range, overload and
+       supply_step at the four crossings.
+   * - H6
+     - At tt out is still 81 mV from its level when the packet starts 10 ms after a carrier, and
+       the decisions hold with a 19 mV margin.
+     - low
+     - None required. The datasheet states it and the clip detector's hold is the place to look
+       if a later change makes it a miss.
+     - ``overload`` prints ``recovery_ms``; row ``overload_decisions``.
+   * - H7
+     - Start-up at ss_cold under mismatch: four fixed-seed samples lose 2, 3, 7 and 1 chips,
+       with out still at vss when rst falls in the worst.
+     - high
+     - Designed again with the references of H2.
+     - ``startup`` with 5 fixed-seed samples at ss_cold, row ``startup_mismatch``.
+   * - K1
+     - Without any step marks the latch decides wrongly on 12 of 32 chips at ff_hot with every
+       judged margin right.
+     - high
+     - A window of marks after each falling edge stays, compared at every corner.
+     - ``chips`` at the three corners (``chips``, ``chip_margin``, ``chip_kick``).
+   * - K2
+     - A reference from vss and iref breaks ``pair_forward_bias_hot`` above 0.32 V and
+       ``avg_shift`` below 0.307 V as the circuit stood.
+     - high
+     - The replica's well and source moved onto vcm with the references. vcm sits at 252 to
+       260 mV, so the averager's limiter keeps its vdd reference.
+     - ``op``, rows ``pair_forward_bias``, ``pair_forward_bias_hot`` and
+       ``well_current_budget``; ``avg_sq``, row ``avg_shift``.
+   * - K3
+     - With a weak divider the clip reset's twins pull vcm 58 mV low, and the packet after a
+       carrier loses 3 of 120 decisions at ss_cold.
+     - high
+     - The twins take their level from vcmr, a copy of vcm that no reference uses.
+     - ``overload``, row ``overload_decisions``; ``stb1`` and ``stb2`` with ``reset = 1``.
+   * - K4
+     - 4 uA at every corner and the noise stretch row pull against each other.
+     - medium
+     - The supply current holds. What it leaves for stage 1's OTA at ff_hot is recorded
+       (about 2.8 times its current, an estimate of 30 uV).
+     - ``chips``, row ``supply_current_corners``; ``noise`` (stretch).
+   * - K5
+     - The decade-below option's bound in the plan (145 GOhm) broke ``stage_leak_budget``.
+     - medium
+     - That option was not taken. The reference elements keep 3.0 to 4.6 GOhm.
+     - ``leak``, row ``stage_leak_budget``.

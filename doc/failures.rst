@@ -12,8 +12,9 @@ vcm pulled down at ss_cold
 The pair gate replica first drew its current from vcm itself. The two-diode divider carries
 only about 0.3 nA at ss_cold, so vcm fell to 0.227 V against 0.270 V (``ota_ac`` at ss_cold).
 
-Fix: the replica sits on a copy of the divider, and vcm carries only pA loads. vcm is now
-within 0.1 mV of vdd/2 at every corner (``op``).
+Fix at the time: the replica sat on a copy of the divider. Both dividers have since gone, and
+vcm is a current into poly that is sized for the replica's current (entry "Supply step and the
+references").
 
 OTA gain of 57.6 dB at ss_cold
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -428,8 +429,110 @@ gives no chip error at ss_cold and a margin of 12.5 mV. The margin row stays mis
 vcm divider current when hot
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 Both references charge from vcm in reset, 2 nA at ss_cold, where the W/L 5 divider carried
-0.3 nA and sagged. The divider is W/L 100 now (2.9 nA at ss_cold, ``op``), which draws 0.30 uA at
-tt and 11.5 uA at ff_hot. No row holds the current at ff_hot. It stands in ``signoff/pending``.
+0.3 nA and sagged. The divider was made W/L 100 (2.9 nA at ss_cold), which drew 0.30 uA at tt and
+11.5 uA at ff_hot, and its copy for the pair gate replica another 0.58 uA at ff_hot. The chips
+bench drew 14.2 uA at ff_hot. A subthreshold divider's current grows about 2000 times from
+ss_cold to ff_hot, so no single size meets both ends.
+
+Fix: no vdd/2 divider is left. vcm and vcmr are copies of iref into poly (entry "Supply step and
+the references"), 29 to 41 nA each over the corners (``op``, row ``vcm_current``). The chips
+bench draws 2.01, 1.80 and 2.24 uA at tt, ss_cold and ff_hot (row ``supply_current_corners``,
+``signoff sim`` of ``chips`` on the working tree before the commit of this entry).
+
+Supply step and the references
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With each reference filtered from vcm = vdd/2 at 3 to 5 Hz, a 30 mV step of vdd in 10 us at
+12 ms (``supply_step``, the chips pattern at 1 mV, clock on the same supply) moved out's 1 ms mean
+by 131 mV within 10 ms and cost 3 of 120 judged decisions at tt (smallest margin -5.0 mV). Each
+reference takes half the step as a ramp of its own time constant, and each stage passes that
+ramp through its high-pass at up to its gain of 11. Stage 2 then amplifies stage 1's bump by 10
+again, so the threshold error at the slicer goes as 100 times the step on vcm times the
+averager's time constant over the reference's. For a few mV at ss_cold (averager 3.5 ms) stage
+1's reference would need about 0.2 Hz.
+
+We weighed the two ways out with runs:
+
+- References a decade below their stages' high-pass corners, with the elements as they are:
+  26 pF on stage 1's reference (2 Hz) and 70 pF on stage 2's (0.76 Hz), run from the operating
+  point on a scratch copy. No wrong decision, but out's mean still moved by 50 mV at tt (margin
+  18.5 mV) and 86 mV at ss_cold (7.8 mV). The element cannot grow instead of the capacitor: its
+  zero-current offset (4.5 mV at ff_hot, from the junctions on its gate) grows with its
+  resistance, and ``stage_leak_budget`` allows 8.9 mV across it there.
+- A reference from vss and iref: the + inputs, the pair gate replica's well and source, and the
+  twins' level then take no part of a step.
+
+Fix: vcm is a copy of iref into 7.7 MOhm of xhigh_po to vss, and each stage's reference is
+filtered from it at 4 Hz as before, for the noise of vcm's source alone. The copy's current falls
+from ff_hot to ss_cold as the poly's resistance rises, so vcm sits at 252, 260 and 258 mV (tt,
+ss_cold, ff_hot, ``op``). The averager's limiter keeps its vdd reference, because out's level now
+sits below 0.307 V at ss_cold, where the limiter took too much of the square. ``supply_step``
+gives no wrong decision at any corner, and the smallest margin over every judged decision is
+18.3, 13.85 and 21.0 mV, the same within 0.3 mV as the chips run judged the same way without the
+step (18.3, 13.85 and 21.3 mV). Out's mean moves by 6.2, 49.2 and 4.2 mV. ``psrr_1k`` rises to
+67.7, 57.2 and 68.8 dB. These figures are from ``signoff sim`` runs of each bench at the three
+corners on the working tree before the commit of this entry.
+
+Note that the kit's xhigh_po model has no temperature coefficient in ngspice (26.0 mV across the
+same resistor at 0, 27 and 70 C in a direct run). From the model card's -2.5e-3/K vcm would be
+about 6 % higher at 0 C and 11 % lower at 70 C than the runs show. The corner runs do not cover
+that.
+
+Stage 2's loop with rst high through vcm
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With vcm made from iref, ``stb2`` with ``reset = 1`` gave a gain margin of -18 to -40 dB, the
+phase rising by 360 degrees between 30 Hz and 3 kHz while the magnitude fell. A transient of the
+same deck with a 1 mV kick settled, so the closed loop was stable and the loop gain had right-half
+plane poles from a loop that does not pass stage 2's output. Runs of ``stb2`` at tt with rst
+high, each a change to a copy of the run's netlist:
+
+- The twins that set the elements' gates in reset drew their current from vcm, which in reset
+  the references follow through their elements: moving the twins to vcmr, a second copy of vcm,
+  cured ss_cold and ff_hot but not tt. With the twins left on vcm both stages fall to 46 degrees
+  with rst high at ff_hot against 71 and 84 degrees.
+- 100 pF on vcm cured it; 10, 20 and 40 pF did not. Stage 1's reference kept out of reset cured
+  it. The replica on an ideal copy of vcm, vcmr held by an ideal source, stage 1's reference on a
+  copy of its own, a vcm source of a tenth of the impedance and an ideal copy of vgp for OTA2 did
+  not.
+- vcm's sources on a master of their own cured it: 91 degrees and 15.6 dB at tt.
+
+Cause: vcm moves by about 7 mV for each mV on its sources' gate. On vbp, the gate of the OTAs'
+large pFET sources, stage 2's output reached vcm, the references follow vcm while rst is high,
+and stage 1 amplified it back into stage 2. Fix: vcm and vcmr have their own master (vbq, a
+quarter of the main one) and the twins sit on vcmr. With rst high the stages give at least 70.6
+and 84.4 degrees and 22.0 and 15.4 dB. Fault ``vcm_source_on_shared_master`` puts the sources
+back on vbp and fails ``stage2_gm_reset``.
+
+Pair gate replica at the lower common mode
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+At vcm near 0.23 V the pair's drain-source voltage fell from 0.25 to 0.16 V at ff_hot, it lost
+drain-induced lowering of its threshold, and its tail sat only 1.0 mV below its wells (``op``,
+row ``pair_forward_bias_hot`` at most 0 mV). The replica at 1.25 times the density gave
+-11.7 mV, but the reverse-biased source junctions then took the input wells to 0.99 of
+``well_current_budget``. The replica is W/L 0.66, which gives -6.2 mV and 0.84 with vcm at its
+final level.
+
+vcm's own supply rejection at ss_cold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+At ss_cold out's 1 ms mean moves by 49 mV in the 11 ms after the step, against 6 and 4 mV at tt
+and ff_hot, with no cost in margin. With vcm held on an ideal source out's gain from vdd at
+10 Hz is -27.6 dB against +4 dB, so nearly all of it is vcm, which follows vdd by 0.12 V/V at DC
+there: vbq follows vdd, and the short nFET copy of iref under it changes its current. Tries on
+the psrr deck at ss_cold:
+
+- The copy at L = 8 and 4 um: 0.044 V/V, but it no longer tracks the reference diode, and vcm
+  fell to 141 mV at ff_hot against 252 mV at ss_cold.
+- Only the copy's upper device long, or the pFET lengths doubled: 0.10 to 0.11 V/V.
+
+The copy keeps the reference's lengths. The move stays as found and is printed by
+``supply_step`` (``out_move_mv``).
+
+Stage 1's OTA within 4 uA
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+The chips bench draws 2.24 uA at ff_hot, of which stage 1's OTA is about 1.0 uA (``op``,
+``idd_ota_na``). Under the 4 uA of ``supply_current_corners`` that OTA may grow to about 2.76
+times its current. The noise at ff_hot was 78 % white and 20 % flicker (review estimate), so
+that leaves an estimate of about 30 uV at ff_hot against 42.1 uV now (.noise estimate), still
+over the 25 uV of the stretch row unless the folding sinks' share falls too.
 
 OTA supply rejection
 ~~~~~~~~~~~~~~~~~~~~

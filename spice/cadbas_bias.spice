@@ -1,4 +1,4 @@
-.subckt cadbas_bias vdd vss iref vcm vbp vgp ib1 ib2 ib3
+.subckt cadbas_bias vdd vss iref vcm vcmr vbp vgp ib1 ib2 ib3
 
 * JUNCTIONS
 * as/ad are 0.29 um strips on each finger, ps/pd the strip edges
@@ -16,29 +16,62 @@ xp0a p0 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=2 nf=4 as=18.6 ad=18.6 ps
 xp0b vbp vbp p0 vdd sky130_fd_pr__pfet_01v8_lvt w=128 l=1 nf=8 as=37.1 ad=37.1 ps=265 pd=265    ; 4x the squares of xp0a
 xcbp vbp vdd sky130_fd_pr__cap_mim_m3_1 w=11 l=11                                                ; decap against clock kick on the shared gate
 
-* MID SUPPLY
-* two equal diodes, each with its well on its own source, put vcm at vdd/2
-xv0 vcm vcm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=200 l=2 nf=20 as=31.9 ad=29 ps=247.8 pd=225.4 ; W/L 100 gives 6 nA at ss_cold, where the references draw 2 nA in reset
-xv1 vss vss vcm vcm sky130_fd_pr__pfet_01v8_lvt w=200 l=2 nf=20 as=31.9 ad=29 ps=247.8 pd=225.4 ; matches xv0
-xdv vss vcm sky130_fd_pr__model__parasitic__diode_pd2nw area=700 perim=110                        ; well of xv1, 28 um by 25 um
-xcv0 vcm vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11                                                ; vcm decap
-xcv1 vcm vdd sky130_fd_pr__cap_mim_m3_1 w=11 l=11                                                ; vcm decap
+* COMMON-MODE MASTER
+* vcm moves by about 7 mV for each mV on its sources' gate, so they have a master of their own.
+* On vbp the OTAs' large pFET gates carried stage 2's output onto vcm, which the references
+* follow while rst is high, and stage 2's loop with rst high lost its gain margin at tt.
+xn5a n5 iref vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; a quarter of xn1a, the reference's lengths so the copy tracks it
+xn5b vbq iref n5 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; a quarter of xn1b
+xp5a p5 vbq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=1 as=4.64 ad=4.64 ps=33.2 pd=33.2 ; a quarter of xp0a
+xp5b vbq vbq p5 vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=2 as=9.28 ad=9.28 ps=66.4 pd=66.4 ; a quarter of xp0b
+xcbq vbq vdd sky130_fd_pr__cap_mim_m3_1 w=11 l=11 ; holds the sources' gate with vdd
+
+* COMMON-MODE LEVEL
+* vcm is a copy of iref into poly to vss, so neither the stage references nor the replica follow
+* vdd. The copy carries 34 nA at tt, 29 nA at ss_cold and 41 nA at ff_hot, against the poly's
+* res corners, so vcm stays between 252 and 260 mV (op). The replica's current leaves through the
+* same string, which is sized for the net. Note that the kit's xhigh_po has no temperature
+* coefficient in ngspice.
+xq0a q0 vbq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=51.2 l=2 nf=4 as=14.8 ad=14.8 ps=110 pd=110 ; 3.2x xp5a's squares
+xq0b vcm vbq q0 vdd sky130_fd_pr__pfet_01v8_lvt w=102.4 l=1 nf=8 as=29.7 ad=29.7 ps=215 pd=215 ; self-cascode top, 4x the squares of xq0a
+xrv1 vcm rv1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=131 ; 0.97 MOhm a segment at tt, eight in series
+xrv2 rv1 rv2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=131
+xrv3 rv2 rv3 vss sky130_fd_pr__res_xhigh_po w=0.35 l=131
+xrv4 rv3 rv4 vss sky130_fd_pr__res_xhigh_po w=0.35 l=131
+xrv5 rv4 rv5 vss sky130_fd_pr__res_xhigh_po w=0.35 l=131
+xrv6 rv5 rv6 vss sky130_fd_pr__res_xhigh_po w=0.35 l=131
+xrv7 rv6 rv7 vss sky130_fd_pr__res_xhigh_po w=0.35 l=131
+xrv8 rv7 vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=131
+xcv0 vcm vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11 ; decap to vss only, so a supply step does not reach vcm
+xcv1 vcm vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+
+* RESET LEVEL
+* vcmr is a second copy of vcm for the stages' reset twins alone. On vcm the twins let each
+* stage's element gate move the references while rst is high, and both stages' phase margins in
+* reset fell to 46 degrees at ff_hot.
+xq1a q1r vbq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=51.2 l=2 nf=4 as=14.8 ad=14.8 ps=110 pd=110 ; as xq0a
+xq1b vcmr vbq q1r vdd sky130_fd_pr__pfet_01v8_lvt w=102.4 l=1 nf=8 as=29.7 ad=29.7 ps=215 pd=215 ; as xq0b
+xrr1 vcmr rr1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=131 ; as xrv1 to xrv8
+xrr2 rr1 rr2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=131
+xrr3 rr2 rr3 vss sky130_fd_pr__res_xhigh_po w=0.35 l=131
+xrr4 rr3 rr4 vss sky130_fd_pr__res_xhigh_po w=0.35 l=131
+xrr5 rr4 rr5 vss sky130_fd_pr__res_xhigh_po w=0.35 l=131
+xrr6 rr5 rr6 vss sky130_fd_pr__res_xhigh_po w=0.35 l=131
+xrr7 rr6 rr7 vss sky130_fd_pr__res_xhigh_po w=0.35 l=131
+xrr8 rr7 vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=131
+xcr0 vcmr vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11 ; decap
 
 * PAIR GATE REPLICA
-* an input unit with its well and source on a copy of vcm carries 1.3x the pair's current density,
-* so the OTA tails settle a few mV below their wells (8 mV at ff_hot). At ss_cold the sink runs
-* out of headroom and vgp rests near vss, which is where the pair is sized to work. The copy of
-* the divider keeps the replica's current off vcm, whose own divider carries only 0.3 nA at ss_cold.
-xv2 vcr vcr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=1 as=2.9 ad=2.9 ps=20.6 pd=20.6      ; copy of xv0
-xv3 vss vss vcr vcr sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=1 as=2.9 ad=2.9 ps=20.6 pd=20.6      ; copy of xv1
-xdv3 vss vcr sky130_fd_pr__model__parasitic__diode_pd2nw area=60 perim=32                         ; well of xv3, as xdv
-xr0 vgr vgr vcr vcr sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.6 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42  ; 0.7 squares at 1.4 nA against 80 squares a unit at 125 nA
-xdr vss vcr sky130_fd_pr__model__parasitic__diode_pd2nw area=12 perim=14                         ; well of xr0, 4 um by 3 um
+* an input unit with its well and source on vcm carries 1.2x the pair's current density, so the
+* OTA tails settle a few mV below their wells (6 mV at ff_hot). At ss_cold the sink runs out of
+* headroom and vgp rests near vss, which is where the pair is sized to work.
+xr0 vgr vgr vcm vcm sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.64 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42 ; 0.66 squares at 1.2 nA against 80 squares a unit at 125 nA
+xdr vss vcm sky130_fd_pr__model__parasitic__diode_pd2nw area=12 perim=14                         ; well of xr0, 4 um by 3 um
 xn2 vgr iref vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=3.1 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42 ; 1.4 nA for xr0 and 0.2 nA from xn3
 
 * gate filter
-* vgr follows vcr, half the supply ripple, and the pair's gate-to-well capacitance would put it
-* onto the summing nodes. vgp is therefore vgr through a low-pass of about 130 Hz to vss.
+* The pair's gate-to-well capacitance would put any step of vgr onto the summing nodes, so vgp is
+* vgr through a low-pass of about 130 Hz to vss.
 * xn3 holds xn4's gate a fixed step above vgr, so xn4 conducts as about 0.5 GOhm at every
 * corner. Below vgr, as at power-up, xn4 turns on exponentially from the vgp side. Above vgr it
 * only carries its bias current, so the filter capacitor is large: the pair gates lift vgp by

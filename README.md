@@ -5,8 +5,9 @@ the envelope detector's OOK output, amplifies it by 40 dB in two AC-coupled capa
 stages built on bulk-driven OTAs, sets a slicing threshold with a pseudo-resistor averager and
 slices Manchester chips with a PMOS-input StrongARM comparator clocked at 8 kHz. Data arrive at
 1 kbit/s, so a chip lasts 0.5 ms and gets four slicer decisions. The circuit runs from 0.54 to
-0.66 V over 0 to 70 C and draws under 4 uA. The OTA is drawn in Magic, and both stages simulate
-its extraction. A chip recovery block in SystemVerilog, for the 1.8 V digital domain behind a
+0.66 V over 0 to 70 C and draws under 4 uA at every corner. Its common-mode level vcm is a copy
+of iref into poly to vss, so the stages' + inputs take no part of a supply step. The OTA is drawn
+in Magic, and both stages simulate its extraction. A chip recovery block in SystemVerilog, for the 1.8 V digital domain behind a
 future level shifter, recovers the chips at four samples a chip and flags the preamble, and a
 real-number SystemVerilog model of the channel stands in for the transistors in the chip's
 simulations. The datasheet is doc/datasheet.rst.
@@ -16,7 +17,8 @@ simulations. The datasheet is doc/datasheet.rst.
  (bench)          5p             └─┤Cf1├──┘        └─┤Cf2├──┘                 │
                                  └─PR1────┘        └─PR2────┘                 └─PRa─┬─ avg ─► slicer inn
    vcm ─PRr1─ ref1 (11p) ─► + of OTA1,  vcm ─PRr2─ ref2 (11p) ─► + of OTA2           Ca
- iref ─► bias ─► OTA biases, pair gate replica, PR leg currents, vcm          clk ─► slicer ─► SR latch ─► chip
+ iref ─► bias ─► OTA biases, pair gate replica, PR leg currents, vcm and vcmr (iref into poly to vss)
+                                                                     clk ─► slicer ─► SR latch ─► chip
  out ──► clip detector ──► rl = rst or out held at a rail for 1.5 to 3.5 ms, until 1 to 2.5 ms after it is back
  rst ──► PRr gates to vss;  rl ──► PR1, PR2 gates to a twin's level until shortly after rl; PRa gate to a twin's level
 ```
