@@ -145,19 +145,35 @@ test source-2.3 {edges take 20 us} -body {
 
 # TIME-STEP MARKS
 
+proc seconds {text} {
+    if {![regexp {^(\d+)n$} $text -> count]} {
+        error "'$text' is not a whole number of ns"
+    }
+    expr {$count*1e-9}
+}
+
+# Every mark line must parse, so a garbled one cannot drop its breakpoints unnoticed.
 proc mark_corners {path} {
     set channel [open $path r]
     set text [read $channel]
     close $channel
     set corners {}
     foreach line [split $text \n] {
-        if {[regexp {^vmark\d+ \S+ \S+ pulse\(0 1m (\S+) (\S+) (\S+) (\S+) (\S+)\)$} $line -> delay rise width fall period]} {
-            if {$period != 125e-6} {
-                return {}
-            }
-            lappend corners $delay [expr {$delay + $rise}] [expr {$delay + $rise + $width}] \
-                [expr {$delay + $rise + $width + $fall}]
+        if {![string match vmark* $line]} {
+            continue
         }
+        if {[regexp {^vmarkend mark0 0 0$} $line]} {
+            continue
+        }
+        if {![regexp {^vmark\d+ \S+ \S+ pulse\(0 1m (\S+) (\S+) (\S+) (\S+) (\S+)\)$} $line -> delay rise width fall period]} {
+            error "unparsed mark: $line"
+        }
+        lassign [lmap value [list $delay $rise $width $fall $period] {seconds $value}] delay rise width fall period
+        if {$period != 125e-6} {
+            error "mark period $period: $line"
+        }
+        lappend corners $delay [expr {$delay + $rise}] [expr {$delay + $rise + $width}] \
+            [expr {$delay + $rise + $width + $fall}]
     }
     lsort -real $corners
 }
@@ -175,6 +191,20 @@ proc largest_gap {corners from to} {
     expr {max($gap, $to - $previous)}
 }
 
+proc gap_at {corners t} {
+    set previous {}
+    foreach corner $corners {
+        if {$corner > $t} {
+            if {$previous eq ""} {
+                return {}
+            }
+            return [expr {$corner - $previous}]
+        }
+        set previous $corner
+    }
+    return {}
+}
+
 set steps_script [file join $root bench chips_steps.tcl]
 set steps_include [file join $root bench chips_steps.inc]
 
@@ -183,16 +213,33 @@ test steps-1.1 {the committed marks are what the generator writes} -body {
     list [expr {$fresh eq [read_file $steps_include]}] [expr {$fresh eq [committed bench/chips_steps.inc]}]
 } -result {1 1}
 
-test steps-1.2 {marks are 5 ns apart for 1 us after the falling edge and 50 ns apart to 10 us} -body {
+test steps-1.2 {marks start at the falling clock edge, not the rising one, and are 5 ns apart to 0.5 us} -body {
     set corners [mark_corners $steps_include]
-    list [near [largest_gap $corners 125e-6 126e-6] 5e-9 1e-12] \
-         [near [largest_gap $corners 126e-6 135e-6] 50e-9 1e-12] \
-         [expr {[lindex $corners 0] == 125e-6}]
-} -result {ok ok 1}
+    list [expr {[lindex $corners 0] == 125e-6}] [near [largest_gap $corners 125e-6 125.5e-6] 5e-9 1e-12] \
+         [near [gap_at $corners 125.49e-6] 5e-9 1e-12]
+} -result {1 ok ok}
 
-test steps-1.3 {an argument is refused} -body {
+test steps-1.3 {past 0.5 us the gap is 3 % of the time since the edge} -body {
+    set corners [mark_corners $steps_include]
+    list [near [gap_at $corners 125.6e-6] 18e-9 1.5e-9] [near [gap_at $corners 126e-6] 30e-9 1.5e-9] \
+         [near [gap_at $corners 130e-6] 150e-9 6e-9]
+} -result {ok ok ok}
+
+test steps-1.4 {the marks end between 10 us and 11 us after the edge, with no gap over 330 ns} -body {
+    set corners [mark_corners $steps_include]
+    set end [lindex $corners end]
+    list [expr {$end >= 135e-6 && $end <= 136e-6}] [expr {[largest_gap $corners 125e-6 $end] < 330e-9}]
+} -result {1 1}
+
+test steps-1.5 {an argument is refused} -body {
     refused [run_script $steps_script extra]
 } -result {1 {} 1}
+
+test steps-1.6 {a garbled mark or a mark off the clock period is refused by the reader} -body {
+    set garbled [makeFile "vmark0 mark0 mark1 pulse(0 1m 125000n 5n 5n)" garbled_marks.inc]
+    set period [makeFile "vmark0 mark0 mark1 pulse(0 1m 125000n 5n 5n 5n 62500n)" period_marks.inc]
+    list [catch {mark_corners $garbled}] [catch {mark_corners $period}]
+} -result {1 1}
 
 # START-UP SOURCE
 
