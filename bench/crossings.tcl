@@ -1,4 +1,4 @@
-set benches {op ota_ac pr_iv avg_sq slicer_dt psrr stb1 stb2 chan_ac chips startup range overload}
+set benches {op ota_ac pr_iv avg_sq slicer_dt psrr stb1 stb2 chan_ac chips startup range_10mv range_50mv overload}
 set corners {ss_hot ff_low_supply ss_passives_low ff_passives_high}
 set config crossings/cadbas_crossings.toml
 set runs build/crossings

@@ -200,11 +200,11 @@ only rst resets the references.
 The runs of two chips of a strong packet hold out at a rail for 1 ms, which the timers do not
 reach, so a packet never resets the channel. A carrier resets it twice, once after it starts
 and once after it ends. The chip recovery logic votes over every decision of a chip, so the
-benches ``range`` and ``overload`` judge every slicer decision except the one taken at a chip
-edge. ``range`` runs the preamble and the 32 chips at 10 mV and at 50 mV. ``overload`` applies a
-50 mV carrier for 10 ms and starts the 1 mV preamble 10 ms after it ends. It prints the time that
-out needs to come back within 10 mV of its level before the carrier (``recovery_ms``, 10 when it
-is not back by the preamble).
+benches ``range_10mv``, ``range_50mv`` and ``overload`` judge every slicer decision except the
+one taken at a chip edge. ``range_10mv`` and ``range_50mv`` run the preamble and the 32 chips at
+10 mV and at 50 mV. ``overload`` applies a 50 mV carrier for 10 ms and starts the 1 mV preamble
+10 ms after it ends. It prints the time that out needs to come back within 10 mV of its level
+before the carrier (``recovery_ms``, 10 when it is not back by the preamble).
 
 In the run named under Results every judged decision was right at 10 mV and at 50 mV at every
 corner, with margins of at least 127 mV. After the carrier, 0 of the 120 judged decisions were

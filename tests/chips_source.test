@@ -101,8 +101,8 @@ test source-1.3 {the start-up judge's pattern in the configuration is the preamb
 
 test source-1.4 {the range and overload judges' patterns are the preamble and the chips} -body {
     set burst [dict get [run_script $script --burst] output]
-    list [expr {[bench_patterns range] eq [list $burst $burst]}] [expr {[bench_patterns overload] eq [list $burst]}]
-} -result {1 1}
+    lmap bench {range_10mv range_50mv overload} {expr {[bench_patterns $bench] eq [list $burst]}}
+} -result {1 1 1}
 
 test source-1.5 {the burst is the preamble ahead of the chip list} -body {
     set burst [dict get [run_script $script --burst] output]

@@ -1,0 +1,45 @@
+CADBAS whole circuit slicing the preamble and 32 Manchester chips at 50 mV
+
+.include $ROOT/spice/cadbas_ota_wells.spice
+.include $ROOT/spice/cadbas_stage.spice
+.include $ROOT/spice/cadbas.spice
+
+vdd vdd 0 {vdd}
+iref vdd iref 50n
+
+* CLOCK
+vclk clkd 0 pulse(0 {vdd} 62.5u 200n 200n 62.3u 125u)
+rclk clkd clk 10k
+
+* DETECTOR SOURCE
+* The include holds both levels of the range benches. Only vdet50 drives the channel here, and
+* vdet10 stands alone on det10 with the same breakpoints.
+.include $ROOT/bench/range_source.inc
+rdet det50 in 100k
+cdet in 0 5p
+
+* RESET
+vrst rstd 0 0
+rrst rstd rst 10k
+
+xdut vdd 0 in iref clk rst chip cadbas
+cchip chip 0 5f
+
+* TIME-STEP MARKS
+.include $ROOT/bench/chips_steps.inc
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(clk) v(chip) v(xdut.out) v(xdut.avg) v(xdut.xsl.outp) v(xdut.xsl.outn) v(xdut.xsl.gatep) v(xdut.xsl.gaten)
+tran 0.5u 23.2m 0 2u
+
+* SWING AT OUT
+meas tran out_high_50 max v(xdut.out) from=3m to=23m
+meas tran out_low_50 min v(xdut.out) from=3m to=23m
+let swing_50mv = 1e3*(out_high_50 - out_low_50)
+print swing_50mv
+
+wrdata range_50mv.txt v(clk) v(chip) v(xdut.out) v(xdut.avg) v(xdut.xsl.outp) v(xdut.xsl.outn) v(xdut.xsl.gatep) v(xdut.xsl.gaten)
+.endc
+.end
