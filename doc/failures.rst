@@ -145,6 +145,89 @@ Fix: 2 MOhm of res_xhigh_po and 1 pF of MIM at each slicer input, and copies of 
 source and drain on clk. ``kick_mv`` is 0.30 mV at tt, 0.38 mV at ss_cold and 1.77 mV at ff_hot
 (``chips``), and avg's step 30 us after an edge is within 1.1 mV at every corner.
 
+Step marks and CI time
+~~~~~~~~~~~~~~~~~~~~~~
+The whole-circuit benches took most of the CI time, and most of that went on their time-step
+marks. 95 mark sources put breakpoints 5 ns apart for 1 us after every falling clock edge and
+50 ns apart from there to 10 us, and ngspice restarts with a tenth of the gap after each
+breakpoint, so ``chips`` took about 326,000 time points for its 23.2 ms. The latch needs short
+steps only around its decision. With those marks it decided 0.17 to 0.20 us after the clock began
+to fall at ff_hot, 0.27 to 0.47 us at tt and 1.6 to 5.0 us at ss_cold, and the difference of its
+outputs grew from 10 to 100 mV with a time constant of about 3 ns, 6 ns and 70 to 150 ns
+(``chips`` and ``startup``). Tries, each through ``chips`` at the three corners:
+
+- Marks for the first 0.5 us alone, 100 breakpoints a clock period: every figure within 0.1 mV
+  with 98,000 time points, but the steps at the ss_cold decisions were 0.3 to 1.5 us, several
+  time constants of the latch, and the latest tt decision came at 0.49 us, with the last mark.
+- Marks 5 ns apart to 0.17 us and then 3 % of the time since the edge, 172 breakpoints: 160,000
+  time points, but avg moved by up to 0.26 mV against the old marks at ff_hot and the margin by
+  0.25 mV, because the slicer's charge reaches avg in the first few hundred ns after the
+  decision. ``overload`` at ff_hot then failed. In a 2 us step of the reset phase at 14.58 ms,
+  where avg begins its fall under the clip detector's reset in the passing runs, the solution
+  jumped to clk at -38 V, and the judge found no decision. The latch nodes ring from step to step
+  in the reset phase (up to 8 mV in ``chips`` at ff_hot with the old marks), so that bench stays
+  sensitive to its step history.
+
+Fix: marks 5 ns apart for the first 0.5 us and then 3 % of the time since the edge, to 10 us,
+204 breakpoints a clock period against 380. Every figure in the table is from ``signoff sim``
+on the schematic with the extracted OTA, before and after in each cell. Other simulations shared the
+eight cores, so the wall times are rough and the time points are the measure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and corner
+     - Errors
+     - Margin (mV)
+     - Kick (mV)
+     - Time points
+     - Wall time (s)
+   * - ``chips`` tt
+     - 0 / 0
+     - 34.011 / 34.010
+     - 0.244 / 0.244
+     - 325,884 / 183,472
+     - 384 / 228
+   * - ``chips`` ss_cold
+     - 0 / 0
+     - 35.506 / 35.520
+     - 0.323 / 0.323
+     - 325,162 / 182,782
+     - 384 / 216
+   * - ``chips`` ff_hot
+     - 0 / 0
+     - 35.537 / 35.538
+     - 1.285 / 1.285
+     - 325,919 / 183,465
+     - 386 / 227
+   * - ``startup`` ss_cold
+     - 0 / 0
+     - 12.479 / 12.475
+     - 0.554 / 0.554
+     - 423,458 / 237,962
+     - 474 / 279
+   * - ``startup`` ff_hot
+     - 0 / 0
+     - 33.072 / 33.070
+     - 1.352 / 1.352
+     - 424,564 / 238,516
+     - 502 / 298
+   * - ``overload`` ff_hot
+     - 0 / 0
+     - 25.426 / 25.427
+     -
+     - 609,418 / 341,451
+     - 687 / 419
+
+The old ``range`` held both circuits in one deck, so each took every step that the other needed
+(326,470 time points and 1151 s at ff_hot). ``range_10mv`` and ``range_50mv`` hold one each and
+took 183,811 and 183,852 time points (216 and 226 s) at ff_hot, with 0 wrong decisions of 120 and
+the swing within 0.21 mV. Their decision margins were 126.06 and 213.08 mV against 126.76 and
+214.72 mV in the old deck, and 126.04 and 213.10 mV with the old marks, so the difference comes
+from the split. The 50 mV margin is set by avg's drift under the packet, and that drift depends
+on the solver's tolerance. A hand run of ``range_50mv`` at ff_hot with the sign-off start-up file
+and reltol=1e-4 gave 230.0 mV.
+
 Input-well capacitance counted twice
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 Magic extracts no well diode but does extract each input well's capacitance to the substrate
