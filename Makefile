@@ -50,7 +50,7 @@ signoff: sources layout
 # judged every row met or missed. signoff sim exits 1 both for a missed row and for a run that
 # gave no figure, so its exit status alone cannot tell a finding from a failed run.
 CROSSING_SHORT ?= op ota_ac pr_iv avg_sq slicer_dt psrr stb1 stb2 chan_ac
-CROSSING_LONG ?= chips startup range overload
+CROSSING_LONG ?= chips startup range_10mv range_50mv overload supply_step
 CROSSING_BENCHES ?= $(CROSSING_SHORT) $(CROSSING_LONG)
 CROSSINGS ?= ss_hot ff_low_supply ss_passives_low ff_passives_high
 CROSSING_CONFIG := crossings/cadbas_crossings.toml
