@@ -14,8 +14,8 @@ rdet det in 100k
 cdet in 0 5p
 
 xbias vdd 0 iref vcm vcmr vbp vgp ib1 ib2 ib3 cadbas_bias
-xs1 vdd 0 in s1 s1 vcm vcmr vbp vgp iref ib1 0 0 cadbas_stage first=1
-xs2 vdd 0 s1 out out vcm vcmr vbp vgp iref ib2 0 0 cadbas_stage
+xs1 vdd 0 in s1 s1 vcm vcmr vbp vgp iref ib1 0 0 vdd cadbas_stage first=1
+xs2 vdd 0 s1 out out vcm vcmr vbp vgp iref ib2 0 0 0 cadbas_stage
 xavg vdd 0 out avg ib3 0 cadbas_avg
 xsl vdd 0 out avg clk chip cadbas_slicer
 

@@ -18,7 +18,7 @@ rrst rstd rst 10k
 
 * The detector has a supply of its own, so its current is read alone.
 vdet vdet 0 {vdd}
-xdut vdet 0 out vcm vbp iref rst rl cadbas_ovl
+xdut vdet 0 out vcm vbp iref rst rl rstb cadbas_ovl
 
 .control
 tran 2u 24m 0 5u

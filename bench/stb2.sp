@@ -12,6 +12,7 @@ rclk clkd clk 10k
 * reset = 1 holds rst high, as in the first 9 ms after the supply
 .param reset = 0
 vrst rst 0 {reset*vdd}
+vrstb rstb 0 {(1 - reset)*vdd}
 
 * DETECTOR SOURCE
 vdet det 0 dc {vdd/2}
@@ -19,8 +20,8 @@ rdet det in 100k
 cdet in 0 5p
 
 xbias vdd 0 iref vcm vcmr vbp vgp ib1 ib2 ib3 cadbas_bias
-xs1 vdd 0 in s1 s1 vcm vcmr vbp vgp iref ib1 rst rst cadbas_stage first=1
-xs2 vdd 0 s1 drv x vcm vcmr vbp vgp iref ib2 rst rst cadbas_stage
+xs1 vdd 0 in s1 s1 vcm vcmr vbp vgp iref ib1 rst rst rstb cadbas_stage first=1
+xs2 vdd 0 s1 drv x vcm vcmr vbp vgp iref ib2 rst rst 0 cadbas_stage
 xavg vdd 0 x avg ib3 rst cadbas_avg
 xsl vdd 0 x avg clk chip cadbas_slicer
 

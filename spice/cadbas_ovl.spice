@@ -1,4 +1,4 @@
-.subckt cadbas_ovl vdd vss out vcm vbp vbn0 rst rl
+.subckt cadbas_ovl vdd vss out vcm vbp vbn0 rst rl rstb
 
 * LOW CLIP COMPARATOR
 * The device on out is 60 times the one on vcm, so cl rises once out lies about 4 n kT/q (0.12
@@ -45,7 +45,7 @@ xhi hs vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=5 as=0.12 ad=0.12 ps=1.4
 xch hs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; 1.8 pF sets the hold with xhi
 
 * LOCAL RESET
-* rl is rst or hs low.
+* rl is rst or hs low. rstb also lets stage 1 bypass its reset gate diode outside rst.
 xirp rstb rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 ; standard threshold for fA when off; rst is static
 xirn rstb rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 ; as xirp
 xnp1 rl rstb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42 ; rl drives only gates, so a small pull-up raises it within us

@@ -1,4 +1,4 @@
-.subckt cadbas_stage vdd vss in out fb vcm vcmr vbp vgp vbn0 ib rst rl first=0
+.subckt cadbas_stage vdd vss in out fb vcm vcmr vbp vgp vbn0 ib rst rl byp first=0
 
 * INPUT CAPACITOR
 * Cin is 40 unit cells and Cf is 4, for a gain of -10
@@ -79,10 +79,11 @@ xbr2 ibr vbp qr vdd sky130_fd_pr__pfet_01v8_lvt w=10.24 l=2.5 nf=2 as=2.97 ad=2.
 * element at a current from ib. Near the operating point this holds the element where the loop
 * keeps its margins. With fb at the low rail vga reaches vss, so inn, which starts 0.27 V above
 * the reference, comes back at all the element can carry. Each stage also pulls to vgb, the same
-* below vcmr, through a diode, so vgb acts only where it is the lower of the two: with fb high its
-* element then feeds inn as fast as the reference rises, and after a carrier stage 2 leaves the
-* high rail within the clip reset. Joined by a switch alone, the higher of the two levels won, and
-* an output left at the low rail in reset came back at 17 mV/ms.
+* below vcmr, through a diode, so vgb only pulls g down: with fb at either rail the element then
+* conducts all it can. byp shorts the diode, and the higher of the two levels then holds g, which
+* stage 1 needs in the clip detector's reset: there a carrier holds s1 at a rail, and an element
+* that conducts fully follows the carrier and sends s1 to the other rail when it ends. Stage 1
+* takes rstb as byp, stage 2 vss.
 xgra fb vga vga fb sky130_fd_pr__pfet_01v8_lvt w={first ? 8 : 4} l={first ? 1 : 2} nf={first ? 2 : 1} as={first ? 2.32 : 1.16} ad={first ? 2.32 : 1.16} ps={first ? 17.2 : 8.6} pd={first ? 17.2 : 8.6} ; a copy of one element unit, its well on its source
 xgrb vcmr vgb vgb vcmr sky130_fd_pr__pfet_01v8_lvt w={first ? 8 : 4} l={first ? 1 : 2} nf={first ? 2 : 1} as={first ? 2.32 : 1.16} ad={first ? 2.32 : 1.16} ps={first ? 17.2 : 8.6} pd={first ? 17.2 : 8.6} ; twin on vcmr, the copy of vcm that no reference uses
 xgrwa vss fb sky130_fd_pr__model__parasitic__diode_pd2nw area={first ? 30 : 25} perim={first ? 22 : 20} ; well of xgra, as the element's
@@ -93,7 +94,8 @@ xgsw gs rd vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 as=0.29 ad=0.29 ps=2.58
 xswa g rd vga vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; low threshold and wide, so it pulls g against the element amplifier's load
 xswp g rdb vga vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; passes vga when it is high, where xswa has no drive; standard threshold for its leakage when off
 xswb g rd cb vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; as xswa
-xclb cb vgb vgb cb sky130_fd_pr__pfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; diode from g to vgb, so vgb only pulls g down
+xclb cb vgb vgb cb sky130_fd_pr__pfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; diode from g to vgb, small, as it carries the twin sink's 0.1 to 0.3 nA
+xbyp cb byp vgb vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; shorts the diode, as xswb
 
 * RESET DELAY
 * The stage's own reset follows rl, which is rst or the clip detector's reset, and ends after rl
@@ -121,7 +123,7 @@ xstr gr rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 p
 * When rst falls the element's gate rises from vss to its working level and lifts the reference by
 * about 2 mV, which stage 1 passes on at 11 and which then decays through its high-pass while the
 * first packet arrives. A small capacitor from rst takes back part of that charge as rst falls.
-xccr ref rst sky130_fd_pr__cap_mim_m3_1 w=4.4 l=4.4 ; about 40 fF, half the gate's step on ref at tt
+xccr ref rst sky130_fd_pr__cap_mim_m3_1 w=4.4 l=4.4 ; about 40 fF
 
 * AMPLIFIER
 * out and fb are one net in use; the stability benches break the loop between them.
