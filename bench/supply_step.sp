@@ -30,6 +30,8 @@ xdut vdd 0 in iref clk rst chip cadbas
 cchip chip 0 5f
 
 * TIME-STEP MARKS
+* From the first falling clock edge that the judge reads
+.param marks_from = 3m
 .include $ROOT/bench/chips_steps.inc
 
 .control

@@ -165,7 +165,7 @@ proc mark_corners {path} {
         if {[regexp {^vmarkend mark0 0 0$} $line]} {
             continue
         }
-        if {![regexp {^vmark\d+ \S+ \S+ pulse\(0 1m (\S+) (\S+) (\S+) (\S+) (\S+)\)$} $line -> delay rise width fall period]} {
+        if {![regexp {^vmark\d+ \S+ \S+ pulse\(0 1m \{marks_from \+ (\S+)\} (\S+) (\S+) (\S+) (\S+)\)$} $line -> delay rise width fall period]} {
             error "unparsed mark: $line"
         }
         lassign [lmap value [list $delay $rise $width $fall $period] {seconds $value}] delay rise width fall period
@@ -213,22 +213,22 @@ test steps-1.1 {the committed marks are what the generator writes} -body {
     list [expr {$fresh eq [read_file $steps_include]}] [expr {$fresh eq [committed bench/chips_steps.inc]}]
 } -result {1 1}
 
-test steps-1.2 {marks start at the falling clock edge, not the rising one, and are 5 ns apart to 0.5 us} -body {
+test steps-1.2 {marks start at marks_from, and are 5 ns apart to 0.5 us} -body {
     set corners [mark_corners $steps_include]
-    list [expr {[lindex $corners 0] == 125e-6}] [near [largest_gap $corners 125e-6 125.5e-6] 5e-9 1e-12] \
-         [near [gap_at $corners 125.49e-6] 5e-9 1e-12]
+    list [expr {[lindex $corners 0] == 0}] [near [largest_gap $corners 0 0.5e-6] 5e-9 1e-12] \
+         [near [gap_at $corners 0.49e-6] 5e-9 1e-12]
 } -result {1 ok ok}
 
 test steps-1.3 {past 0.5 us the gap is 3 % of the time since the edge} -body {
     set corners [mark_corners $steps_include]
-    list [near [gap_at $corners 125.6e-6] 18e-9 1.5e-9] [near [gap_at $corners 126e-6] 30e-9 1.5e-9] \
-         [near [gap_at $corners 130e-6] 150e-9 6e-9]
+    list [near [gap_at $corners 0.6e-6] 18e-9 1.5e-9] [near [gap_at $corners 1e-6] 30e-9 1.5e-9] \
+         [near [gap_at $corners 5e-6] 150e-9 6e-9]
 } -result {ok ok ok}
 
 test steps-1.4 {the marks end between 10 us and 11 us after the edge, with no gap over 330 ns} -body {
     set corners [mark_corners $steps_include]
     set end [lindex $corners end]
-    list [expr {$end >= 135e-6 && $end <= 136e-6}] [expr {[largest_gap $corners 125e-6 $end] < 330e-9}]
+    list [expr {$end >= 10e-6 && $end <= 11e-6}] [expr {[largest_gap $corners 0 $end] < 330e-9}]
 } -result {1 1}
 
 test steps-1.5 {an argument is refused} -body {
@@ -236,10 +236,82 @@ test steps-1.5 {an argument is refused} -body {
 } -result {1 {} 1}
 
 test steps-1.6 {a garbled mark or a mark off the clock period is refused by the reader} -body {
-    set garbled [makeFile "vmark0 mark0 mark1 pulse(0 1m 125000n 5n 5n)" garbled_marks.inc]
-    set period [makeFile "vmark0 mark0 mark1 pulse(0 1m 125000n 5n 5n 5n 62500n)" period_marks.inc]
-    list [catch {mark_corners $garbled}] [catch {mark_corners $period}]
-} -result {1 1}
+    set garbled [makeFile "vmark0 mark0 mark1 pulse(0 1m {marks_from + 0n} 5n 5n)" garbled_marks.inc]
+    set period [makeFile "vmark0 mark0 mark1 pulse(0 1m {marks_from + 0n} 5n 5n 5n 62500n)" period_marks.inc]
+    set absolute [makeFile "vmark0 mark0 mark1 pulse(0 1m 125000n 5n 5n 5n 125000n)" absolute_marks.inc]
+    list [catch {mark_corners $garbled}] [catch {mark_corners $period}] [catch {mark_corners $absolute}]
+} -result {1 1 1}
+
+# Each deck that includes the marks starts them on a falling clock edge, 125 us apart from t = 0,
+# no later than the first chip its judge reads.
+proc si_seconds {text} {
+    if {![regexp {^([0-9.]+(?:[eE][-+]?[0-9]+)?)(m|u)?$} $text -> number unit]} {
+        error "'$text' is not a time"
+    }
+    expr {$number*[dict get {m 1e-3 u 1e-6 {} 1} $unit]}
+}
+
+proc marks_from {path} {
+    set text [read_file $path]
+    if {![regexp -line {^\.param marks_from = (\S+)$} $text -> value]} {
+        error "$path sets no marks_from"
+    }
+    si_seconds $value
+}
+
+proc judged_from {deck} {
+    set config [read_file [file join $::root signoff cadbas.toml]]
+    set first {}
+    foreach block [regexp -all -inline {\[\[bench\]\][^\[]*} $config] {
+        if {[string first "deck = \"$deck\"" $block] >= 0} {
+            foreach {- value} [regexp -all -inline -- {--first (\S+)} $block] {
+                lappend first $value
+            }
+        }
+    }
+    if {![llength $first]} {
+        error "no judge reads $deck"
+    }
+    tcl::mathfunc::min {*}$first
+}
+
+proc marks_fault {path judged} {
+    set from [marks_from $path]
+    set edges [expr {$from/125e-6}]
+    if {abs($edges - round($edges)) > 1e-6} {
+        return "off a falling edge"
+    }
+    if {$from > $judged + 1e-12} {
+        return "after the first judged chip"
+    }
+    return {}
+}
+
+test steps-1.7 {every deck with the marks starts them on a falling edge before its first judged chip} -body {
+    set bad {}
+    foreach deck {bench/chips.sp bench/startup.sp bench/range_10mv.sp bench/range_50mv.sp
+                  bench/overload.sp bench/supply_step.sp} {
+        set fault [marks_fault [file join $root $deck] [judged_from $deck]]
+        if {$fault ne ""} {
+            lappend bad "$deck $fault"
+        }
+    }
+    if {![regexp -- {--first (\S+)} [read_file [file join $root model model.tcl]] -> first]} {
+        lappend bad "model/model.tcl judges no first chip"
+    } elseif {[set fault [marks_fault [file join $root model kick.sp] $first]] ne ""} {
+        lappend bad "model/kick.sp $fault"
+    }
+    set bad
+} -result {}
+
+test steps-1.8 {marks off an edge, after the judge or missing are caught} -body {
+    set off [makeFile ".param marks_from = 7.06m" off_edge.sp]
+    set late [makeFile ".param marks_from = 7.25m" late.sp]
+    set fine [makeFile ".param marks_from = 7m" fine.sp]
+    set none [makeFile "* no marks here" none.sp]
+    list [marks_fault $off 10e-3] [marks_fault $late 7e-3] [marks_fault $fine 7e-3] [catch {marks_from $none}] \
+         [catch {si_seconds 7ms}]
+} -result {{off a falling edge} {after the first judged chip} {} 1 1}
 
 # START-UP SOURCE
 
