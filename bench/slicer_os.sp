@@ -13,11 +13,9 @@ vclk clksrc vss pulse({vdd} 0 {first} 200n 200n {half-200n} {period})
 rclk clksrc clk 10k
 
 * CHANNEL COMMON MODE
-* The bias cell on a supply of its own gives vcm, so the slicer's current is read alone.
-vbias vddb 0 {vdd}
-ibias vddb iref 50n
-xbias vddb vss iref vcm vcmr vbp vgp ib1 ib2 ib3 cadbas_bias
-ecm cm vss vcm vss 1
+* vcm is 252 mV at tt and 252 to 260 mV at the three corners (op). The inputs sit on a fixed copy
+* of the tt level, because the bias cell would double the time of each of the 30 samples.
+vcmfix cm vss 0.252
 
 * INPUTS
 * The first trial is the low end of the search, inp 15 mV below inn. The control block then
