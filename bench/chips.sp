@@ -26,8 +26,10 @@ xdut vdd 0 in iref clk rst chip cadbas
 cchip chip 0 5f
 
 * TIME-STEP MARKS
-* From the first falling clock edge that the judge reads
-.param marks_from = 7m
+* At the falling clock edge nearest each chip's centre, the one decision of the chip that the judge
+* reads
+.param marks_from = 7.25m
+.param marks_period = 500u
 .include $ROOT/bench/chips_steps.inc
 
 .control

@@ -26,8 +26,9 @@ xdut vdd 0 in iref clk rst chip cadbas
 cchip chip 0 5f
 
 * TIME-STEP MARKS
-* From the first falling clock edge that the judge reads
+* At every falling clock edge from the first decision that the judge reads
 .param marks_from = 3m
+.param marks_period = 125u
 .include $ROOT/bench/chips_steps.inc
 
 .control

@@ -165,13 +165,10 @@ proc mark_corners {path} {
         if {[regexp {^vmarkend mark0 0 0$} $line]} {
             continue
         }
-        if {![regexp {^vmark\d+ \S+ \S+ pulse\(0 1m \{marks_from \+ (\S+)\} (\S+) (\S+) (\S+) (\S+)\)$} $line -> delay rise width fall period]} {
+        if {![regexp {^vmark\d+ \S+ \S+ pulse\(0 1m \{marks_from \+ (\S+)\} (\S+) (\S+) (\S+) \{marks_period\}\)$} $line -> delay rise width fall]} {
             error "unparsed mark: $line"
         }
-        lassign [lmap value [list $delay $rise $width $fall $period] {seconds $value}] delay rise width fall period
-        if {$period != 125e-6} {
-            error "mark period $period: $line"
-        }
+        lassign [lmap value [list $delay $rise $width $fall] {seconds $value}] delay rise width fall
         lappend corners $delay [expr {$delay + $rise}] [expr {$delay + $rise + $width}] \
             [expr {$delay + $rise + $width + $fall}]
     }
@@ -235,10 +232,10 @@ test steps-1.5 {an argument is refused} -body {
     refused [run_script $steps_script extra]
 } -result {1 {} 1}
 
-test steps-1.6 {a garbled mark or a mark off the clock period is refused by the reader} -body {
+test steps-1.6 {a garbled mark or a mark with a fixed period or start is refused by the reader} -body {
     set garbled [makeFile "vmark0 mark0 mark1 pulse(0 1m {marks_from + 0n} 5n 5n)" garbled_marks.inc]
     set period [makeFile "vmark0 mark0 mark1 pulse(0 1m {marks_from + 0n} 5n 5n 5n 62500n)" period_marks.inc]
-    set absolute [makeFile "vmark0 mark0 mark1 pulse(0 1m 125000n 5n 5n 5n 125000n)" absolute_marks.inc]
+    set absolute [makeFile "vmark0 mark0 mark1 pulse(0 1m 125000n 5n 5n 5n {marks_period})" absolute_marks.inc]
     list [catch {mark_corners $garbled}] [catch {mark_corners $period}] [catch {mark_corners $absolute}]
 } -result {1 1 1}
 
@@ -251,67 +248,97 @@ proc si_seconds {text} {
     expr {$number*[dict get {m 1e-3 u 1e-6 {} 1} $unit]}
 }
 
-proc marks_from {path} {
-    set text [read_file $path]
-    if {![regexp -line {^\.param marks_from = (\S+)$} $text -> value]} {
-        error "$path sets no marks_from"
+proc deck_param {path name} {
+    if {![regexp -line "^\\.param $name = (\\S+)\$" [read_file $path] -> value]} {
+        error "$path sets no $name"
     }
     si_seconds $value
 }
 
-proc judged_from {deck} {
-    set config [read_file [file join $::root signoff cadbas.toml]]
-    set first {}
-    foreach block [regexp -all -inline {\[\[bench\]\][^\[]*} $config] {
-        if {[string first "deck = \"$deck\"" $block] >= 0} {
-            foreach {- value} [regexp -all -inline -- {--first (\S+)} $block] {
-                lappend first $value
+# The judge's options as a dict of --first, --chip and --every, from the bench's post command in
+# the configuration, or from the model script for the kick deck.
+proc judge_options {deck} {
+    if {$deck eq "model/kick.sp"} {
+        set text [read_file [file join $::root model model.tcl]]
+    } else {
+        set text {}
+        foreach block [regexp -all -inline {\[\[bench\]\][^\[]*} [read_file [file join $::root signoff cadbas.toml]]] {
+            if {[string first "deck = \"$deck\"" $block] >= 0} {
+                set text $block
             }
         }
     }
-    if {![llength $first]} {
-        error "no judge reads $deck"
+    set options {--every 0}
+    foreach key {--first --chip --every} {
+        set values [lsort -unique [lmap {- value} [regexp -all -inline -- "$key (\\S+)" $text] {string trim $value "\"\}"}]]
+        if {[llength $values] > 1} {
+            error "$deck: two values of $key"
+        } elseif {[llength $values]} {
+            dict set options $key [lindex $values 0]
+        }
     }
-    tcl::mathfunc::min {*}$first
+    foreach key {--first --chip} {
+        if {![dict exists $options $key]} {
+            error "$deck: no judge with $key"
+        }
+    }
+    return $options
 }
 
-proc marks_fault {path judged} {
-    set from [marks_from $path]
+# Every decision judged: marks on every clock period from an edge at or before the first chip.
+# The decision at each chip's centre alone: marks once a chip, on the edge at the first centre.
+proc marks_fault {path options} {
+    set from [deck_param $path marks_from]
+    set period [deck_param $path marks_period]
+    set first [dict get $options --first]
+    set chip [dict get $options --chip]
     set edges [expr {$from/125e-6}]
     if {abs($edges - round($edges)) > 1e-6} {
         return "off a falling edge"
     }
-    if {$from > $judged + 1e-12} {
-        return "after the first judged chip"
+    if {[dict get $options --every]} {
+        if {abs($period - 125e-6) > 1e-12} {
+            return "not every clock period"
+        }
+        if {$from > $first + 1e-12} {
+            return "after the first judged chip"
+        }
+    } else {
+        if {abs($period - $chip) > 1e-12} {
+            return "not once a chip"
+        }
+        if {abs($from - ($first + $chip/2)) > 1e-12} {
+            return "not at the first chip's centre"
+        }
     }
     return {}
 }
 
-test steps-1.7 {every deck with the marks starts them on a falling edge before its first judged chip} -body {
+test steps-1.7 {every deck with the marks covers exactly the decisions its judge reads} -body {
     set bad {}
     foreach deck {bench/chips.sp bench/startup.sp bench/range_10mv.sp bench/range_50mv.sp
-                  bench/overload.sp bench/supply_step.sp} {
-        set fault [marks_fault [file join $root $deck] [judged_from $deck]]
+                  bench/overload.sp bench/supply_step.sp model/kick.sp} {
+        set fault [marks_fault [file join $root $deck] [judge_options $deck]]
         if {$fault ne ""} {
             lappend bad "$deck $fault"
         }
     }
-    if {![regexp -- {--first (\S+)} [read_file [file join $root model model.tcl]] -> first]} {
-        lappend bad "model/model.tcl judges no first chip"
-    } elseif {[set fault [marks_fault [file join $root model kick.sp] $first]] ne ""} {
-        lappend bad "model/kick.sp $fault"
-    }
     set bad
 } -result {}
 
-test steps-1.8 {marks off an edge, after the judge or missing are caught} -body {
-    set off [makeFile ".param marks_from = 7.06m" off_edge.sp]
-    set late [makeFile ".param marks_from = 7.25m" late.sp]
-    set fine [makeFile ".param marks_from = 7m" fine.sp]
+test steps-1.8 {marks off an edge, after the judge, at the wrong period or missing are caught} -body {
+    set every {--first 7e-3 --chip 0.5e-3 --every 1}
+    set centre {--first 7e-3 --chip 0.5e-3 --every 0}
+    set off [makeFile ".param marks_from = 7.06m\n.param marks_period = 125u" off_edge.sp]
+    set late [makeFile ".param marks_from = 7.25m\n.param marks_period = 125u" late.sp]
+    set sparse [makeFile ".param marks_from = 7m\n.param marks_period = 500u" sparse.sp]
+    set early [makeFile ".param marks_from = 7m\n.param marks_period = 500u" early.sp]
+    set good [makeFile ".param marks_from = 7.25m\n.param marks_period = 500u" good.sp]
     set none [makeFile "* no marks here" none.sp]
-    list [marks_fault $off 10e-3] [marks_fault $late 7e-3] [marks_fault $fine 7e-3] [catch {marks_from $none}] \
+    list [marks_fault $off $every] [marks_fault $late $every] [marks_fault $sparse $every] \
+         [marks_fault $early $centre] [marks_fault $good $centre] [catch {marks_fault $none $every}] \
          [catch {si_seconds 7ms}]
-} -result {{off a falling edge} {after the first judged chip} {} 1 1}
+} -result {{off a falling edge} {after the first judged chip} {not every clock period} {not at the first chip's centre} {} 1 1}
 
 # START-UP SOURCE
 
