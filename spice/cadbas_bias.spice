@@ -96,7 +96,7 @@ xi1a q1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.12 l=5 nf=1 as=1.48 ad=1.48 
 xi1b ib1 vbp q1 vdd sky130_fd_pr__pfet_01v8_lvt w=10.24 l=2.5 nf=2 as=2.97 ad=2.97 ps=21.6 pd=21.6   ; self-cascode top, 4x the squares of xi1a
 xi2a q2 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.12 l=5 nf=1 as=1.48 ad=1.48 ps=10.8 pd=10.8       ; as xi1a
 xi2b ib2 vbp q2 vdd sky130_fd_pr__pfet_01v8_lvt w=10.24 l=2.5 nf=2 as=2.97 ad=2.97 ps=21.6 pd=21.6   ; as xi1b
-xi3a q3 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.92 l=5 nf=1 as=0.56 ad=0.56 ps=4.42 pd=4.42       ; sets the averager's time constant, 1.6 ms at tt and 3.5 ms at ss_cold (avg_sq)
-xi3b ib3 vbp q3 vdd sky130_fd_pr__pfet_01v8_lvt w=3.84 l=2.5 nf=1 as=1.11 ad=1.11 ps=8.26 pd=8.26       ; self-cascode top, 4x the squares of xi3a
+xi3a q3 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.45 l=5 nf=1 as=0.71 ad=0.71 ps=5.48 pd=5.48       ; sets the averager's time constant, which is longest at ss_cold, where its amplifier has least headroom below vcm (avg_sq)
+xi3b ib3 vbp q3 vdd sky130_fd_pr__pfet_01v8_lvt w=4.9 l=2.5 nf=1 as=1.42 ad=1.42 ps=10.38 pd=10.38       ; self-cascode top, 4x the squares of xi3a
 
 .ends cadbas_bias
