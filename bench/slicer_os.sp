@@ -29,16 +29,17 @@ xdut vdd vss inp inn clk chip cadbas_slicer
 .ic v(chip)=0 v(xdut.chipb)={vdd}
 
 * BISECTION
-* One falling edge a trial, judged 60 us later. A single transient ramp over hundreds of edges
-* would need the same 5 ns step everywhere, because longer steps stall the regeneration at the
-* metastable point, and that run is too long for a mismatch sweep.
+* One falling edge a trial, judged 13 us later, when the latch has decided at every corner. A
+* single transient ramp over hundreds of edges would need the same 5 ns step everywhere, because
+* longer steps stall the regeneration at the metastable point, and that run is too long for a
+* mismatch sweep.
 .control
 * Control variables, not vectors, hold the search, because each transient opens a new plot.
 set low = -15m
 set high = 15m
 set ends = 1
 
-tran 5n 70u 0 5n
+tran 5n 20u 0 5n
 meas tran vsupply find v(vdd) at=1u
 let plus = v(inp) - v(cm)
 let minus = v(inn) - v(cm)
@@ -47,7 +48,7 @@ meas tran vminus find minus at=1u
 let vmid = (vplus + vminus)/2
 set vsupply = $&vsupply
 set vmid = $&vmid
-meas tran vchip find v(chip) at=65u
+meas tran vchip find v(chip) at=18u
 if vchip > $vsupply/2
   set ends = 0
   echo "offset below the bisection range"
@@ -57,8 +58,8 @@ let vp = $vmid + ($high)/2
 let vn = $vmid - ($high)/2
 alter vinp dc = $&vp
 alter vinn dc = $&vn
-tran 5n 70u 0 5n
-meas tran vchip find v(chip) at=65u
+tran 5n 20u 0 5n
+meas tran vchip find v(chip) at=18u
 if vchip < $vsupply/2
   set ends = 0
   echo "offset above the bisection range"
@@ -71,8 +72,8 @@ repeat 10
   let vn = $vmid - ($test)/2
   alter vinp dc = $&vp
   alter vinn dc = $&vn
-  tran 5n 70u 0 5n
-  meas tran vchip find v(chip) at=65u
+  tran 5n 20u 0 5n
+  meas tran vchip find v(chip) at=18u
   if vchip > $vsupply/2
     set high = $test
   else
