@@ -343,7 +343,7 @@ failing cases are from the circuit before the fixes, as the review ran it. The r
        1.5 to 3.5 ms, longer than the 1 ms runs of a strong packet, and holds the reset for 1
        to 2.5 ms after out is back. The averager takes out through a follower that keeps
        its element's input below 0.47 V when hot, so its current stays bounded.
-     - ``range`` (rows ``range_10mv``, ``range_50mv``), ``overload`` (row
+     - ``range_10mv`` and ``range_50mv`` (rows of the same names), ``overload`` (row
        ``overload_decisions``, ``recovery_ms`` printed) and ``clip`` (rows ``clip_runs_flag``,
        ``clip_trip_low`` to ``clip_hold_high``), fault ``clip_timer_cap_small``. Met at the
        three corners.
@@ -402,8 +402,12 @@ of ``signoff/cadbas.toml`` at the three locked corners unless it says otherwise.
    * - H4
      - startup_margin is 12.5 mV at ss_cold against 15 mV.
      - medium
-     - The references and their start-up changed with H2; the start-up rows were run again.
-     - ``startup``, rows ``startup_chips`` and ``startup_margin``.
+     - The references and their start-up changed with H2. A capacitor from rst to each reference
+       takes back part of the release charge, and the reset gate reaches the lower twin level
+       through a diode (always in stage 2, only under rst in stage 1). Met at ss_cold (24.1 mV),
+       missed at tt (11.4 mV), on the pending list.
+     - ``startup``, rows ``startup_chips`` and ``startup_margin``; ``overload``, row
+       ``overload_decisions``.
    * - H5
      - The crossing runner is a 310-line job queue, and the long benches were never run at the
        crossings for the current circuit.
@@ -423,7 +427,9 @@ of ``signoff/cadbas.toml`` at the three locked corners unless it says otherwise.
      - Start-up at ss_cold under mismatch: four fixed-seed samples lose 2, 3, 7 and 1 chips,
        with out still at vss when rst falls in the worst.
      - high
-     - Designed again with the references of H2.
+     - Designed again with the references of H2 and the start-up of H4. Four samples lose no
+       chip. Sample 3 loses 3, because the reset gate diode that stage 2 needs after a carrier
+       leaves its out high through the reset; on the pending list.
      - ``startup`` with 5 fixed-seed samples at ss_cold, row ``startup_mismatch``.
    * - K1
      - Without any step marks the latch decides wrongly on 12 of 32 chips at ff_hot with every

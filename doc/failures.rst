@@ -97,7 +97,8 @@ Figures in this entry are from ``slicer_dt`` and ``slicer_os``.
 - The decision-time bench stalled at the latch's metastable point at ff_hot. With a maximum
   step of 0.2 us, far longer than the latch's regeneration time constant of about 1 ns, the
   trapezoidal rule does not grow the unstable mode. Both slicer benches hold the step at 5 ns,
-  and the chips bench puts breakpoints 5 ns apart for 1 us after each falling clock edge.
+  and the whole-circuit benches put breakpoints after each falling clock edge (entry "Step
+  marks and CI time").
 - The slicer drew 0.23 uA at ff_hot, because the lvt tail switch at minimum length leaked
   about 0.39 uA into the reset devices during reset. The tail is W = 3 um, L = 1 um, and the
   latch and NOR pFETs are L = 1 um, which brings ff_hot down to 7 nA.
@@ -228,6 +229,20 @@ the swing within 0.21 mV. Their decision margins were 126.06 and 213.08 mV again
 from the split. The 50 mV margin is set by avg's drift under the packet, and that drift depends
 on the solver's tolerance. A hand run of ``range_50mv`` at ff_hot with the sign-off start-up file
 and reltol=1e-4 gave 230.0 mV.
+
+The models configuration still took 35 minutes on eight cores after this (``signoff run`` on commit
+4a2b011, 242 CPU minutes), with the new supply step and mismatch benches. Two further cuts follow
+from the same rule, that a decision the judge does not read needs no marks:
+
+- The marks start at marks_from, which each deck sets to the first falling clock edge that its
+  judge reads (7.25 ms in ``chips``, 10.25 ms in ``startup``, 23 ms in ``overload``, 3 ms in the
+  range and supply step decks).
+- ``chips``, ``startup`` and the model's kick deck judge only the decision nearest each chip's
+  centre, so their marks repeat once a chip (marks_period 500 us) and fall on those edges alone.
+
+A test holds every deck's marks_from and marks_period to its judge's options. The slicer offset
+samples, which took 95 s each with the bias cell in the deck for vcm, hold their inputs on a
+fixed copy of vcm's tt level instead.
 
 Input-well capacitance counted twice
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -556,7 +571,8 @@ step (18.3, 13.85 and 21.3 mV). Out's mean moves by 6.2, 49.2 and 4.2 mV. ``psrr
 corners on the working tree before the commit of this entry.
 
 Note that the kit's xhigh_po model has no temperature coefficient in ngspice (26.0 mV across the
-same resistor at 0, 27 and 70 C in a direct run). From the model card's -2.5e-3/K vcm would be
+same resistor at 0, 27 and 70 C in a direct run), and its body makes no noise (a direct .noise
+run of one segment gave 1/66 of an ideal resistor's noise, which is its two heads). From the model card's -2.5e-3/K vcm would be
 about 6 % higher at 0 C and 11 % lower at 70 C than the runs show. The corner runs do not cover
 that.
 
@@ -608,6 +624,53 @@ the psrr deck at ss_cold:
 
 The copy keeps the reference's lengths. The move stays as found and is printed by
 ``supply_step`` (``out_move_mv``).
+
+Start-up with vcm from iref
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+With vcm from iref ``startup`` gave no chip error at any corner and none in five fixed-seed
+mismatch samples at ss_cold (row ``startup_mismatch``), but the smallest margin fell to 2.4 mV at
+tt (21.9 mV before), 5.7 mV at ss_cold and 35.4 mV at ff_hot. At tt vcm (0.252 V) now sits below
+where the detector's 0.3 V level puts inn at power-up, so stage 1 first moves that charge with s1
+at its low rail, and its late rise from 1 to 4 ms drives stage 2 to its low rail. The twins then
+hold stage 2's element gate at the higher of their two levels, vcmr's, so out comes back at
+17 mV/ms and the clip detector holds rl until 11 ms, past the start of the preamble. At ss_cold
+the first low preamble chip sets the margin, because avg starts 8 mV below out after the
+references' release step.
+
+Tries, each first run on a copy of the startup deck without step marks (12 ms, margins estimated
+from out - avg at the first four chips), the promising ones then through ``startup`` or
+``overload`` in full:
+
+- The vcmr twin reaching g through a diode, so that the lower level wins: out back at vcm before
+  rst falls at every corner and rl ending with rst, first low chip 6 mV at tt, 14 mV at ss_cold
+  and 40 mV at ff_hot. But ``overload`` then gave 2 and 5 wrong decisions at tt and ss_cold. With
+  the diode in stage 1 alone the first chip after the carrier was still -17 mV at tt, because
+  stage 1's element then follows the carrier through the clip reset. With it in stage 2 alone
+  ``overload`` improved to 27, 29 and 27 mV at the first chips (estimate), since out leaves the
+  high rail at once and the clip reset ends before the packet, but start-up at tt did not.
+- vcm at 0.27 and 0.30 V, with and without the diode: stage 2 held at the high rail at tt with the
+  diode, and the clip detector still holding rl past 9 ms without it.
+- The twins' sinks at a third: ss_cold held at a rail.
+- The reference gates held 0.1 V below vcm in reset in place of vss, the stages' reset ramp
+  doubled, or the reference element a third as wide: references not charged at tt and ss_cold,
+  stage 2 held high at tt, or a larger release step (+8 mV on ref at ff_hot).
+- vcmr set 8 mV lower, to vcm's own level: tt worse in both benches.
+- A capacitor from rst to each reference, taking back part of the charge that the reference
+  element's gate puts on it as it rises at release: 40 fF brought the first low chip at ss_cold
+  from 6 to 21 mV (estimate) and gave 25.2 mV in ``startup`` there, with no effect on
+  ``overload``, where rst stays low. Without the diode tt then lost one chip in ``startup``
+  (-10.3 mV) and one decision in ``overload`` (-4.6 mV): after the carrier out sat at its high
+  limit of 0.5 V, 0.25 V above vcm, and the clip reset held until the packet started.
+
+Fix: the 40 fF capacitor on each reference, and the diode between g and the vcmr twin in both
+stages, which stage 1 shorts outside rst (byp, from the clip detector's rstb), so that it acts in
+stage 1 only from a cold supply. ``startup`` gives no chip error at any corner, with smallest
+margins of 11.4, 24.1 and 33.9 mV (tt, ss_cold, ff_hot), and ``overload`` no wrong decision,
+with 24.2, 14.7 and 25.3 mV. ``startup_margin`` is now met at ss_cold, where it was missed
+through three earlier attempts, and missed at tt, where it was met before (21.9 mV), because
+out still drifts up after the references' release at tt while avg starts at its level. It
+stands in ``signoff/pending`` with these figures. These runs are ``signoff sim`` of each bench
+at the three corners on commit 4a2b011.
 
 Stage 1's OTA within 4 uA
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
