@@ -16,7 +16,8 @@ SystemVerilog model of the channel stands in for the transistors in the chip's s
  (bench)          5p               +--|Cf1|---+          +--|Cf2|---+              |
                                    +--PR1-----+          +--PR2-----+              +--PRa--+-- avg --> slicer inn
     vcm -PRr1- ref1 (11p) --> + of OTA1,  vcm -PRr2- ref2 (11p) --> + of OTA2             Ca
- iref --> bias --> OTA biases, pair gate replica, PR leg currents, vcm     clk --> slicer --> SR latch --> chip
+ iref --> bias --> OTA biases, pair gate replica, PR leg currents, vcm and vcmr (iref into poly to vss)
+                                                                          clk --> slicer --> SR latch --> chip
  out --> clip detector --> rl = rst or out held at a rail for 1.5 to 3.5 ms, until 1 to 2.5 ms after it is back
  rst --> PRr gates to vss;  rl --> PR1, PR2 gates to a twin's level until shortly after rl; PRa gate to a twin's level
                                    chip --> level shifter (future) --> cadbas_chiprx --> chip, chip_strobe, preamble
@@ -121,17 +122,20 @@ second. While rst is high the elements are made to conduct nA:
 
 - Each reference element has its gate on vss, so the 11 pF reference charges from vcm at 1 nA or
   more at ss_cold.
-- Each feedback element has its gate held one source-gate voltage of a twin device below the
-  lower of its output and vcm, at 0.3 nA (stage 1) or 0.1 nA (stage 2) from ib. Near the
-  operating point both loops then keep their margins with rst high (rows ``stage1_pm_reset`` to
-  ``stage2_gm_reset``, at least 45 degrees and 10 dB). Far from it, at a rail, the element
-  conducts all it can.
+- Each feedback element has its gate held one source-gate voltage of a twin device below its
+  output, at 0.3 nA (stage 1) or 0.1 nA (stage 2) from ib. A second twin below vcmr pulls the
+  gate lower through a diode where that level is the lower one, so with the output at either
+  rail the element conducts all it can. In the clip detector's reset stage 1 shorts that diode,
+  so that its element does not follow a carrier. Near the operating point both loops keep their
+  margins with rst high (rows ``stage1_pm_reset`` to ``stage2_gm_reset``, at least 45 degrees
+  and 10 dB).
 - The averager element's gate is held below in by a twin at a tenth of its size.
 
 The stages hold their own reset for a while after rst falls, on a ramp of 5.5 pF (stage 1 lets
-go about 0.8 ms after rst at tt). The references are released by rst itself, so the first part
-of the step of about 1.7 mV that their gates put on them as they rise comes while both loops
-still follow their + inputs. The rest reaches out as the release step below.
+go about 0.8 ms after rst at tt). The references are released by rst itself. Their gates rise by
+about 0.25 V from vss and would lift each reference by about 2 mV, which stage 1 passes on at 11.
+A 40 fF capacitor from rst to each reference takes back part of that charge as rst falls, and
+the first part of what is left comes while both loops still follow their + inputs.
 
 The sequence is:
 
@@ -145,25 +149,105 @@ The sequence is:
    up. Every register is reset on that edge, and the reset test (four edges, bench ``logic``)
    finds no unknown output after it.
 
-In the run named under Results the references were 0.17 mV from vcm at release at ff_hot and
-within 0.02 mV at tt and ss_cold. Over the 40 chips no chip was wrong at any corner, and the
-smallest margin was 21.9 mV at tt, 12.5 mV at ss_cold and 33.1 mV at ff_hot. The ss_cold margin
-misses the 15 mV of ``startup_margin``, because stage 2 still takes stage 1's late step after its
-own reset ends. That row is open in ``signoff/pending``. Out moves by -57, +51 and -65 mV between
-the fall of rst and the preamble (tt, ss_cold, ff_hot, ``release_step_mv``).
+In the run named under Results the references were within 0.05 mV of vcm at release at every
+corner. Over the 40 chips no chip was wrong at any corner, and the smallest margin was 14.0 mV at
+tt, 24.6 mV at ss_cold and 32.4 mV at ff_hot. The tt margin misses the 15 mV of
+``startup_margin``: out still drifts up after the references' release there while avg starts at
+out's level, so the first low preamble chip sets it. Out moves by -81, -20 and +31 mV between
+the fall of rst and the preamble (tt, ss_cold, ff_hot, ``release_step_mv``). Of five fixed-seed
+mismatch samples at ss_cold four lose no chip and one loses three: in that sample out is still
+100 mV high when the preamble starts, above what the averager's input follower passes there. Both
+stand in ``signoff/pending``.
 
-Supply rejection
-----------------
+Reference and supply rejection
+------------------------------
 
-Each stage amplifies its + input by 1 + Cin/Cf = 11, so the + inputs sit on references held to
-vss and filtered at about 4 Hz, not on vcm. The OTA's own paths from vdd are cancelled: the two
-folding sources are equal, the pair gates sit on the replica's level through a 130 Hz low-pass,
-and the compensation branch that took its current from vdd is gone. The bench ``psrr`` applies AC
-to vdd and to in in turn and prints the rejection referred to the input.
+Each stage amplifies its + input by 1 + Cin/Cf = 11, and stage 2 takes stage 1's output too, so
+the + inputs must not follow vdd. vcm is a copy of iref into 7.7 MOhm of xhigh_po poly to vss.
+The copy's current falls from ff_hot to ss_cold as the poly's resistance rises, so vcm sits at
+about 0.25 V at every corner. Each stage's + input sits on its own reference, a balanced element
+from vcm into 11 pF, which filters the noise of vcm's source above about 4 Hz. The pair gate
+replica sits on vcm too, so the pairs' tails follow the level of their wells. A second copy,
+vcmr, sets the stages' reset twins, because on vcm they would move the references while rst is
+high. Both copies have a pFET master of their own, away from the OTAs' current sources.
 
-In the run named under Results the input-referred rejection at 1 kHz was 51.8, 52.1 and 49.4 dB
-(tt, ss_cold, ff_hot, row ``psrr_1k``, at least 40 dB). With an ideal reference the OTAs alone
-gave 61.4, 56.6 and 57.5 dB (``psrr_ota``, extracted OTA, in the CI run on commit c49abe2).
+The OTA's own paths from vdd are cancelled: the two folding sources are equal, the pair gates
+sit on the replica's level through a 130 Hz low-pass, and the compensation branch that took its
+current from vdd is gone. The bench ``psrr`` applies AC to vdd and to in in turn and prints the
+rejection referred to the input. The bench ``supply_step`` runs the chips bench's packet at 1 mV
+and steps vdd by 30 mV in 10 us at 12 ms, in the middle of the data (down from 0.6 and 0.66 V,
+up from 0.54 V), with the clock on the same supply. It judges every decision but those at chip
+edges and prints the largest move of out's 1 ms mean after the step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - vcm, mV (``op``, row ``vcm_level``, 200 to 300)
+     - 252
+     - 260
+     - 258
+   * - Rejection at 1 kHz referred to the input, dB (row ``psrr_1k``, at least 40)
+     - 68.2
+     - 58.3
+     - 68.6
+   * - Wrong decisions through the 30 mV step (row ``supply_step_decisions``)
+     - 0
+     - 0
+     - 0
+   * - Smallest margin over every judged decision with the step, mV
+     - 19.8
+     - 14.8
+     - 23.6
+   * - Largest move of out's 1 ms mean after the step, mV
+     - 6.3
+     - 49.1
+     - 4.3
+
+In runs made while designing, the smallest margin through the step equalled that of the same
+packet without the step within 0.3 mV at every corner (Design failures, "Supply step and the
+references"), so the margin is set by the packet's first chips, not by the step.
+At ss_cold out's mean still moves by about 50 mV, because vcm follows vdd by 0.12 V/V there at
+DC through the output conductance of its source.
+
+vcm stays flat at the three corners because there the copy's current and the poly move in
+opposite directions. At the crossings of the passives against the transistors they do not, and
+vcm moves to 194 mV (ss process, res low) and 346 mV (ff process, res high), where several rows
+miss (Crossing runs, Open items).
+
+The kit's xhigh_po model has no temperature coefficient in ngspice. From the model card's
+-2.5e-3/K, vcm in silicon would sit about 6 % higher at 0 C and 11 % lower at 70 C than these
+runs show, which the corner runs do not cover.
+
+Supply current
+--------------
+
+No vdd/2 divider is left, so the current no longer grows with the divider's exponential when hot.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Current
+     - tt
+     - ss_cold
+     - ff_hot
+   * - In use, the packet at 1 mV, uA (``chips``, rows ``supply_current`` and ``supply_current_corners``, at most 4)
+     - 2.01
+     - 1.80
+     - 2.24
+   * - With rst high, 2 to 7.4 ms after the supply, uA (``startup``)
+     - 2.01
+     - 1.76
+     - 2.55
+   * - Larger of the vcm and vcmr sources, nA (``op``, row ``vcm_current``, at most 50)
+     - 33.9
+     - 29.3
+     - 40.9
 
 Input range and overload recovery
 ---------------------------------
@@ -207,25 +291,27 @@ one taken at a chip edge. ``range_10mv`` and ``range_50mv`` run the preamble and
 before the carrier (``recovery_ms``, 10 when it is not back by the preamble).
 
 In the run named under Results every judged decision was right at 10 mV and at 50 mV at every
-corner, with margins of at least 127 mV. After the carrier, 0 of the 120 judged decisions were
-wrong at every corner, with margins of 19.0, 17.0 and 25.4 mV (tt, ss_cold, ff_hot). Out came
-back within 10 mV of its level 7.7 ms after the carrier at ss_cold and 6.5 ms at ff_hot. At tt it
-was not yet within 10 mV when the packet started (``recovery_ms`` 10), and the averager followed
-its last drift. A packet may therefore start 10 ms after a carrier ends.
+corner (``range_10mv`` and ``range_50mv``), with margins of at least 76 mV at 10 mV and 177 mV at
+50 mV. After the carrier, 0 of the 120 judged decisions were wrong at every corner, with margins
+of 24.8, 15.7 and 27.1 mV (tt, ss_cold, ff_hot). Out came back within 10 mV of its level 7.1 ms after the carrier at ff_hot. At
+tt and ss_cold it was not yet within 10 mV when the packet started (``recovery_ms`` 10), and the
+averager followed its last drift. A packet may therefore start 10 ms after a carrier ends.
 
 Results
 -------
 
-The table is spec/table.md of ``signoff run signoff/cadbas.toml`` on the circuit of commit
-5821300, run in the working folder on 2026-12-26 at the three corners. Its verdict was SIGNOFF FAIL
-only because ``signoff/pending`` still listed two rows that the run met, which were then taken off
-the list. The one failed row, ``startup_margin`` at ss_cold, is on it.
+The table is spec/table.md of ``signoff run signoff/cadbas.toml`` in the CI run on a fresh clone of
+commit b4f7bad on 2026-12-26, at the three corners. Its verdict was SIGNOFF OPEN, because the two
+failed rows, ``startup_margin`` at tt and one sample of ``startup_mismatch`` at ss_cold, are on
+``signoff/pending``.
 "extracted" marks a bench that simulates the OTA as extracted from its drawn layout in both
 stages, with every other block as its schematic with estimated junctions and wire loads.
 "schematic" marks a bench with no OTA in it, "model" the real-number model in Icarus with
 parameters from that corner's block simulations, "RTL" the logic in Icarus and "routed" the
 logic after the OpenROAD flow.
-Every figure in the sections below comes from the same run unless another run is named.
+Every figure in the sections below comes from the same run unless another run is named. The
+circuit is that of commit 5bd5e3e, whose ``signoff run`` in the working folder gave the same
+figures within 0.02 mV where the sections quote it.
 
 .. list-table::
    :header-rows: 1
@@ -239,55 +325,55 @@ Every figure in the sections below comes from the same run unless another run is
      - From
    * - OTA DC gain into 2 pF, extracted
      - at least 60
-     - 76.378
+     - 76.542
      - dB
      - ss_cold
      - extracted
    * - Stage 1 loop-gain crossover, extracted
      - at least 10000
-     - 13388
+     - 13449
      - Hz
      - ss_cold
      - extracted
    * - Stage 1 phase margin, extracted
      - at least 50
-     - 80.627
+     - 80.615
      - deg
      - ff_hot
      - extracted
    * - Stage 2 loop-gain crossover, extracted
      - at least 10000
-     - 13709
+     - 13770
      - Hz
      - ss_cold
      - extracted
    * - Stage 2 phase margin, extracted
      - at least 50
-     - 90.743
+     - 90.474
      - deg
      - ff_hot
      - extracted
    * - Channel gain at 1 kHz
      - at least 38, at most 42
-     - 40.09
+     - 40.094
      - dB
      - tt
      - extracted
    * - Channel lower -3 dB point
      - at most 200
-     - 29.629
+     - 28.655
      - Hz
      - ff_hot
      - extracted
    * - Channel upper -3 dB point
      - at least 4000
-     - 11062
+     - 11132
      - Hz
      - ss_cold
      - extracted
    * - Slicer offset sigma, no trim, schematic
      - at most 6
-     - 1.5149
+     - 1.6089
      - mV
      - tt, sigma of 30 samples
      - schematic
@@ -305,13 +391,13 @@ Every figure in the sections below comes from the same run unless another run is
      - extracted
    * - Supply current at 0.6 V, 27 C
      - at most 4
-     - 2.2321
+     - 2.0059
      - uA
      - tt
      - extracted
    * - Model channel gain at 1 kHz against the transistors, magnitude of the difference
      - at most 1
-     - 0.00915
+     - 0.00868
      - dB
      - tt
      - model
@@ -347,69 +433,69 @@ Every figure in the sections below comes from the same run unless another run is
      - routed
    * - Input-referred noise, 200 Hz to 4 kHz, .noise estimate
      - at most 25
-     - 41.592
+     - 41.89
      - uV
      - ff_hot
      - extracted
    * - Chip error rate at 0.5 mV, slicer offset at 3 sigma, on the model
      - at most 0.001
-     - 0.01854
+     - 0.02303
      -  
      - ff_hot
      - model
    * - Stage 1 gain margin, least over the phase crossings of -180 degrees
      - at least 10
-     - 21.364
+     - 21.616
      - dB
      - ff_hot
      - extracted
    * - Stage 2 gain margin, least over the phase crossings of -180 degrees
      - at least 10
-     - 15.154
+     - 15.29
      - dB
      - tt
      - extracted
    * - Stage 1 phase margin with rst held high
      - at least 45
-     - 68.588
+     - 70.068
      - deg
      - ff_hot reset=1
      - extracted
    * - Stage 1 gain margin with rst held high
      - at least 10
-     - 21.774
+     - 21.889
      - dB
-     - ff_hot reset=1
+     - tt reset=1
      - extracted
    * - Stage 2 phase margin with rst held high
      - at least 45
-     - 84.706
+     - 84.428
      - deg
      - ff_hot reset=1
      - extracted
    * - Stage 2 gain margin with rst held high
      - at least 10
-     - 15.449
+     - 15.6
      - dB
-     - tt reset=1
+     - ss_cold reset=1
      - extracted
    * - Supply rejection at 1 kHz, referred to the input: gain from in to out over gain from vdd to out
      - at least 40
-     - 49.411
+     - 58.268
      - dB
-     - ff_hot
+     - ss_cold
      - extracted
    * - Larger distance of the two stage references from vcm when rst falls, from a cold supply
      - at most 2
-     - 0.16743
+     - 0.048639
      - mV
      - ff_hot
      - extracted
    * - Smallest source-drain voltage of the OTA's pMOS current sources, pair and the pseudo-resistor bias
      - at least 100
-     - 182.64
+     - 179.02
      - mV
-     - ss_cold
+     - ff_hot
      - extracted
    * - Drain-source voltage of the nMOS copy under the pMOS master (vbp)
      - at least 100
@@ -419,91 +505,103 @@ Every figure in the sections below comes from the same run unless another run is
      - extracted
    * - Source-drain voltage of the pair's tail
      - at least 100
-     - 196.43
+     - 198.68
      - mV
      - ss_cold
      - extracted
    * - Pair source-well forward bias, larger of the two inputs
      - at most 100
-     - 73.575
+     - 81.229
      - mV
      - ss_cold
      - extracted
    * - Pair source-well forward bias at 70 C
      - at most 0
-     - -8.2235
+     - -6.1881
      - mV
      - ff_hot
      - extracted
-   * - vcm against vdd/2
-     - at least -15, at most 15
-     - -2.5444e-06
+   * - vcm, the channel's common mode from iref and poly to vss, within the window that the headroom rows and the slicer need
+     - at least 200, at most 300
+     - 260.09
      - mV
+     - ss_cold
+     - extracted
+   * - Current of the vcm source in use, which replaces the vdd/2 dividers
+     - at most 50
+     - 40.914
+     - nA
      - ff_hot
      - extracted
    * - Net input well current over 0.3 kT/q / R of the feedback pseudo-resistor
      - at most 1
-     - 0.87528
+     - 0.84098
      -  
      - ff_hot
      - extracted
    * - Stage pseudo-resistor, larger over smaller current at +/-100 mV
      - at most 1.5
-     - 1.2564
+     - 1.3683
      -  
      - ss_cold
      - schematic
    * - Averager pseudo-resistor, larger over smaller current at +/-100 mV
      - at most 1.5
-     - 1.2309
+     - 1.1627
      -  
-     - ff_hot
+     - ss_cold
      - schematic
    * - Stage pseudo-resistor incremental resistance at zero bias
      - at least 16, at most 200
-     - 20.206
+     - 20.888
      - GOhm
-     - tt
+     - ff_hot
      - schematic
    * - Stage pseudo-resistor voltage at zero current, magnitude
      - at most 7
-     - 4.4679
+     - 4.5823
      - mV
      - ff_hot
      - schematic
    * - Averager threshold shift under the 0/100 mV square
      - at least -5, at most 5
-     - 1.3377
+     - 2.0851
      - mV
      - ss_cold
      - schematic
    * - Averager small-signal time constant
      - at least 1, at most 4
-     - 1.3297
+     - 1.1442
      - ms
      - ff_hot
      - schematic
    * - Averager threshold shift under the 0/100 mV square, 3 sigma of 30 fixed-seed samples
      - at most 8
-     - 4.6311
+     - 3.7004
      - mV
      - tt, 3sigma of 30 samples
      - schematic
    * - Smallest judged margin \|out - avg\| at the slicer, 1 mV input
      - at least 15
-     - 34.011
+     - 32.619
      - mV
-     - tt
+     - ff_hot
      - extracted
    * - Change of out - avg from the evaluate edge to the decision, 1 mV input
      - at most 3
-     - 1.2853
+     - 1.7124
      - mV
+     - ff_hot
+     - extracted
+   * - Supply current with the preamble and 32 chips at 1 mV, every corner
+     - at most 4
+     - 2.2415
+     - uA
      - ff_hot
      - extracted
    * - Slicer decision time with 1 mV overdrive at the channel's common mode
      - at most 20
-     - 4.2226
+     - 3.9217
      - us
      - ss_cold
      - schematic
@@ -515,9 +613,15 @@ Every figure in the sections below comes from the same run unless another run is
      - extracted
    * - Smallest judged margin at the slicer from a cold supply, preamble and 32 chips at 1 mV
      - at least 15
-     - 12.479
+     - 14.017
      - mV
-     - ss_cold
+     - tt
+     - extracted
+   * - Chip errors over the preamble and 32 chips at 1 mV from a cold supply, every one of 5 fixed-seed mismatch samples
+     - at most 0
+     - 3
+     -  
+     - ss_cold sample 3
      - extracted
    * - Wrong decisions over the preamble and 32 chips at 10 mV, every decision but those at chip boundaries
      - at most 0
@@ -537,6 +641,12 @@ Every figure in the sections below comes from the same run unless another run is
      -  
      - tt
      - extracted
+   * - Wrong decisions over the preamble and 32 chips at 1 mV through a 30 mV supply step in 10 us at 12 ms, every decision but those at chip boundaries
+     - at most 0
+     - 0
+     -  
+     - tt
+     - extracted
    * - Local reset over the supply during rail-to-rail runs of 1 ms, as a 50 mV packet drives out
      - at most 0.1
      - 0.00072706
@@ -545,31 +655,31 @@ Every figure in the sections below comes from the same run unless another run is
      - schematic
    * - Time from out clipping at vss to the local reset
      - at least 1.3, at most 4
-     - 1.5672
+     - 1.5725
      - ms
      - ff_hot
      - schematic
    * - Time from out clipping at vdd to the local reset
      - at least 1.3, at most 4
-     - 1.5975
+     - 1.5623
      - ms
      - ff_hot
      - schematic
    * - Time from out leaving vss to the end of the local reset
      - at least 0.8, at most 3
-     - 1.1808
+     - 1.1811
      - ms
      - ff_hot
      - schematic
    * - Time from out leaving vdd to the end of the local reset
      - at least 0.8, at most 3
-     - 1.1808
+     - 1.1818
      - ms
      - ff_hot
      - schematic
    * - Net junction current into each summing node and each reference over 0.3 kT/q / R of its pseudo-resistor, in place
      - at most 1
-     - 0.50336
+     - 0.52933
      -  
      - ff_hot
      - extracted
@@ -581,13 +691,13 @@ Every figure in the sections below comes from the same run unless another run is
      - extracted
    * - Smallest judged margin at the slicer, 1 mV input, every one of 5 fixed-seed mismatch samples
      - at least 15
-     - 32.602
+     - 31.997
      - mV
      - tt sample 5
      - extracted
    * - Model channel gain at 1 kHz, from the stage gains of the transistors at the corner
      - at least 38, at most 42
-     - 40.081
+     - 40.086
      - dB
      - tt
      - model
@@ -599,10 +709,10 @@ Channel gain and bandwidth
 --------------------------
 
 Each stage is a 40-unit MIM input capacitor over a 4-unit feedback capacitor, 20 dB, with a
-pseudo-resistor across the feedback capacitor for the high-pass corner. The channel gives 40.07
-to 40.09 dB at 1 kHz, with its lower -3 dB point at 17 to 30 Hz and its upper one at 11.1 to 14.3
+pseudo-resistor across the feedback capacitor for the high-pass corner. The channel gives 40.06
+to 40.09 dB at 1 kHz, with its lower -3 dB point at 16 to 29 Hz and its upper one at 11.1 to 14.2
 kHz over the three corners. Both stages are stable by Tian's method on the extracted OTA, with at
-least 80 degrees of phase margin and 15 dB of gain margin, and with rst held high at least 68
+least 80 degrees of phase margin and 15 dB of gain margin, and with rst held high at least 70
 degrees and 15 dB.
 
 .. figure:: plot_channel_gain.png
@@ -619,9 +729,12 @@ Noise
 
 ngspice has no periodic noise analysis, so the noise is a .noise estimate of the channel with the
 slicer held in reset, and the slicer's own clocked noise is left out. Integrated from 200 Hz to
-4 kHz, the input-referred noise is 38.4 uV at tt, 35.8 uV at ss_cold and 41.6 uV at ff_hot
+4 kHz, the input-referred noise is 38.6 uV at tt, 35.6 uV at ss_cold and 41.9 uV at ff_hot
 (``signoff run`` above), against the specification's stretch row of 25 uV. The references filter
-vcm's divider, so nearly all of it is now stage 1's OTA.
+vcm's source, so nearly all of it is stage 1's OTA. The body of the kit's xhigh_po model makes no noise in
+ngspice (a direct .noise run of one segment gave 1/66 of an ideal resistor's noise, which is its
+two heads), so vcm's poly adds next to none here. Its thermal noise (about 0.4 uV/rtHz) reaches the + inputs
+only through the 4 Hz filters.
 
 .. figure:: plot_noise.png
 
@@ -631,24 +744,24 @@ Slicer
 ------
 
 The slicer decides on the falling clock edge. With 1 mV of overdrive at the channel's common mode
-it decides within 0.18 us at ff_hot, 0.37 us at tt and 4.22 us at ss_cold (``slicer_dt``,
-schematic). Its input offset with no trim has a sigma of 1.51 mV over 30 fixed-seed samples at
-tt (``slicer_os``, schematic). In the whole circuit at 1 mV the smallest margin at the decision
-is 34.0 mV and out - avg moves by at most 1.29 mV between the edge and the decision (``chips``).
+it decides within 0.18 us at ff_hot, 0.36 us at tt and 3.92 us at ss_cold (``slicer_dt``,
+schematic). Its input offset with no trim has a sigma of 1.61 mV over 30 fixed-seed samples at
+tt with the inputs on vcm's tt level (``slicer_os``, schematic). In the whole circuit at 1 mV the
+smallest margin at the decision is 32.6 mV and out - avg moves by at most 1.71 mV between the
+edge and the decision (``chips``).
 
 .. figure:: plot_chips.png
 
-   Whole circuit at tt, the corner of the smallest judged margin (34.0 mV): out, avg, clk and
-   chip around the first judged chips (``chips``, extracted OTA).
+   Whole circuit at ff_hot, the corner of the smallest judged margin (32.6 mV): out, avg, clk
+   and chip around the first judged chips (``chips``, extracted OTA).
 
 .. figure:: plot_slicer_offset.png
 
    Slicer input offset of 30 fixed-seed mismatch samples at tt (``slicer_os``, schematic).
 
 Over 100 fixed-seed samples at tt (``make offsets`` on the circuit of commit 54c7841, recorded in
-doc/slicer_offsets.txt) the sigma is 1.63 mV and the mean 0.016 mV. The model's 3-sigma offset,
-typed in from the 30 samples of the sign-off run, is therefore 7 % below the 4.90 mV of the
-longer record.
+doc/slicer_offsets.txt) the sigma was 1.63 mV and the mean 0.016 mV, with the inputs at vdd/2
+(0.3 V) as the channel then sat. That record was not made again with the inputs on vcm.
 
 Channel model
 -------------
@@ -790,7 +903,7 @@ The OTA follows the bulk-driven two-stage design with hybrid cascode compensatio
   spaced apart. The well's capacitance to the substrate is counted at the stage as a diode cell
   sized from the drawn wells.
 - The pair's gate comes from a replica so that the source-well forward bias stays within 100 mV
-  at every corner and vanishes when hot (-7.8 mV at ff_hot), because junction current there
+  at every corner and vanishes when hot (-6.2 mV at ff_hot), because junction current there
   would otherwise swamp the pseudo-resistors. That gate reaches the pairs through a 130 Hz
   low-pass, because a bulk-driven pair's gates are a second input and carried the replica's
   supply ripple.
@@ -809,6 +922,8 @@ The drawn OTA gives 76.4 to 81.6 dB of DC gain into 2 pF on its extraction
 Open items
 ----------
 
-``signoff/pending`` lists what is not met. In short: the start-up margin at ss_cold, the drift of
-avg on long strong packets, the averager element at one crossing, the crossings not run for this
-circuit, the vcm divider's current when hot and both stretch rows.
+``signoff/pending`` lists what is not met. In short: the start-up margin at tt, one start-up
+mismatch sample at ss_cold, the drift of avg on long strong packets, start-up and overload at
+ss_hot, the passives crossings, where vcm leaves its window because it rests on poly, vcm's
+temperature coefficient, which no run covers, the level shifter and address correlator, and
+both stretch rows.

@@ -303,15 +303,15 @@ failing cases are from the circuit before the fixes, as the review ran it. The r
        the compensation branch that took its current from vdd is removed (C2 alone, 1 pF), the
        second stage's cascode is wider, and the pair gates sit on the replica's level through a
        130 Hz low-pass.
-     - ``psrr``, row ``psrr_1k`` (at least 40 dB at 1 kHz); ``psrr_ota`` prints the OTAs' own
-       rejection with an ideal reference; fault ``reference_cap_on_vdd``.
+     - ``psrr``, row ``psrr_1k`` (at least 40 dB at 1 kHz), which since H2 sees the OTAs behind
+       references from vss; fault ``reference_cap_on_vdd``.
    * - W1
      - Both + inputs sit on vcm = vdd/2, unfiltered, so out moves by 99 times vcm and the
        divider gives half the input noise power at ss_cold.
      - high
      - Each stage's + input sits on its own reference, a balanced element from vcm (W/L 35, 3.0
        to 4.6 GOhm) into 11 pF to vss. rst pulls its gate to vss, so it charges at 1 nA or more at
-       ss_cold. Nothing else touches the reference.
+       ss_cold. Nothing else touches the reference. Since H2 vcm comes from iref and poly.
      - ``startup`` prints each reference's distance from vcm at release (row
        ``reference_at_release``, at most 2 mV); ``leak`` holds each reference's junction current
        in its budget (row ``stage_leak_budget``).
@@ -414,8 +414,9 @@ of ``signoff/cadbas.toml`` at the three locked corners unless it says otherwise.
      - low
      - ``make crossings`` runs each bench at each crossing as a make target and
        ``bench/crossings_join.tcl`` joins signoff's own tables.
-     - ``tests/crossings.test``; doc/crossings.rst, with chips, startup, range, overload and
-       supply_step at the four crossings.
+     - ``tests/crossings.test``; Crossing runs, with chips, startup, the range decks, overload and
+       supply_step at the four crossings. Misses at ss_hot and at the passives crossings, where
+       vcm leaves its window, are on the pending list.
    * - H6
      - At tt out is still 81 mV from its level when the packet starts 10 ms after a carrier, and
        the decisions hold with a 19 mV margin.

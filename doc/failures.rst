@@ -242,7 +242,10 @@ from the same rule, that a decision the judge does not read needs no marks:
 
 A test holds every deck's marks_from and marks_period to its judge's options. The slicer offset
 samples, which took 95 s each with the bias cell in the deck for vcm, hold their inputs on a
-fixed copy of vcm's tt level instead.
+fixed copy of vcm's tt level instead. Their trials end at 20 us, judged at 18 us, in place of 70 us, with
+the same sigma over the same 30 samples (1.6089 mV). ``.ci/run`` on a fresh clone of commit
+b4f7bad then took 14 minutes 41 seconds on eight cores, 97 CPU minutes, of which the models
+configuration's rows took 756 s and its faults 94 s.
 
 Input-well capacitance counted twice
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -671,6 +674,24 @@ through three earlier attempts, and missed at tt, where it was met before (21.9 
 out still drifts up after the references' release at tt while avg starts at its level. It
 stands in ``signoff/pending`` with these figures. These runs are ``signoff sim`` of each bench
 at the three corners on commit 4a2b011.
+
+Crossings with vcm from iref
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+``make crossings`` on commit b4f7bad ran every bench at the four crossings (Crossing runs). At
+the locked corners the copy of iref carries less current where the poly is high (ss, res high)
+and more where it is low (ff, res low), so vcm stays at 252 to 260 mV. At the passives crossings
+the two no longer cancel: vcm sits at 193.6 mV at ss_passives_low and 346.0 mV at
+ff_passives_high. At ss_passives_low the pair's gate is at vss and its wells too low, so its
+forward bias reaches 133 mV, both pseudo-resistors lose their symmetry (5.70 and 2.94), the
+averager's amplifier runs out of headroom (shift 11.2 mV, no time constant), the references sit
+33.6 mV from vcm at release, start-up loses 19 chips and overload 60 decisions. At
+ff_passives_high start-up loses 5 chips. At ss_hot start-up loses 20 chips and overload one
+decision, which was not analysed. chips, the range and supply step decks and every short bench
+pass at all four crossings, and ff_low_supply, where the averager element once missed its
+symmetry, now passes every row.
+
+A level that holds against both the poly and the transistors would take vcm from a MOS voltage
+and a ratio of two poly resistors. It is not built. The misses stand in ``signoff/pending``.
 
 Stage 1's OTA within 4 uA
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
