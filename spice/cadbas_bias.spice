@@ -27,8 +27,8 @@ xp5b vbq vbq p5 vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=2 as=9.28 ad=9.28 ps
 xcbq vbq vdd sky130_fd_pr__cap_mim_m3_1 w=11 l=11 ; holds the sources' gate with vdd
 
 * COMMON-MODE LEVEL
-* vcm is a copy of iref into poly to vss, so neither the stage references nor the replica follow
-* vdd. The copy carries 34 nA at tt, 29 nA at ss_cold and 41 nA at ff_hot, against the poly's
+* vcm is a copy of iref into poly to vss, so the stage references and the replica follow vdd
+* only through the copy's output conductance (0.12 V/V at ss_cold). The copy carries 34 nA at tt, 29 nA at ss_cold and 41 nA at ff_hot, against the poly's
 * res corners, so vcm stays between 252 and 260 mV (op). The replica's current leaves through the
 * same string, which is sized for the net. Note that the kit's xhigh_po has no temperature
 * coefficient in ngspice.

@@ -57,7 +57,7 @@ xrf inn fb ib g vdd vss cadbas_pr wp={first ? 8 : 4} lp={first ? 1 : 2} nfp={fir
 * REFERENCE
 * The + input sits on its own reference, held on vcm through a balanced element into 11 pF, so
 * the noise of vcm's source is filtered above about 4 Hz. vcm comes from iref and poly to vss,
-* so a supply step does not reach the + inputs. W/L 35 on a replica of W/L 308 gives 3.0 to 4.6
+* so the + inputs take little of a supply step. W/L 35 on a replica of W/L 308 gives 3.0 to 4.6
 * GOhm over the corners, and in reset the element carries 1 nA at ss_cold with
 * its gate on vss. Nothing else touches ref, whose only loads are the element and the + input's
 * wells.

@@ -6,11 +6,12 @@ stages built on bulk-driven OTAs, sets a slicing threshold with a pseudo-resisto
 slices Manchester chips with a PMOS-input StrongARM comparator clocked at 8 kHz. Data arrive at
 1 kbit/s, so a chip lasts 0.5 ms and gets four slicer decisions. The circuit runs from 0.54 to
 0.66 V over 0 to 70 C and draws under 4 uA at every corner. Its common-mode level vcm is a copy
-of iref into poly to vss, so the stages' + inputs take no part of a supply step. The OTA is drawn
-in Magic, and both stages simulate its extraction. A chip recovery block in SystemVerilog, for the 1.8 V digital domain behind a
-future level shifter, recovers the chips at four samples a chip and flags the preamble, and a
-real-number SystemVerilog model of the channel stands in for the transistors in the chip's
-simulations. The datasheet is doc/datasheet.rst.
+of iref into poly to vss, so the stages' + inputs follow a supply step only through the output
+conductance of its source. The OTA is drawn in Magic, and both stages simulate its extraction. A
+chip recovery block in SystemVerilog, for the 1.8 V digital domain behind a future level shifter,
+recovers the chips at four samples a chip and flags the preamble, and a real-number
+SystemVerilog model of the channel stands in for the transistors in the chip's simulations. The
+datasheet is doc/datasheet.rst.
 
 ```
  detector ──100k──┬── in ─┤Cin1├─┬─[OTA1]─┬─┤Cin2├─┬─[OTA2]─┬── out ─────────┬──────► slicer inp
