@@ -245,7 +245,9 @@ samples, which took 95 s each with the bias cell in the deck for vcm, hold their
 fixed copy of vcm's tt level instead. Their trials end at 20 us, judged at 18 us, in place of 70 us, with
 the same sigma over the same 30 samples (1.6089 mV). ``.ci/run`` on a fresh clone of commit
 b4f7bad then took 14 minutes 41 seconds on eight cores, 97 CPU minutes, of which the models
-configuration's rows took 756 s and its faults 94 s.
+configuration's rows took 756 s and its faults 94 s. The same CI on commit 0de3cbd, with only
+comments and documents changed, took 16 minutes 47 seconds and 111 CPU minutes, so the machine
+itself varies by 10 to 15 % and CI sits at the 15 minutes aimed at rather than under it.
 
 Input-well capacitance counted twice
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

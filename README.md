@@ -64,7 +64,9 @@ every other block is its schematic with estimated junctions and wire loads. sign
 row of this kind of configuration "on the schematic", also where the extracted OTA was simulated.
 The model rows come from the real-number model in Icarus with that corner's block simulations,
 the logic rows from Icarus and the flow rows from the routed block. Both stretch rows are missed.
-That CI run took 14 minutes 41 seconds on eight cores and ended with exit 0.
+That CI run took 14 minutes 41 seconds on eight cores and ended with exit 0. A second one, on a
+fresh clone of commit 0de3cbd, which changes only comments and documents, ended the same way in
+16 minutes 47 seconds, so CI sits at the 15 minutes aimed at rather than under it.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
