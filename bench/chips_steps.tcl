@@ -3,7 +3,7 @@
 # The slicer's latch regenerates with a time constant of about 3 ns at ff_hot, 6 ns at tt and
 # 70 to 150 ns at ss_cold. A step of several time constants lets the trapezoidal rule carry both
 # latch outputs up together, and the latch then resolves either way. Each mark source puts four
-# breakpoints on every clock period, and ngspice restarts with a tenth of the gap after each, so
+# breakpoints in every marks_period, and ngspice restarts with a tenth of the gap after each, so
 # the step stays under half the gap. The gap is 5 ns for the first 0.5 us, which holds the tt and
 # ff_hot decisions and the charge that the slicer puts on avg just after them, and then 3 % of
 # the time since the falling clock edge, because the latch's time constant grows with its

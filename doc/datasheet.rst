@@ -202,7 +202,7 @@ edges and prints the largest move of out's 1 ms mean after the step.
    * - Smallest margin over every judged decision with the step, mV
      - 19.8
      - 14.8
-     - 23.6
+     - 23.5
    * - Largest move of out's 1 ms mean after the step, mV
      - 6.3
      - 49.1
@@ -243,7 +243,7 @@ No vdd/2 divider is left, so the current no longer grows with the divider's expo
    * - With rst high, 2 to 7.4 ms after the supply, uA (``startup``)
      - 2.01
      - 1.76
-     - 2.55
+     - 2.57
    * - Larger of the vcm and vcmr sources, nA (``op``, row ``vcm_current``, at most 50)
      - 33.9
      - 29.3
@@ -293,9 +293,10 @@ before the carrier (``recovery_ms``, 10 when it is not back by the preamble).
 In the run named under Results every judged decision was right at 10 mV and at 50 mV at every
 corner (``range_10mv`` and ``range_50mv``), with margins of at least 76 mV at 10 mV and 177 mV at
 50 mV. After the carrier, 0 of the 120 judged decisions were wrong at every corner, with margins
-of 24.8, 15.7 and 27.1 mV (tt, ss_cold, ff_hot). Out came back within 10 mV of its level 7.1 ms after the carrier at ff_hot. At
-tt and ss_cold it was not yet within 10 mV when the packet started (``recovery_ms`` 10), and the
-averager followed its last drift. A packet may therefore start 10 ms after a carrier ends.
+of 24.8, 15.7 and 27.0 mV (tt, ss_cold, ff_hot). Out came back within 10 mV of its level 7.1 ms
+after the carrier at ff_hot. At tt and ss_cold it was not yet within 10 mV when the packet
+started (``recovery_ms`` 10), and the averager followed its last drift. A packet may therefore
+start 10 ms after a carrier ends.
 
 Results
 -------
@@ -309,9 +310,7 @@ stages, with every other block as its schematic with estimated junctions and wir
 "schematic" marks a bench with no OTA in it, "model" the real-number model in Icarus with
 parameters from that corner's block simulations, "RTL" the logic in Icarus and "routed" the
 logic after the OpenROAD flow.
-Every figure in the sections below comes from the same run unless another run is named. The
-circuit is that of commit 5bd5e3e, whose ``signoff run`` in the working folder gave the same
-figures within 0.02 mV where the sections quote it.
+Every figure in the sections below comes from the same run unless another run is named.
 
 .. list-table::
    :header-rows: 1

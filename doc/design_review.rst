@@ -404,8 +404,8 @@ of ``signoff/cadbas.toml`` at the three locked corners unless it says otherwise.
      - medium
      - The references and their start-up changed with H2. A capacitor from rst to each reference
        takes back part of the release charge, and the reset gate reaches the lower twin level
-       through a diode (always in stage 2, only under rst in stage 1). Met at ss_cold (24.1 mV),
-       missed at tt (11.4 mV), on the pending list.
+       through a diode (always in stage 2, only under rst in stage 1). Met at ss_cold (24.6 mV),
+       missed at tt (14.0 mV) in the CI run on b4f7bad, on the pending list.
      - ``startup``, rows ``startup_chips`` and ``startup_margin``; ``overload``, row
        ``overload_decisions``.
    * - H5

@@ -422,6 +422,12 @@ Bench slips
   failed (``.ci/run`` on fb22583). The patch is cut again from the cell as it stands, and every
   patch under tests/faults is tried with ``patch --dry-run`` before a commit that touches the
   files it patches.
+- The references' distance from vcm at release fell to 0.049 mV, and ``signoff run`` on commit
+  4a2b011 failed ``reference_at_release`` because a figure that far under its 2 mV bound looked
+  to it like one printed in V. The bench names ``ref_distance_mv`` in ``as_printed``.
+- The slicer offset bench first held its inputs on vcm by carrying the whole bias cell, which
+  doubled each of its 30 samples to about 95 s (``signoff run`` on 4a2b011). It holds them on a
+  fixed copy of vcm's tt level.
 
 Earlier first cut
 -----------------
@@ -675,7 +681,9 @@ with 24.2, 14.7 and 25.3 mV. ``startup_margin`` is now met at ss_cold, where it 
 through three earlier attempts, and missed at tt, where it was met before (21.9 mV), because
 out still drifts up after the references' release at tt while avg starts at its level. It
 stands in ``signoff/pending`` with these figures. These runs are ``signoff sim`` of each bench
-at the three corners on commit 4a2b011.
+at the three corners on commit 4a2b011. With the faster averager of commit 5bd5e3e, which the
+averager's time constant at ss_cold needed (entry "Averager time constant with vcm at 0.26 V"),
+the CI run on b4f7bad gave 14.0, 24.6 and 32.4 mV, still without a chip error.
 
 Crossings with vcm from iref
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -694,6 +702,15 @@ symmetry, now passes every row.
 
 A level that holds against both the poly and the transistors would take vcm from a MOS voltage
 and a ratio of two poly resistors. It is not built. The misses stand in ``signoff/pending``.
+
+Averager time constant with vcm at 0.26 V
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+``signoff run`` on commit 4a2b011 gave ``avg_tau`` 4.25 ms at ss_cold against at most 4 ms, where
+an earlier run with vcm at 0.271 V there had given 3.44 ms. ``avg_sq`` holds the averager 50 mV
+below vcm, and at 0.21 V the nFET input pair of the element's gate amplifier leaves its tail
+little headroom at ss_cold, so the element follows more slowly. 15 % more bias current gave
+3.99 ms. Fix: ib3 28 % stronger, which gives 1.44, 3.79 and 1.14 ms (tt, ss_cold, ff_hot,
+``avg_sq`` through ``signoff sim`` on the working tree before commit 5bd5e3e).
 
 Stage 1's OTA within 4 uA
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
