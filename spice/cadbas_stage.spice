@@ -83,11 +83,15 @@ xbr2 ibr vbp qr vdd sky130_fd_pr__pfet_01v8_lvt w=10.24 l=2.5 nf=2 as=2.97 ad=2.
 * conducts all it can. byp shorts the diode, and the higher of the two levels then holds g, which
 * stage 1 needs in the clip detector's reset: there a carrier holds s1 at a rail, and an element
 * that conducts fully follows the carrier and sends s1 to the other rail when it ends. Stage 1
-* takes rstb as byp, stage 2 vss.
-xgra fb vga vga fb sky130_fd_pr__pfet_01v8_lvt w={first ? 8 : 4} l={first ? 1 : 2} nf={first ? 2 : 1} as={first ? 2.32 : 1.16} ad={first ? 2.32 : 1.16} ps={first ? 17.2 : 8.6} pd={first ? 17.2 : 8.6} ; a copy of one element unit, its well on its source
-xgrb vcmr vgb vgb vcmr sky130_fd_pr__pfet_01v8_lvt w={first ? 8 : 4} l={first ? 1 : 2} nf={first ? 2 : 1} as={first ? 2.32 : 1.16} ad={first ? 2.32 : 1.16} ps={first ? 17.2 : 8.6} pd={first ? 17.2 : 8.6} ; twin on vcmr, the copy of vcm that no reference uses
-xgrwa vss fb sky130_fd_pr__model__parasitic__diode_pd2nw area={first ? 30 : 25} perim={first ? 22 : 20} ; well of xgra, as the element's
-xgrwb vss vcmr sky130_fd_pr__model__parasitic__diode_pd2nw area={first ? 30 : 25} perim={first ? 22 : 20} ; well of xgrb
+* takes rstb as byp, stage 2 vss. Stage 2's twins are a quarter of an element unit's width, so
+* at their sink current the element's source-gate voltage is larger and it carries about four times
+* what a full copy would let it. With a large offset in stage 1 (a mismatch sample at ss_cold) s1
+* settles late, and out must then come back from the high side before the preamble, which with
+* full copies it did at about 25 mV/ms, too slowly.
+xgra fb vga vga fb sky130_fd_pr__pfet_01v8_lvt w={first ? 8 : 1} l={first ? 1 : 2} nf={first ? 2 : 1} as={first ? 2.32 : 0.29} ad={first ? 2.32 : 0.29} ps={first ? 17.2 : 2.58} pd={first ? 17.2 : 2.58} ; one element unit in stage 1, a quarter of its width in stage 2, its well on its source
+xgrb vcmr vgb vgb vcmr sky130_fd_pr__pfet_01v8_lvt w={first ? 8 : 1} l={first ? 1 : 2} nf={first ? 2 : 1} as={first ? 2.32 : 0.29} ad={first ? 2.32 : 0.29} ps={first ? 17.2 : 2.58} pd={first ? 17.2 : 2.58} ; as xgra, on vcmr, the copy of vcm that no reference uses
+xgrwa vss fb sky130_fd_pr__model__parasitic__diode_pd2nw area={first ? 30 : 12} perim={first ? 22 : 14} ; well of xgra, as the element's in stage 1, 4 um by 3 um in stage 2
+xgrwb vss vcmr sky130_fd_pr__model__parasitic__diode_pd2nw area={first ? 30 : 12} perim={first ? 22 : 14} ; well of xgrb
 xgsa vga ib gs vss sky130_fd_pr__nfet_01v8 w={first ? 2.4 : 0.84} l=2 as=0.7 ad=0.7 ps=5.4 pd=5.4 ; a fraction of the element mirror's 8 squares at 2 nA, 0.3 nA in stage 1 and 0.1 nA in stage 2
 xgsb vgb ib gs vss sky130_fd_pr__nfet_01v8 w={first ? 2.4 : 0.84} l=2 as=0.7 ad=0.7 ps=5.4 pd=5.4 ; as xgsa
 xgsw gs rd vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; reset switch of both sinks
