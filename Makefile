@@ -15,14 +15,10 @@ SHELL := /bin/bash
 all: sources layout
 	signoff sim $(CONFIG) chips --corner $(CORNER) --samples 0 | grep -E '^chips |chip_errors|idd_ua|margin_mv|kick_mv'
 
-sources: bench/chips_source.inc bench/startup_source.inc bench/range_source.inc bench/overload_source.inc \
-         bench/chips_steps.inc
+sources: bench/chips_source.inc bench/startup_source.inc bench/range_source.inc bench/overload_source.inc
 
 bench/chips_source.inc bench/startup_source.inc bench/range_source.inc bench/overload_source.inc &: bench/chips_source.tcl
 	$(TCLSH) bench/chips_source.tcl
-
-bench/chips_steps.inc: bench/chips_steps.tcl
-	$(TCLSH) bench/chips_steps.tcl
 
 # OTA LAYOUT
 # Writes build/gds/cadbas_ota.gds, its extraction build/layout/cadbas_ota.spice and the input-well

@@ -27,12 +27,13 @@ cdet in 0 5p
 xdut vdd 0 in iref clk rst chip cadbas
 cchip chip 0 5f
 
-* TIME-STEP MARKS
-* At the falling clock edge nearest each chip's centre, the one decision of the chip that the judge
-* reads
-.param marks_from = 10.25m
-.param marks_period = 500u
-.include $ROOT/bench/chips_steps.inc
+* INTEGRATION
+* Gear's second-order rule, with ngspice's own step control. With the trapezoidal rule the
+* StrongARM latch needed breakpoints after every judged clock edge, or it resolved some decisions
+* the wrong way (12 of 32 chips at ff_hot without them); with Gear's rule and no breakpoints it
+* decides as it did with them, in a fraction of the time points (Design failures, "Gear's rule in
+* place of step marks").
+.option method=gear
 
 .control
 set wr_singlescale

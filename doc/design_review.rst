@@ -395,10 +395,12 @@ of ``signoff/cadbas.toml`` at the three locked corners unless it says otherwise.
      - Step marks after every clock edge make the models configuration take 1949 s, CI 36
        minutes.
      - medium
-     - The marks are cut to what the latch needs at its decision, and each deck holds one
-       whole circuit (``range_10mv`` and ``range_50mv``).
+     - The marks were first cut to what the latch needs at its decision, and each deck holds
+       one whole circuit (``range_10mv`` and ``range_50mv``). They then gave way to Gear's
+       rule, with which the latch needs no marks.
      - Chip errors, margin and kick before and after at the three corners (Design failures,
-       "Step marks and CI time"); the time of ``.ci/run`` in the README.
+       "Step marks and CI time" and "Gear's rule in place of step marks"); the time of
+       ``.ci/run`` in the README.
    * - H4
      - startup_margin is 12.5 mV at ss_cold against 15 mV.
      - medium
@@ -428,15 +430,18 @@ of ``signoff/cadbas.toml`` at the three locked corners unless it says otherwise.
      - Start-up at ss_cold under mismatch: four fixed-seed samples lose 2, 3, 7 and 1 chips,
        with out still at vss when rst falls in the worst.
      - high
-     - Designed again with the references of H2 and the start-up of H4. Four samples lose no
-       chip. Sample 3 loses 3, because the reset gate diode that stage 2 needs after a carrier
-       leaves its out high through the reset; on the pending list.
+     - Designed again with the references of H2 and the start-up of H4, and stage 2's reset
+       twins narrowed so that out comes back from the high side sooner. Four samples lose no
+       chip; sample 3 passes its first low preamble chip by about 2 mV and loses it with the
+       slicer's own offset in the CI run (Design failures, "Start-up mismatch sample at
+       ss_cold"); on the pending list.
      - ``startup`` with 5 fixed-seed samples at ss_cold, row ``startup_mismatch``.
    * - K1
      - Without any step marks the latch decides wrongly on 12 of 32 chips at ff_hot with every
        judged margin right.
      - high
-     - A window of marks after each falling edge stays, compared at every corner.
+     - Marks after each falling edge, compared at every corner, and later Gear's rule in
+       their place, compared the same way; a test holds every whole-circuit deck to it.
      - ``chips`` at the three corners (``chips``, ``chip_margin``, ``chip_kick``).
    * - K2
      - A reference from vss and iref breaks ``pair_forward_bias_hot`` above 0.32 V and

@@ -249,6 +249,170 @@ configuration's rows took 756 s and its faults 94 s. The same CI on commit 0de3c
 comments and documents changed, took 16 minutes 47 seconds and 111 CPU minutes, so the machine
 itself varies by 10 to 15 % and CI sits at the 15 minutes aimed at rather than under it.
 
+Gear's rule in place of step marks
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With the marks cut to the judged decisions, CI still took 14 minutes 41 seconds and 16 minutes
+47 seconds on two fresh clones, against the 15 minutes aimed at, and the marks were still more than
+half of the time points of each whole-circuit deck (``chips``: 47,228 time points at
+ff_hot, 20,415 without marks). Without marks the trapezoidal rule let the latch resolve some
+decisions the wrong way (K1). With Gear's second-order rule, ngspice's own step control and no
+marks, direct ngspice runs of ``chips`` at ff_hot and ss_cold decided every chip right with the margin
+within 0.33 mV of the marked runs, so every whole-circuit deck, and the model's kick deck, now
+integrate with it, and the marks and their generator are gone. A test holds each deck to the
+option.
+
+The table compares ``signoff sim`` of each deck with the marks and the trapezoidal rule (before)
+and with Gear's rule and no marks (after), both on commit 84189aa's circuit; the kick column is
+empty where the bench prints none. No wrong decision came or went except one, below. In
+``chips``, ``startup``, ``overload`` and ``supply_step`` every margin and kick moved by less than
+1 mV, the largest by 0.70 mV (``overload`` at ss_cold, ``startup`` sample 3). The margins of the
+two ``range`` decks, 77 to 254 mV, moved by up to 2.1 mV at tt and ss_cold and by 10.0 and
+17.8 mV at ff_hot: they are set by avg's drift under a long strong packet, which depends on the
+solver's tolerance (entry "Step marks and CI time"). With Gear's rule at reltol 1e-4 in place
+of ngspice's 1e-3 the two ff_hot margins were 86.58 and 196.10 mV, within 0.6 mV of Gear's run at
+the default, so there it is the run with the marks that was off. ``startup`` sample 3 lost its
+first low preamble chip: its margin of 2.1 mV with the marks is within what the slicer's own offset in that
+sample and the integration rule move (entry "Start-up mismatch sample at ss_cold"), and
+``startup_mismatch`` stands in ``signoff/pending`` with it. The two ``range`` decks and
+``supply_step`` at tt and ss_cold with the marks did not finish within their 20 minutes on the
+loaded machine here, so their netlists were run again directly in ngspice, outside signoff,
+and judged with the bench's own post command.
+With Gear's rule ``chips`` at ff_hot took 3 minutes 50 seconds against 6 minutes 43 seconds with
+the marks, the two run side by side on an otherwise idle machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and corner
+     - Errors
+     - Margin (mV)
+     - Kick (mV)
+     - Time points
+   * - ``chips`` tt
+     - 0 / 0
+     - 33.307 / 33.193
+     - 0.353 / 0.334
+     - 47,516 / 20,790
+   * - ``chips`` ss_cold
+     - 0 / 0
+     - 34.844 / 34.693
+     - 0.294 / 0.276
+     - 46,132 / 19,175
+   * - ``chips`` ff_hot
+     - 0 / 0
+     - 32.616 / 32.287
+     - 1.721 / 1.653
+     - 47,228 / 20,415
+   * - ``startup`` tt
+     - 0 / 0
+     - 13.186 / 13.425
+     - 0.423 / 0.398
+     - 60,575 / 27,314
+   * - ``startup`` ss_cold
+     - 0 / 0
+     - 26.639 / 26.724
+     - 0.297 / 0.277
+     - 58,790 / 24,972
+   * - ``startup`` ff_hot
+     - 0 / 0
+     - 32.562 / 32.131
+     - 1.675 / 1.599
+     - 60,334 / 26,641
+   * - ``startup`` ss_cold sample 1
+     - 0 / 0
+     - 17.285 / 17.602
+     - 0.367 / 0.346
+     - 58,636 / 24,819
+   * - ``startup`` ss_cold sample 2
+     - 0 / 0
+     - 31.283 / 31.055
+     - 0.144 / 0.134
+     - 58,872 / 25,906
+   * - ``startup`` ss_cold sample 3
+     - 0 / 1
+     - 2.077 / 1.380
+     - 0.974 / 0.992
+     - 58,454 / 24,644
+   * - ``startup`` ss_cold sample 4
+     - 0 / 0
+     - 11.497 / 11.666
+     - 0.317 / 0.293
+     - 59,005 / 25,186
+   * - ``startup`` ss_cold sample 5
+     - 0 / 0
+     - 6.421 / 6.537
+     - 0.271 / 0.235
+     - 58,890 / 24,806
+   * - ``overload`` tt
+     - 0 / 0
+     - 25.336 / 25.545
+     -
+     - 178,173 / 38,423
+   * - ``overload`` ss_cold
+     - 0 / 0
+     - 14.753 / 14.083
+     -
+     - 176,055 / 37,482
+   * - ``overload`` ff_hot
+     - 0 / 0
+     - 27.091 / 27.540
+     -
+     - 179,024 / 37,936
+   * - ``supply_step`` ff_hot
+     - 0 / 0
+     - 23.590 / 23.904
+     -
+     - 162,599 / 20,423
+   * - ``supply_step`` tt
+     - 0 / 0
+     - 19.809 / 19.927
+     -
+     - 162,290 / 20,831
+   * - ``supply_step`` ss_cold
+     - 0 / 0
+     - 14.812 / 14.878
+     -
+     - 161,600 / 19,459
+   * - ``range_10mv`` tt
+     - 0 / 0
+     - 135.999 / 135.171
+     -
+     - 162,527 / 21,406
+   * - ``range_10mv`` ss_cold
+     - 0 / 0
+     - 217.734 / 216.831
+     -
+     - 161,617 / 19,799
+   * - ``range_10mv`` ff_hot
+     - 0 / 0
+     - 77.001 / 86.973
+     -
+     - 162,907 / 20,876
+   * - ``range_50mv`` tt
+     - 0 / 0
+     - 253.464 / 254.400
+     -
+     - 162,654 / 21,459
+   * - ``range_50mv`` ss_cold
+     - 0 / 0
+     - 244.224 / 242.163
+     -
+     - 161,625 / 19,814
+   * - ``range_50mv`` ff_hot
+     - 0 / 0
+     - 177.777 / 195.562
+     -
+     - 162,856 / 21,279
+
+The chips deck's five mismatch samples at tt, run only after the change, gave no chip error
+(32.29 to 35.35 mV). In two of them the operating point first failed: ngspice's gmin stepping
+failed there, as it did at each operating point of the whole circuit tried here, and on the way it
+drove a poly resistor's body model out of range, which signoff rightly counts as a failed run.
+Source stepping then found the operating point, so the whole-circuit decks now skip gmin stepping
+(``gminsteps=0``); the two samples then ran clean. That failure came with the narrower reset
+twins of commit 84189aa, not with Gear's rule: an operating point of the same netlist with the
+trapezoidal rule failed the same way.
+
 Input-well capacitance counted twice
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 Magic extracts no well diode but does extract each input well's capacitance to the substrate
@@ -684,6 +848,53 @@ stands in ``signoff/pending`` with these figures. These runs are ``signoff sim``
 at the three corners on commit 4a2b011. With the faster averager of commit 5bd5e3e, which the
 averager's time constant at ss_cold needed (entry "Averager time constant with vcm at 0.26 V"),
 the CI run on b4f7bad gave 14.0, 24.6 and 32.4 mV, still without a chip error.
+
+Start-up mismatch sample at ss_cold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The CI run on commit b4f7bad lost 3 chips in sample 3 of the five fixed-seed mismatch samples of
+``startup`` at ss_cold (margin -8.0 mV), the other four none. In that sample stage 1's OTA holds
+inn 22 mV below its reference. At power-up the detector's level puts inn near 0.29 V, above the
+reference, so s1 sits at vss, and inn comes down only through the element, whose upper end is
+then near 0.25 V, so that it carries about 0.1 nA even with its gate at vss. inn reached its
+balance only after the reference had settled (5 ms), and s1 then climbed through the element into
+Cf until 9 ms. Stage 2 held out at the high rail until 5.5 ms and brought it back at about
+25 mV/ms through its reset twins. out was still 0.36 V, 120 mV above vcm, when the preamble
+started, above what the averager's follower passes at ss_cold, and the clip detector still held
+rl.
+
+Tries, each on copies of the ``startup`` netlists without step marks (30.2 ms, margin read from
+out - avg just before each judged clock edge, which gave 13.7 mV at tt and -7.0 mV with 3 errors
+in sample 3, against 14.0 mV and -8.0 mV with 3 errors from ``signoff sim``), at tt, ss_cold and
+ff_hot and in sample 3:
+
+- A standard-threshold nFET pulling stage 1's element gate to vss while rst is high, where the
+  diode had left it 20 mV above: s1 settled by 4 ms, but stage 2 then took s1's rise while its
+  reference was still low, went to the low rail, and stayed there, where its element has no
+  drive. ``signoff sim``: sample 3 lost 20 chips, and tt one (-21.6 mV).
+- The same pull in both stages: sample 3 lost 20 chips, with out at vss through the packet.
+- Stage 1's element and replica at half their length, twice the current in reset at the same
+  resistance: tt lost 6 chips and sample 3 two.
+- Stage 2's twin sinks three times stronger, with and without the pull in stage 1: sample 3 lost
+  one chip, and tt fell to 1.1 and 0.9 mV.
+- Stage 2's twins at a quarter of an element unit's width, so that at the sink's current the
+  element's source-gate voltage is larger and it carries about four times as much in reset:
+  13.0 mV at tt, 27.0 mV at ss_cold, 32.7 mV at ff_hot, and no error in any of the five samples
+  (3.0 mV in sample 3, 6.7 to 31.4 mV in the others). At a tenth of the width, or a quarter at
+  twice the length, sample 3 gained (35.7 and 15.9 mV), but tt lost a chip or fell to 3.4 mV.
+- Later, with Gear's rule (entry "Gear's rule in place of step marks"), stage 1's twins at a
+  quarter of its unit's width too, so that stage 1 in its reset follows the references' step at
+  release rather than amplify it: 30.1 mV at tt, 19.0 mV at ss_cold, 32.3 mV at ff_hot, but sample
+  3 lost a chip (-3.3 mV). With stage 2's twins then at a tenth of the width, a quarter at 2.5 or 3
+  times the length, or 0.7 um wide, tt landed anywhere from 3 lost chips to 29.2 mV and sample 3
+  from -0.9 to 27.2 mV, with no setting good at both; the best pair was 28.2 mV at tt with 1.0 mV
+  in sample 3. ``overload``, whose clip reset uses the same twins, was not run on any of these.
+
+Fix: stage 2's twins at a quarter of the width (W = 1 um, L = 2 um). ``signoff sim`` of
+``startup`` on commit 84189aa: no chip error at any corner or in any of the five samples
+(smallest sample margin 2.1 mV), margins 13.2, 26.6 and 32.6 mV at tt, ss_cold and ff_hot, so
+``startup_margin`` stays missed at tt, where it was 14.0 mV; ``overload`` gave no wrong decision
+(25.3, 14.8 and 27.1 mV), and the rows of op, leak, stb1, stb2, psrr, clip, chan_ac and pr_iv
+were all met, with noise missed as before.
 
 Crossings with vcm from iref
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -25,12 +25,19 @@ rrst rstd rst 10k
 xdut vdd 0 in iref clk rst chip cadbas
 cchip chip 0 5f
 
-* TIME-STEP MARKS
-* At the falling clock edge nearest each chip's centre, the one decision of the chip that the judge
-* reads
-.param marks_from = 1.25m
-.param marks_period = 500u
-.include $ROOT/bench/chips_steps.inc
+* INTEGRATION
+* Gear's second-order rule, with ngspice's own step control. With the trapezoidal rule the
+* StrongARM latch needed breakpoints after every judged clock edge, or it resolved some decisions
+* the wrong way (12 of 32 chips at ff_hot without them); with Gear's rule and no breakpoints it
+* decides as it did with them, in a fraction of the time points (Design failures, "Gear's rule in
+* place of step marks").
+.option method=gear
+
+* OPERATING POINT
+* Source stepping alone. gmin stepping failed at every operating point of this circuit tried, and in two
+* mismatch samples at tt it drove a poly resistor's body model out of range on the way, which
+* voids the run although source stepping then finds the operating point.
+.option gminsteps=0
 
 .control
 set wr_singlescale

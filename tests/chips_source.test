@@ -143,182 +143,30 @@ test source-2.3 {edges take 20 us} -body {
     list [near [level_at $points 3.01e-3] 0.3005 1e-6] [near [level_at $points 3.02e-3] 0.301 1e-6]
 } -result {ok ok}
 
-# TIME-STEP MARKS
-
-proc seconds {text} {
-    if {![regexp {^(\d+)n$} $text -> count]} {
-        error "'$text' is not a whole number of ns"
+# INTEGRATION
+# Every whole-circuit transient deck, in which the StrongARM latch decides, integrates with Gear's
+# rule. A deck that leaves the option out, names another method, or still includes step marks is
+# reported.
+proc integration_fault {path} {
+    set text [read_file $path]
+    set methods [regexp -all -inline -line {^\.options? .*method=(\S+)} $text]
+    if {[llength $methods] == 0} {
+        return "no method"
     }
-    expr {$count*1e-9}
-}
-
-# Every mark line must parse, so a garbled one cannot drop its breakpoints unnoticed.
-proc mark_corners {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    set corners {}
-    foreach line [split $text \n] {
-        if {![string match vmark* $line]} {
-            continue
-        }
-        if {[regexp {^vmarkend mark0 0 0$} $line]} {
-            continue
-        }
-        if {![regexp {^vmark\d+ \S+ \S+ pulse\(0 1m \{marks_from \+ (\S+)\} (\S+) (\S+) (\S+) \{marks_period\}\)$} $line -> delay rise width fall]} {
-            error "unparsed mark: $line"
-        }
-        lassign [lmap value [list $delay $rise $width $fall] {seconds $value}] delay rise width fall
-        lappend corners $delay [expr {$delay + $rise}] [expr {$delay + $rise + $width}] \
-            [expr {$delay + $rise + $width + $fall}]
+    if {[lsort -unique [lmap {- method} $methods {string tolower $method}]] ne "gear"} {
+        return "not gear"
     }
-    lsort -real $corners
-}
-
-proc largest_gap {corners from to} {
-    set gap 0.0
-    set previous $from
-    foreach corner $corners {
-        if {$corner < $from || $corner > $to} {
-            continue
-        }
-        set gap [expr {max($gap, $corner - $previous)}]
-        set previous $corner
-    }
-    expr {max($gap, $to - $previous)}
-}
-
-proc gap_at {corners t} {
-    set previous {}
-    foreach corner $corners {
-        if {$corner > $t} {
-            if {$previous eq ""} {
-                return {}
-            }
-            return [expr {$corner - $previous}]
-        }
-        set previous $corner
+    if {[regexp -line {^\.include .*chips_steps} $text]} {
+        return "step marks"
     }
     return {}
 }
 
-set steps_script [file join $root bench chips_steps.tcl]
-set steps_include [file join $root bench chips_steps.inc]
-
-test steps-1.1 {the committed marks are what the generator writes} -body {
-    set fresh [generated $steps_script chips_steps.inc]
-    list [expr {$fresh eq [read_file $steps_include]}] [expr {$fresh eq [committed bench/chips_steps.inc]}]
-} -result {1 1}
-
-test steps-1.2 {marks start at marks_from, and are 5 ns apart to 0.5 us} -body {
-    set corners [mark_corners $steps_include]
-    list [expr {[lindex $corners 0] == 0}] [near [largest_gap $corners 0 0.5e-6] 5e-9 1e-12] \
-         [near [gap_at $corners 0.49e-6] 5e-9 1e-12]
-} -result {1 ok ok}
-
-test steps-1.3 {past 0.5 us the gap is 3 % of the time since the edge} -body {
-    set corners [mark_corners $steps_include]
-    list [near [gap_at $corners 0.6e-6] 18e-9 1.5e-9] [near [gap_at $corners 1e-6] 30e-9 1.5e-9] \
-         [near [gap_at $corners 5e-6] 150e-9 6e-9]
-} -result {ok ok ok}
-
-test steps-1.4 {the marks end between 10 us and 11 us after the edge, with no gap over 330 ns} -body {
-    set corners [mark_corners $steps_include]
-    set end [lindex $corners end]
-    list [expr {$end >= 10e-6 && $end <= 11e-6}] [expr {[largest_gap $corners 0 $end] < 330e-9}]
-} -result {1 1}
-
-test steps-1.5 {an argument is refused} -body {
-    refused [run_script $steps_script extra]
-} -result {1 {} 1}
-
-test steps-1.6 {a garbled mark or a mark with a fixed period or start is refused by the reader} -body {
-    set garbled [makeFile "vmark0 mark0 mark1 pulse(0 1m {marks_from + 0n} 5n 5n)" garbled_marks.inc]
-    set period [makeFile "vmark0 mark0 mark1 pulse(0 1m {marks_from + 0n} 5n 5n 5n 62500n)" period_marks.inc]
-    set absolute [makeFile "vmark0 mark0 mark1 pulse(0 1m 125000n 5n 5n 5n {marks_period})" absolute_marks.inc]
-    list [catch {mark_corners $garbled}] [catch {mark_corners $period}] [catch {mark_corners $absolute}]
-} -result {1 1 1}
-
-# Each deck that includes the marks starts them on a falling clock edge, 125 us apart from t = 0,
-# no later than the first chip its judge reads.
-proc si_seconds {text} {
-    if {![regexp {^([0-9.]+(?:[eE][-+]?[0-9]+)?)(m|u)?$} $text -> number unit]} {
-        error "'$text' is not a time"
-    }
-    expr {$number*[dict get {m 1e-3 u 1e-6 {} 1} $unit]}
-}
-
-proc deck_param {path name} {
-    if {![regexp -line "^\\.param $name = (\\S+)\$" [read_file $path] -> value]} {
-        error "$path sets no $name"
-    }
-    si_seconds $value
-}
-
-# The judge's options as a dict of --first, --chip and --every, from the bench's post command in
-# the configuration, or from the model script for the kick deck.
-proc judge_options {deck} {
-    if {$deck eq "model/kick.sp"} {
-        set text [read_file [file join $::root model model.tcl]]
-    } else {
-        set text {}
-        foreach block [regexp -all -inline {\[\[bench\]\][^\[]*} [read_file [file join $::root signoff cadbas.toml]]] {
-            if {[string first "deck = \"$deck\"" $block] >= 0} {
-                set text $block
-            }
-        }
-    }
-    set options {--every 0}
-    foreach key {--first --chip --every} {
-        set values [lsort -unique [lmap {- value} [regexp -all -inline -- "$key (\\S+)" $text] {string trim $value "\"\}"}]]
-        if {[llength $values] > 1} {
-            error "$deck: two values of $key"
-        } elseif {[llength $values]} {
-            dict set options $key [lindex $values 0]
-        }
-    }
-    foreach key {--first --chip} {
-        if {![dict exists $options $key]} {
-            error "$deck: no judge with $key"
-        }
-    }
-    return $options
-}
-
-# Every decision judged: marks on every clock period from an edge at or before the first chip.
-# The decision at each chip's centre alone: marks once a chip, on the edge at the first centre.
-proc marks_fault {path options} {
-    set from [deck_param $path marks_from]
-    set period [deck_param $path marks_period]
-    set first [dict get $options --first]
-    set chip [dict get $options --chip]
-    set edges [expr {$from/125e-6}]
-    if {abs($edges - round($edges)) > 1e-6} {
-        return "off a falling edge"
-    }
-    if {[dict get $options --every]} {
-        if {abs($period - 125e-6) > 1e-12} {
-            return "not every clock period"
-        }
-        if {$from > $first + 1e-12} {
-            return "after the first judged chip"
-        }
-    } else {
-        if {abs($period - $chip) > 1e-12} {
-            return "not once a chip"
-        }
-        if {abs($from - ($first + $chip/2)) > 1e-12} {
-            return "not at the first chip's centre"
-        }
-    }
-    return {}
-}
-
-test steps-1.7 {every deck with the marks covers exactly the decisions its judge reads} -body {
+test steps-1.1 {every whole-circuit transient deck integrates with Gear's rule, without marks} -body {
     set bad {}
     foreach deck {bench/chips.sp bench/startup.sp bench/range_10mv.sp bench/range_50mv.sp
                   bench/overload.sp bench/supply_step.sp model/kick.sp} {
-        set fault [marks_fault [file join $root $deck] [judge_options $deck]]
+        set fault [integration_fault [file join $root $deck]]
         if {$fault ne ""} {
             lappend bad "$deck $fault"
         }
@@ -326,19 +174,15 @@ test steps-1.7 {every deck with the marks covers exactly the decisions its judge
     set bad
 } -result {}
 
-test steps-1.8 {marks off an edge, after the judge, at the wrong period or missing are caught} -body {
-    set every {--first 7e-3 --chip 0.5e-3 --every 1}
-    set centre {--first 7e-3 --chip 0.5e-3 --every 0}
-    set off [makeFile ".param marks_from = 7.06m\n.param marks_period = 125u" off_edge.sp]
-    set late [makeFile ".param marks_from = 7.25m\n.param marks_period = 125u" late.sp]
-    set sparse [makeFile ".param marks_from = 7m\n.param marks_period = 500u" sparse.sp]
-    set early [makeFile ".param marks_from = 7m\n.param marks_period = 500u" early.sp]
-    set good [makeFile ".param marks_from = 7.25m\n.param marks_period = 500u" good.sp]
-    set none [makeFile "* no marks here" none.sp]
-    list [marks_fault $off $every] [marks_fault $late $every] [marks_fault $sparse $every] \
-         [marks_fault $early $centre] [marks_fault $good $centre] [catch {marks_fault $none $every}] \
-         [catch {si_seconds 7ms}]
-} -result {{off a falling edge} {after the first judged chip} {not every clock period} {not at the first chip's centre} {} 1 1}
+test steps-1.2 {a deck without the option, with the trapezoidal rule or with marks is caught} -body {
+    set none [makeFile "tran 0.5u 1m" no_method.sp]
+    set trap [makeFile ".option method=trap\ntran 0.5u 1m" trap.sp]
+    set marks [makeFile ".option method=gear\n.include \$ROOT/bench/chips_steps.inc" marks.sp]
+    set both [makeFile ".option method=gear\n.options reltol=1e-4 method=trap" both.sp]
+    set good [makeFile ".option method=gear\ntran 0.5u 1m" good.sp]
+    list [integration_fault $none] [integration_fault $trap] [integration_fault $marks] \
+         [integration_fault $both] [integration_fault $good]
+} -result {{no method} {not gear} {step marks} {not gear} {}}
 
 # START-UP SOURCE
 

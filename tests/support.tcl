@@ -39,6 +39,6 @@ proc near {value expected tolerance} {
 # A refused input gives status 1, no figures and one line of message from the script itself,
 # so a Tcl error trace does not count as a refusal.
 proc refused {result} {
-    set message [regexp {^(tian|chips_judge|chips_source|chips_steps|crossings_join|model|offsets|plots): [^\n]+$} [dict get $result errors]]
+    set message [regexp {^(tian|chips_judge|chips_source|crossings_join|model|offsets|plots): [^\n]+$} [dict get $result errors]]
     list [dict get $result status] [dict get $result output] $message
 }

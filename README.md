@@ -173,7 +173,7 @@ interface. `make plots` and its test use gnuplot (Debian package gnuplot-nox).
 |---|---|
 | `spice/` | One block a file: bias, OTA, the OTA's input-well diodes (written by the layout script), the stage pseudo-resistor, the averager's pseudo-resistor, gain stage, averager, clip detector, slicer and the top. |
 | `layout/` | The Magic Tcl script that draws and extracts the OTA, and the picture script. |
-| `bench/` | ngspice testbenches, the Tcl post scripts that measure loop gain and judge chips, the script that joins the tables of the crossing runs, and the generators of the chip sources and of the time-step marks that the chips benches include. |
+| `bench/` | ngspice testbenches, the Tcl post scripts that measure loop gain and judge chips, the script that joins the tables of the crossing runs, and the generator of the chip sources that the whole-circuit benches include. |
 | `signoff/` | `cadbas.toml` (kind models), `cadbas_ota.toml` (kind analog, the drawn OTA), the locked `cadbas.limits.toml` and `pending`. |
 | `model/` | The real-number channel model, its Icarus records, the model bench and the decks it adds to the block benches. |
 | `rtl/` | The chip recovery logic. |
