@@ -123,7 +123,9 @@ second. While rst is high the elements are made to conduct nA:
 - Each reference element has its gate on vss, so the 11 pF reference charges from vcm at 1 nA or
   more at ss_cold.
 - Each feedback element has its gate held one source-gate voltage of a twin device below its
-  output, at 0.3 nA (stage 1) or 0.1 nA (stage 2) from ib. A second twin below vcmr pulls the
+  output, at 0.3 nA (stage 1) or 0.1 nA (stage 2) from ib. Stage 1's twins are copies of one
+  element unit and stage 2's a quarter of its width, so that stage 2's element carries more and
+  out comes back sooner when stage 1 settles late. A second twin below vcmr pulls the
   gate lower through a diode where that level is the lower one, so with the output at either
   rail the element conducts all it can. In the clip detector's reset stage 1 shorts that diode,
   so that its element does not follow a carrier. Near the operating point both loops keep their
@@ -150,14 +152,16 @@ The sequence is:
    finds no unknown output after it.
 
 In the run named under Results the references were within 0.05 mV of vcm at release at every
-corner. Over the 40 chips no chip was wrong at any corner, and the smallest margin was 14.0 mV at
-tt, 24.6 mV at ss_cold and 32.4 mV at ff_hot. The tt margin misses the 15 mV of
-``startup_margin``: out still drifts up after the references' release there while avg starts at
-out's level, so the first low preamble chip sets it. Out moves by -81, -20 and +31 mV between
-the fall of rst and the preamble (tt, ss_cold, ff_hot, ``release_step_mv``). Of five fixed-seed
-mismatch samples at ss_cold four lose no chip and one loses three: in that sample out is still
-100 mV high when the preamble starts, above what the averager's input follower passes there. Both
-stand in ``signoff/pending``.
+corner. Over the 40 chips no chip was wrong at any corner, and the smallest margin was 13.4 mV at
+tt, 26.7 mV at ss_cold and 32.1 mV at ff_hot. The tt margin misses the 15 mV of
+``startup_margin``: when rst falls, vcm and the references step by about 1 mV and then settle by
+about another, stage 1 passes that on at 11, and out falls and comes back while avg follows it,
+so the first low preamble chips set the margin. Out moves by -77, -26 and +31 mV between the
+fall of rst and the preamble (tt, ss_cold, ff_hot, ``release_step_mv``). Of five fixed-seed
+mismatch samples at ss_cold four lose no chip (6.5 to 31.1 mV) and one loses its first low
+preamble chip: in that sample stage 1 settles late, out is still coming back from the high side
+when the preamble starts, and that chip's margin of 1.3 mV is within the slicer's own offset in
+the sample. Both stand in ``signoff/pending``.
 
 Reference and supply rejection
 ------------------------------
@@ -200,9 +204,9 @@ edges and prints the largest move of out's 1 ms mean after the step.
      - 0
      - 0
    * - Smallest margin over every judged decision with the step, mV
-     - 19.8
-     - 14.8
-     - 23.5
+     - 19.9
+     - 14.9
+     - 23.9
    * - Largest move of out's 1 ms mean after the step, mV
      - 6.3
      - 49.1
@@ -243,7 +247,7 @@ No vdd/2 divider is left, so the current no longer grows with the divider's expo
    * - With rst high, 2 to 7.4 ms after the supply, uA (``startup``)
      - 2.01
      - 1.76
-     - 2.57
+     - 2.23
    * - Larger of the vcm and vcmr sources, nA (``op``, row ``vcm_current``, at most 50)
      - 33.9
      - 29.3
@@ -291,9 +295,9 @@ one taken at a chip edge. ``range_10mv`` and ``range_50mv`` run the preamble and
 before the carrier (``recovery_ms``, 10 when it is not back by the preamble).
 
 In the run named under Results every judged decision was right at 10 mV and at 50 mV at every
-corner (``range_10mv`` and ``range_50mv``), with margins of at least 76 mV at 10 mV and 177 mV at
+corner (``range_10mv`` and ``range_50mv``), with margins of at least 86 mV at 10 mV and 195 mV at
 50 mV. After the carrier, 0 of the 120 judged decisions were wrong at every corner, with margins
-of 24.8, 15.7 and 27.0 mV (tt, ss_cold, ff_hot). Out came back within 10 mV of its level 7.1 ms
+of 25.6, 14.1 and 27.5 mV (tt, ss_cold, ff_hot). Out came back within 10 mV of its level 7.1 ms
 after the carrier at ff_hot. At tt and ss_cold it was not yet within 10 mV when the packet
 started (``recovery_ms`` 10), and the averager followed its last drift. A packet may therefore
 start 10 ms after a carrier ends.
@@ -302,7 +306,7 @@ Results
 -------
 
 The table is spec/table.md of ``signoff run signoff/cadbas.toml`` in the CI run on a fresh clone of
-commit b4f7bad on 2026-12-26, at the three corners. Its verdict was SIGNOFF OPEN, because the two
+commit ccfb3e5 on 2026-12-26, at the three corners. Its verdict was SIGNOFF OPEN, because the two
 failed rows, ``startup_margin`` at tt and one sample of ``startup_mismatch`` at ss_cold, are on
 ``signoff/pending``.
 "extracted" marks a bench that simulates the OTA as extracted from its drawn layout in both
@@ -348,7 +352,7 @@ Every figure in the sections below comes from the same run unless another run is
      - extracted
    * - Stage 2 phase margin, extracted
      - at least 50
-     - 90.474
+     - 90.48
      - deg
      - ff_hot
      - extracted
@@ -366,7 +370,7 @@ Every figure in the sections below comes from the same run unless another run is
      - extracted
    * - Channel upper -3 dB point
      - at least 4000
-     - 11132
+     - 11131
      - Hz
      - ss_cold
      - extracted
@@ -379,43 +383,43 @@ Every figure in the sections below comes from the same run unless another run is
    * - Chip errors in 32 chips after the preamble at 1 mV, typical
      - at most 0
      - 0
-     -  
+     -
      - tt
      - extracted
    * - Chip errors in 32 chips after the preamble at 1 mV, every corner
      - at most 0
      - 0
-     -  
+     -
      - tt
      - extracted
    * - Supply current at 0.6 V, 27 C
      - at most 4
-     - 2.0059
+     - 2.0058
      - uA
      - tt
      - extracted
    * - Model channel gain at 1 kHz against the transistors, magnitude of the difference
      - at most 1
-     - 0.00868
+     - 0.00874
      - dB
      - tt
      - model
    * - Chip recovery self-checking bench failures
      - at most 0
      - 0
-     -  
+     -
      - tt
      - RTL
    * - Outputs unknown after reset
      - at most 0
      - 0
-     -  
+     -
      - tt
      - RTL
    * - Routing and DRC violations of the chip recovery block
      - at most 0
      - 0
-     -  
+     -
      - tt
      - routed
    * - Worst setup slack, slow corner, 5% derate
@@ -438,43 +442,43 @@ Every figure in the sections below comes from the same run unless another run is
      - extracted
    * - Chip error rate at 0.5 mV, slicer offset at 3 sigma, on the model
      - at most 0.001
-     - 0.02303
-     -  
+     - 0.0229
+     -
      - ff_hot
      - model
    * - Stage 1 gain margin, least over the phase crossings of -180 degrees
      - at least 10
-     - 21.616
+     - 21.62
      - dB
      - ff_hot
      - extracted
    * - Stage 2 gain margin, least over the phase crossings of -180 degrees
      - at least 10
-     - 15.29
+     - 15.286
      - dB
      - tt
      - extracted
    * - Stage 1 phase margin with rst held high
      - at least 45
-     - 70.068
+     - 69.983
      - deg
      - ff_hot reset=1
      - extracted
    * - Stage 1 gain margin with rst held high
      - at least 10
-     - 21.889
+     - 21.901
      - dB
      - tt reset=1
      - extracted
    * - Stage 2 phase margin with rst held high
      - at least 45
-     - 84.428
+     - 84.443
      - deg
      - ff_hot reset=1
      - extracted
    * - Stage 2 gain margin with rst held high
      - at least 10
-     - 15.6
+     - 15.592
      - dB
      - ss_cold reset=1
      - extracted
@@ -526,7 +530,7 @@ Every figure in the sections below comes from the same run unless another run is
      - mV
      - ss_cold
      - extracted
-   * - Current of the vcm source in use, which replaces the vdd/2 dividers
+   * - Larger current of the vcm and vcmr sources in use, which replace the vdd/2 dividers
      - at most 50
      - 40.914
      - nA
@@ -535,19 +539,19 @@ Every figure in the sections below comes from the same run unless another run is
    * - Net input well current over 0.3 kT/q / R of the feedback pseudo-resistor
      - at most 1
      - 0.84098
-     -  
+     -
      - ff_hot
      - extracted
    * - Stage pseudo-resistor, larger over smaller current at +/-100 mV
      - at most 1.5
      - 1.3683
-     -  
+     -
      - ss_cold
      - schematic
    * - Averager pseudo-resistor, larger over smaller current at +/-100 mV
      - at most 1.5
      - 1.1627
-     -  
+     -
      - ss_cold
      - schematic
    * - Stage pseudo-resistor incremental resistance at zero bias
@@ -582,19 +586,19 @@ Every figure in the sections below comes from the same run unless another run is
      - schematic
    * - Smallest judged margin \|out - avg\| at the slicer, 1 mV input
      - at least 15
-     - 32.619
+     - 32.291
      - mV
      - ff_hot
      - extracted
    * - Change of out - avg from the evaluate edge to the decision, 1 mV input
      - at most 3
-     - 1.7124
+     - 1.6531
      - mV
      - ff_hot
      - extracted
-   * - Supply current with the preamble and 32 chips at 1 mV, every corner
+   * - Supply current over the 32 chips after the preamble at 1 mV, every corner
      - at most 4
-     - 2.2415
+     - 2.2413
      - uA
      - ff_hot
      - extracted
@@ -607,49 +611,49 @@ Every figure in the sections below comes from the same run unless another run is
    * - Chip errors over the preamble and 32 chips at 1 mV, from a cold supply, rst for 7.5 ms, preamble 10 ms after the supply
      - at most 0
      - 0
-     -  
+     -
      - tt
      - extracted
    * - Smallest judged margin at the slicer from a cold supply, preamble and 32 chips at 1 mV
      - at least 15
-     - 14.017
+     - 13.425
      - mV
      - tt
      - extracted
    * - Chip errors over the preamble and 32 chips at 1 mV from a cold supply, every one of 5 fixed-seed mismatch samples
      - at most 0
-     - 3
-     -  
+     - 1
+     -
      - ss_cold sample 3
      - extracted
    * - Wrong decisions over the preamble and 32 chips at 10 mV, every decision but those at chip boundaries
      - at most 0
      - 0
-     -  
+     -
      - tt
      - extracted
    * - Wrong decisions over the preamble and 32 chips at 50 mV, every decision but those at chip boundaries
      - at most 0
      - 0
-     -  
+     -
      - tt
      - extracted
    * - Wrong decisions over the preamble and 32 chips at 1 mV, 10 ms after a 10 ms carrier of 50 mV, every decision but those at chip boundaries
      - at most 0
      - 0
-     -  
+     -
      - tt
      - extracted
    * - Wrong decisions over the preamble and 32 chips at 1 mV through a 30 mV supply step in 10 us at 12 ms, every decision but those at chip boundaries
      - at most 0
      - 0
-     -  
+     -
      - tt
      - extracted
    * - Local reset over the supply during rail-to-rail runs of 1 ms, as a 50 mV packet drives out
      - at most 0.1
      - 0.00072706
-     -  
+     -
      - ff_hot
      - schematic
    * - Time from out clipping at vss to the local reset
@@ -679,18 +683,18 @@ Every figure in the sections below comes from the same run unless another run is
    * - Net junction current into each summing node and each reference over 0.3 kT/q / R of its pseudo-resistor, in place
      - at most 1
      - 0.52933
-     -  
+     -
      - ff_hot
      - extracted
    * - Chip errors in 32 chips at 1 mV, every one of 5 fixed-seed mismatch samples
      - at most 0
      - 0
-     -  
+     -
      - tt sample 1
      - extracted
    * - Smallest judged margin at the slicer, 1 mV input, every one of 5 fixed-seed mismatch samples
      - at least 15
-     - 31.997
+     - 32.292
      - mV
      - tt sample 5
      - extracted
@@ -751,7 +755,7 @@ edge and the decision (``chips``).
 
 .. figure:: plot_chips.png
 
-   Whole circuit at ff_hot, the corner of the smallest judged margin (32.6 mV): out, avg, clk
+   Whole circuit at ff_hot, the corner of the smallest judged margin (32.3 mV): out, avg, clk
    and chip around the first judged chips (``chips``, extracted OTA).
 
 .. figure:: plot_slicer_offset.png
@@ -850,7 +854,7 @@ The stretch row of 1e-3 at 0.5 mV is missed at every corner. The 3-sigma offset 
 take 4.8 mV of the 25 mV half swing at 0.5 mV at tt, and the noise at the slicer is 8.6 to 11.6
 mV, because the input noise is 1.7 to 2.2 times the stretch row's 25 uV. Over the levels of the
 record below, the Q estimate lies up to twice above the count between 0.5 and 0.8 mV and meets
-it at 1 mV (4.0e-5 both).
+it at 1 mV (4.0e-5 counted, 3.9e-5 estimated).
 
 .. figure:: plot_error_rate.png
 

@@ -406,8 +406,8 @@ of ``signoff/cadbas.toml`` at the three locked corners unless it says otherwise.
      - medium
      - The references and their start-up changed with H2. A capacitor from rst to each reference
        takes back part of the release charge, and the reset gate reaches the lower twin level
-       through a diode (always in stage 2, only under rst in stage 1). Met at ss_cold (24.6 mV),
-       missed at tt (14.0 mV) in the CI run on b4f7bad, on the pending list.
+       through a diode (always in stage 2, only under rst in stage 1). Met at ss_cold (26.7 mV),
+       missed at tt (13.4 mV) in the CI run on ccfb3e5, on the pending list.
      - ``startup``, rows ``startup_chips`` and ``startup_margin``; ``overload``, row
        ``overload_decisions``.
    * - H5
@@ -432,9 +432,9 @@ of ``signoff/cadbas.toml`` at the three locked corners unless it says otherwise.
      - high
      - Designed again with the references of H2 and the start-up of H4, and stage 2's reset
        twins narrowed so that out comes back from the high side sooner. Four samples lose no
-       chip; sample 3 passes its first low preamble chip by about 2 mV and loses it with the
-       slicer's own offset in the CI run (Design failures, "Start-up mismatch sample at
-       ss_cold"); on the pending list.
+       chip; in sample 3 the first low preamble chip has 1.3 mV of margin, and the slicer's
+       own offset in that sample decides it wrongly in the CI run on ccfb3e5 (Design failures,
+       "Start-up mismatch sample at ss_cold"); on the pending list.
      - ``startup`` with 5 fixed-seed samples at ss_cold, row ``startup_mismatch``.
    * - K1
      - Without any step marks the latch decides wrongly on 12 of 32 chips at ff_hot with every

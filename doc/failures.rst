@@ -277,8 +277,17 @@ sample and the integration rule move (entry "Start-up mismatch sample at ss_cold
 ``supply_step`` at tt and ss_cold with the marks did not finish within their 20 minutes on the
 loaded machine here, so their netlists were run again directly in ngspice, outside signoff,
 and judged with the bench's own post command.
-With Gear's rule ``chips`` at ff_hot took 3 minutes 50 seconds against 6 minutes 43 seconds with
-the marks, the two run side by side on an otherwise idle machine.
+The after column is from ``signoff sim`` before the operating-point option below; the CI run on
+commit ccfb3e5, with it, gave the same wrong decisions and every margin and kick within 0.07 mV
+of these but ``range_10mv`` at tt (135.78 mV, 0.61 mV more). With Gear's rule ``chips`` at
+ff_hot took 3 minutes 50 seconds against 6 minutes 43 seconds with the marks, the two run side by
+side on an otherwise idle machine. ``.ci/run`` on a fresh clone of commit ccfb3e5 took 25 minutes
+45 seconds and 157 CPU minutes on eight cores, of which the models configuration's rows took
+1195 s and its faults 260 s. The same CI on the same machine on commit 84189aa, with the marks,
+took 2510 s for those rows and failed in them on a mismatch operating point as above. The CI
+runs with the marks on commits b4f7bad and 0de3cbd had taken 14 minutes 41 seconds and 16
+minutes 47 seconds, so this machine took about twice as long as those for the same work, and CI
+stays over the 15 minutes aimed at here.
 
 .. list-table::
    :header-rows: 1
@@ -894,7 +903,11 @@ Fix: stage 2's twins at a quarter of the width (W = 1 um, L = 2 um). ``signoff s
 (smallest sample margin 2.1 mV), margins 13.2, 26.6 and 32.6 mV at tt, ss_cold and ff_hot, so
 ``startup_margin`` stays missed at tt, where it was 14.0 mV; ``overload`` gave no wrong decision
 (25.3, 14.8 and 27.1 mV), and the rows of op, leak, stb1, stb2, psrr, clip, chan_ac and pr_iv
-were all met, with noise missed as before.
+were all met, with noise missed as before. These runs used the trapezoidal rule with step marks.
+With Gear's rule (entry "Gear's rule in place of step marks") sample 3 passes its first low
+preamble chip by 1.3 to 1.4 mV of out - avg and the slicer's own offset in that sample then
+decides it wrongly, so ``startup_mismatch`` stands in ``signoff/pending`` (CI run on commit
+ccfb3e5: one chip in sample 3, 6.5 to 31.1 mV in the others).
 
 Crossings with vcm from iref
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~

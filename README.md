@@ -56,7 +56,7 @@ The chip recovery block `cadbas_chiprx` (rtl/cadbas_chiprx.sv) has these ports:
 ## Results
 
 The first table is spec/table.md of `signoff run signoff/cadbas.toml` in the CI run on a fresh clone
-of commit b4f7bad on 2026-12-26, at the three locked corners. Its verdict was SIGNOFF OPEN: the
+of commit ccfb3e5 on 2026-12-26, at the three locked corners. Its verdict was SIGNOFF OPEN: the
 two failed rows, the start-up margin at tt and one of the five start-up mismatch samples at
 ss_cold, are on `signoff/pending`. In that run the OTA in both stages, in `op` and in `ota_ac` is
 its extraction from the drawn layout, with the input-well diodes sized from the drawn wells, and
@@ -64,38 +64,42 @@ every other block is its schematic with estimated junctions and wire loads. sign
 row of this kind of configuration "on the schematic", also where the extracted OTA was simulated.
 The model rows come from the real-number model in Icarus with that corner's block simulations,
 the logic rows from Icarus and the flow rows from the routed block. Both stretch rows are missed.
-That CI run took 14 minutes 41 seconds on eight cores and ended with exit 0. A second one, on a
-fresh clone of commit 0de3cbd, which changes only comments and documents, ended the same way in
-16 minutes 47 seconds, so CI sits at the 15 minutes aimed at rather than under it.
+That CI run took 25 minutes 45 seconds on eight cores (157 CPU minutes) and ended with exit 0,
+over the 15 minutes aimed at. Its models configuration spent 1195 s on its rows. The same CI on
+the same machine, on a fresh clone of commit 84189aa (the same circuit with the trapezoidal rule
+and step marks), spent 2510 s on them, and failed there on the operating point that commit
+ccfb3e5 mends. CI runs with the marks on commits b4f7bad and 0de3cbd took 14 minutes 41 seconds
+and 16 minutes 47 seconds, so the time depends on the machine a run gets as much as on the
+benches (Design failures, "Gear's rule in place of step marks").
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | OTA DC gain into 2 pF, extracted | at least 60 | 76.542 | dB | ss_cold | 76.542 | 81.269 | met on the schematic |
 | Stage 1 loop-gain crossover, extracted | at least 10000 | 13449 | Hz | ss_cold | 13449 | 16098 | met on the schematic |
 | Stage 1 phase margin, extracted | at least 50 | 80.615 | deg | ff_hot | 80.615 | 83.081 | met on the schematic |
-| Stage 2 loop-gain crossover, extracted | at least 10000 | 13770 | Hz | ss_cold | 13770 | 16026 | met on the schematic |
-| Stage 2 phase margin, extracted | at least 50 | 90.474 | deg | ff_hot | 90.474 | 92.299 | met on the schematic |
+| Stage 2 loop-gain crossover, extracted | at least 10000 | 13770 | Hz | ss_cold | 13770 | 16025 | met on the schematic |
+| Stage 2 phase margin, extracted | at least 50 | 90.48 | deg | ff_hot | 90.48 | 92.309 | met on the schematic |
 | Channel gain at 1 kHz | at least 38, at most 42 | 40.094 | dB | tt | 40.064 | 40.094 | met on the schematic |
 | Channel lower -3 dB point | at most 200 | 28.655 | Hz | ff_hot | 15.946 | 28.655 | met on the schematic |
-| Channel upper -3 dB point | at least 4000 | 11132 | Hz | ss_cold | 11132 | 14157 | met on the schematic |
+| Channel upper -3 dB point | at least 4000 | 11131 | Hz | ss_cold | 11131 | 14156 | met on the schematic |
 | Slicer offset sigma, no trim, schematic | at most 6 | 1.6089 | mV | tt, sigma of 30 samples | 1.6089 | 1.6089 | met on the schematic |
 | Chip errors in 32 chips after the preamble at 1 mV, typical | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Chip errors in 32 chips after the preamble at 1 mV, every corner | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Supply current at 0.6 V, 27 C | at most 4 | 2.0059 | uA | tt | 2.0059 | 2.0059 | met on the schematic |
-| Model channel gain at 1 kHz against the transistors, magnitude of the difference | at most 1 | 0.00868 | dB | tt | 0.00868 | 0.00868 | met on the schematic |
+| Supply current at 0.6 V, 27 C | at most 4 | 2.0058 | uA | tt | 2.0058 | 2.0058 | met on the schematic |
+| Model channel gain at 1 kHz against the transistors, magnitude of the difference | at most 1 | 0.00874 | dB | tt | 0.00874 | 0.00874 | met on the schematic |
 | Chip recovery self-checking bench failures | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Routing and DRC violations of the chip recovery block | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Worst setup slack, slow corner, 5% derate | at least 0 | 42500 | ns | tt | 42500 | 42500 | met |
 | Worst hold slack, fast corner, 5% derate | at least 0 | 0.1714 | ns | tt | 0.1714 | 0.1714 | met |
 | Input-referred noise, 200 Hz to 4 kHz, .noise estimate | at most 25 | 41.89 | uV | ff_hot | 35.596 | 41.89 | missed on the schematic (stretch) |
-| Chip error rate at 0.5 mV, slicer offset at 3 sigma, on the model | at most 0.001 | 0.02303 |  | ff_hot | 0.00232 | 0.02303 | missed on the schematic (stretch) |
-| Stage 1 gain margin, least over the phase crossings of -180 degrees | at least 10 | 21.616 | dB | ff_hot | 21.616 | 22.259 | met on the schematic |
-| Stage 2 gain margin, least over the phase crossings of -180 degrees | at least 10 | 15.29 | dB | tt | 15.29 | 15.537 | met on the schematic |
-| Stage 1 phase margin with rst held high | at least 45 | 70.068 | deg | ff_hot reset=1 | 70.068 | 81.559 | met on the schematic |
-| Stage 1 gain margin with rst held high | at least 10 | 21.889 | dB | tt reset=1 | 21.889 | 22.308 | met on the schematic |
-| Stage 2 phase margin with rst held high | at least 45 | 84.428 | deg | ff_hot reset=1 | 84.428 | 92.412 | met on the schematic |
-| Stage 2 gain margin with rst held high | at least 10 | 15.6 | dB | ss_cold reset=1 | 15.6 | 16.857 | met on the schematic |
+| Chip error rate at 0.5 mV, slicer offset at 3 sigma, on the model | at most 0.001 | 0.0229 |  | ff_hot | 0.00229 | 0.0229 | missed on the schematic (stretch) |
+| Stage 1 gain margin, least over the phase crossings of -180 degrees | at least 10 | 21.62 | dB | ff_hot | 21.62 | 22.265 | met on the schematic |
+| Stage 2 gain margin, least over the phase crossings of -180 degrees | at least 10 | 15.286 | dB | tt | 15.286 | 15.534 | met on the schematic |
+| Stage 1 phase margin with rst held high | at least 45 | 69.983 | deg | ff_hot reset=1 | 69.983 | 81.56 | met on the schematic |
+| Stage 1 gain margin with rst held high | at least 10 | 21.901 | dB | tt reset=1 | 21.901 | 22.322 | met on the schematic |
+| Stage 2 phase margin with rst held high | at least 45 | 84.443 | deg | ff_hot reset=1 | 84.443 | 92.44 | met on the schematic |
+| Stage 2 gain margin with rst held high | at least 10 | 15.592 | dB | ss_cold reset=1 | 15.592 | 16.805 | met on the schematic |
 | Supply rejection at 1 kHz, referred to the input: gain from in to out over gain from vdd to out | at least 40 | 58.268 | dB | ss_cold | 58.268 | 68.616 | met on the schematic |
 | Larger distance of the two stage references from vcm when rst falls, from a cold supply | at most 2 | 0.048639 | mV | ff_hot | 0.011789 | 0.048639 | met on the schematic |
 | Smallest source-drain voltage of the OTA's pMOS current sources, pair and the pseudo-resistor bias | at least 100 | 179.02 | mV | ff_hot | 179.02 | 202.03 | met on the schematic |
@@ -104,7 +108,7 @@ fresh clone of commit 0de3cbd, which changes only comments and documents, ended 
 | Pair source-well forward bias, larger of the two inputs | at most 100 | 81.229 | mV | ss_cold | -6.1881 | 81.229 | met on the schematic |
 | Pair source-well forward bias at 70 C | at most 0 | -6.1881 | mV | ff_hot | -6.1881 | -6.1881 | met on the schematic |
 | vcm, the channel's common mode from iref and poly to vss, within the window that the headroom rows and the slicer need | at least 200, at most 300 | 260.09 | mV | ss_cold | 252.11 | 260.09 | met on the schematic |
-| Current of the vcm source in use, which replaces the vdd/2 dividers | at most 50 | 40.914 | nA | ff_hot | 29.321 | 40.914 | met on the schematic |
+| Larger current of the vcm and vcmr sources in use, which replace the vdd/2 dividers | at most 50 | 40.914 | nA | ff_hot | 29.321 | 40.914 | met on the schematic |
 | Net input well current over 0.3 kT/q / R of the feedback pseudo-resistor | at most 1 | 0.84098 |  | ff_hot | 0.00055761 | 0.84098 | met on the schematic |
 | Stage pseudo-resistor, larger over smaller current at +/-100 mV | at most 1.5 | 1.3683 |  | ss_cold | 1.0822 | 1.3683 | met on the schematic |
 | Averager pseudo-resistor, larger over smaller current at +/-100 mV | at most 1.5 | 1.1627 |  | ss_cold | 1.0237 | 1.1627 | met on the schematic |
@@ -113,13 +117,13 @@ fresh clone of commit 0de3cbd, which changes only comments and documents, ended 
 | Averager threshold shift under the 0/100 mV square | at least -5, at most 5 | 2.0851 | mV | ss_cold | 0.77869 | 2.0851 | met on the schematic |
 | Averager small-signal time constant | at least 1, at most 4 | 1.1442 | ms | ff_hot | 1.1442 | 3.7854 | met on the schematic |
 | Averager threshold shift under the 0/100 mV square, 3 sigma of 30 fixed-seed samples | at most 8 | 3.7004 | mV | tt, 3sigma of 30 samples | -1.2904 | 3.7004 | met on the schematic |
-| Smallest judged margin \|out - avg\| at the slicer, 1 mV input | at least 15 | 32.619 | mV | ff_hot | 32.619 | 34.845 | met on the schematic |
-| Change of out - avg from the evaluate edge to the decision, 1 mV input | at most 3 | 1.7124 | mV | ff_hot | 0.29303 | 1.7124 | met on the schematic |
-| Supply current with the preamble and 32 chips at 1 mV, every corner | at most 4 | 2.2415 | uA | ff_hot | 1.8044 | 2.2415 | met on the schematic |
+| Smallest judged margin \|out - avg\| at the slicer, 1 mV input | at least 15 | 32.291 | mV | ff_hot | 32.291 | 34.693 | met on the schematic |
+| Change of out - avg from the evaluate edge to the decision, 1 mV input | at most 3 | 1.6531 | mV | ff_hot | 0.27626 | 1.6531 | met on the schematic |
+| Supply current over the 32 chips after the preamble at 1 mV, every corner | at most 4 | 2.2413 | uA | ff_hot | 1.8044 | 2.2413 | met on the schematic |
 | Slicer decision time with 1 mV overdrive at the channel's common mode | at most 20 | 3.9217 | us | ss_cold | 0.18383 | 3.9217 | met on the schematic |
 | Chip errors over the preamble and 32 chips at 1 mV, from a cold supply, rst for 7.5 ms, preamble 10 ms after the supply | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Smallest judged margin at the slicer from a cold supply, preamble and 32 chips at 1 mV | at least 15 | 14.017 | mV | tt | 14.017 | 32.373 | missed on the schematic |
-| Chip errors over the preamble and 32 chips at 1 mV from a cold supply, every one of 5 fixed-seed mismatch samples | at most 0 | 3 |  | ss_cold sample 3 | 0 | 3 | missed on the schematic |
+| Smallest judged margin at the slicer from a cold supply, preamble and 32 chips at 1 mV | at least 15 | 13.425 | mV | tt | 13.425 | 32.129 | missed on the schematic |
+| Chip errors over the preamble and 32 chips at 1 mV from a cold supply, every one of 5 fixed-seed mismatch samples | at most 0 | 1 |  | ss_cold sample 3 | 0 | 1 | missed on the schematic |
 | Wrong decisions over the preamble and 32 chips at 10 mV, every decision but those at chip boundaries | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Wrong decisions over the preamble and 32 chips at 50 mV, every decision but those at chip boundaries | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Wrong decisions over the preamble and 32 chips at 1 mV, 10 ms after a 10 ms carrier of 50 mV, every decision but those at chip boundaries | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
@@ -129,9 +133,9 @@ fresh clone of commit 0de3cbd, which changes only comments and documents, ended 
 | Time from out clipping at vdd to the local reset | at least 1.3, at most 4 | 1.5623 | ms | ff_hot | 1.5623 | 3.2157 | met on the schematic |
 | Time from out leaving vss to the end of the local reset | at least 0.8, at most 3 | 1.1811 | ms | ff_hot | 1.1811 | 2.4401 | met on the schematic |
 | Time from out leaving vdd to the end of the local reset | at least 0.8, at most 3 | 1.1818 | ms | ff_hot | 1.1818 | 2.4549 | met on the schematic |
-| Net junction current into each summing node and each reference over 0.3 kT/q / R of its pseudo-resistor, in place | at most 1 | 0.52933 |  | ff_hot | 0.0042603 | 0.52933 | met on the schematic |
+| Net junction current into each summing node and each reference over 0.3 kT/q / R of its pseudo-resistor, in place | at most 1 | 0.52933 |  | ff_hot | 0.0042617 | 0.52933 | met on the schematic |
 | Chip errors in 32 chips at 1 mV, every one of 5 fixed-seed mismatch samples | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met on the schematic |
-| Smallest judged margin at the slicer, 1 mV input, every one of 5 fixed-seed mismatch samples | at least 15 | 31.997 | mV | tt sample 5 | 31.997 | 35.283 | met on the schematic |
+| Smallest judged margin at the slicer, 1 mV input, every one of 5 fixed-seed mismatch samples | at least 15 | 32.292 | mV | tt sample 5 | 32.292 | 35.349 | met on the schematic |
 | Model channel gain at 1 kHz, from the stage gains of the transistors at the corner | at least 38, at most 42 | 40.086 | dB | tt | 40.086 | 40.086 | met on the schematic |
 
 The drawn OTA alone passed `signoff run signoff/cadbas_ota.toml` in the same CI run, with DRC, LVS
