@@ -28,15 +28,16 @@ cchip chip 0 5f
 * INTEGRATION
 * Gear's second-order rule, with ngspice's own step control. With the trapezoidal rule the
 * StrongARM latch needed breakpoints after every judged clock edge, or it resolved some decisions
-* the wrong way (12 of 32 chips at ff_hot without them); with Gear's rule and no breakpoints it
-* decides as it did with them, in a fraction of the time points (Design failures, "Gear's rule in
-* place of step marks").
+* the wrong way (12 of 32 chips at ff_hot without them). With Gear's rule and no breakpoints every
+* bench decided as with them at the three corners, in under half the time points, except one
+* start-up mismatch sample whose chip had 1.3 to 2.1 mV of margin (Design failures, "Gear's rule
+* in place of step marks").
 .option method=gear
 
 * OPERATING POINT
-* Source stepping alone. gmin stepping failed at every operating point of this circuit tried, and in two
-* mismatch samples at tt it drove a poly resistor's body model out of range on the way, which
-* voids the run although source stepping then finds the operating point.
+* Source stepping alone. gmin stepping failed at every operating point of this circuit tried,
+* and in two mismatch samples at tt it drove a poly resistor's body model out of range on the
+* way, which voids the run although source stepping then finds the operating point.
 .option gminsteps=0
 
 .control

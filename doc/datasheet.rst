@@ -154,9 +154,9 @@ The sequence is:
 In the run named under Results the references were within 0.05 mV of vcm at release at every
 corner. Over the 40 chips no chip was wrong at any corner, and the smallest margin was 13.4 mV at
 tt, 26.7 mV at ss_cold and 32.1 mV at ff_hot. The tt margin misses the 15 mV of
-``startup_margin``: when rst falls, vcm and the references step by about 1 mV and then settle by
-about another, stage 1 passes that on at 11, and out falls and comes back while avg follows it,
-so the first low preamble chips set the margin. Out moves by -77, -26 and +31 mV between the
+``startup_margin``: when rst falls, vcm and the references step and then settle further, stage 1
+passes that on at 11, and out falls and comes back while avg follows it, so the first low
+preamble chips set the margin. Out moves by -77, -26 and +31 mV between the
 fall of rst and the preamble (tt, ss_cold, ff_hot, ``release_step_mv``). Of five fixed-seed
 mismatch samples at ss_cold four lose no chip (6.5 to 31.1 mV) and one loses its first low
 preamble chip: in that sample stage 1 settles late, out is still coming back from the high side

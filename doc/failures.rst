@@ -254,8 +254,8 @@ Gear's rule in place of step marks
 With the marks cut to the judged decisions, CI still took 14 minutes 41 seconds and 16 minutes
 47 seconds on two fresh clones, against the 15 minutes aimed at, and the marks were still more than
 half of the time points of each whole-circuit deck (``chips``: 47,228 time points at
-ff_hot, 20,415 without marks). Without marks the trapezoidal rule let the latch resolve some
-decisions the wrong way (K1). With Gear's second-order rule, ngspice's own step control and no
+ff_hot, against 20,415 with Gear's rule and no marks). Without marks the trapezoidal rule let
+the latch resolve some decisions the wrong way (K1). With Gear's second-order rule, ngspice's own step control and no
 marks, direct ngspice runs of ``chips`` at ff_hot and ss_cold decided every chip right with the margin
 within 0.33 mV of the marked runs, so every whole-circuit deck, and the model's kick deck, now
 integrate with it, and the marks and their generator are gone. A test holds each deck to the
@@ -421,6 +421,17 @@ Source stepping then found the operating point, so the whole-circuit decks now s
 (``gminsteps=0``); the two samples then ran clean. That failure came with the narrower reset
 twins of commit 84189aa, not with Gear's rule: an operating point of the same netlist with the
 trapezoidal rule failed the same way.
+
+Copies of the start-up netlists run without signoff's start-up file
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The first copies of the ``startup`` netlists, run directly in ngspice to try reset changes
+quickly, lacked the start-up file that signoff puts beside each run (one thread,
+ngbehavior=hsa). Their figures disagreed with ``signoff sim`` on the same netlist: a pull of
+stage 1's element gate to vss looked harmless there, with 13.4 mV at tt and 24.8 mV in mismatch
+sample 3, and lost a chip at tt and 20 in sample 3 through ``signoff sim``. Fix: every copy now
+runs with that file beside it; the copies then gave 13.7 mV at tt and -7.0 mV with 3 errors in
+sample 3 against 14.0 mV and -8.0 mV with 3 errors from ``signoff sim``, and only those runs are
+recorded in the entry "Start-up mismatch sample at ss_cold".
 
 Input-well capacitance counted twice
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

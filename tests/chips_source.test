@@ -162,10 +162,29 @@ proc integration_fault {path} {
     return {}
 }
 
+# The decks are found, not listed: every deck under bench/ and model/ that includes the whole
+# circuit and runs a transient. The seven known ones must be among them, so a search that finds
+# nothing cannot pass.
+proc whole_circuit_decks {} {
+    set found {}
+    foreach path [lsort [glob -nocomplain -directory $::root bench/*.sp model/*.sp]] {
+        set text [read_file $path]
+        if {[regexp -line {^\.include \$ROOT/spice/cadbas\.spice$} $text] && [regexp -line {^tran } $text]} {
+            lappend found [string range $path [string length $::root/] end]
+        }
+    }
+    return $found
+}
+
+test steps-1.0 {the search finds every known whole-circuit deck} -body {
+    set found [whole_circuit_decks]
+    lmap deck {bench/chips.sp bench/startup.sp bench/range_10mv.sp bench/range_50mv.sp
+               bench/overload.sp bench/supply_step.sp model/kick.sp} {expr {$deck in $found}}
+} -result {1 1 1 1 1 1 1}
+
 test steps-1.1 {every whole-circuit transient deck integrates with Gear's rule, without marks} -body {
     set bad {}
-    foreach deck {bench/chips.sp bench/startup.sp bench/range_10mv.sp bench/range_50mv.sp
-                  bench/overload.sp bench/supply_step.sp model/kick.sp} {
+    foreach deck [whole_circuit_decks] {
         set fault [integration_fault [file join $root $deck]]
         if {$fault ne ""} {
             lappend bad "$deck $fault"
