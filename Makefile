@@ -15,9 +15,9 @@ SHELL := /bin/bash
 all: sources layout
 	signoff sim $(CONFIG) chips --corner $(CORNER) --samples 0 | grep -E '^chips |chip_errors|idd_ua|margin_mv|kick_mv'
 
-sources: bench/chips_source.inc bench/startup_source.inc bench/range_source.inc bench/overload_source.inc
+sources: bench/chips_source.inc bench/startup_source.inc bench/range_source.inc bench/overload_source.inc bench/brownout_source.inc
 
-bench/chips_source.inc bench/startup_source.inc bench/range_source.inc bench/overload_source.inc &: bench/chips_source.tcl
+bench/chips_source.inc bench/startup_source.inc bench/range_source.inc bench/overload_source.inc bench/brownout_source.inc &: bench/chips_source.tcl
 	$(TCLSH) bench/chips_source.tcl
 
 # OTA LAYOUT

@@ -30,20 +30,20 @@ if {$argv eq "--pattern"} {
 }
 
 # PIECEWISE-LINEAR SOURCE
-# With a ramp the carrier-off level rises from 0 V with the supply, as the detector's would. A
-# carrier is {on off size}, a level held size above the carrier-off level from on to off.
-proc burst_points {idle ramp size {carrier {}}} {
+# With a ramp the carrier-off level rises from 0 V with the supply, as the detector's would. An
+# outage {fall back} drops that level to 0 V with the supply at fall and brings it back from back,
+# each in the ramp's time.
+proc burst_points {idle ramp size {outage {}}} {
     global chip edge baseline preamble chips
     if {$ramp > 0} {
         set points [list 0 0 [format %.6g $ramp] $baseline]
     } else {
         set points [list 0 $baseline]
     }
-    if {[llength $carrier]} {
-        lassign $carrier on off level
-        foreach {t from to} [list $on 0 $level $off $level 0] {
-            lappend points [format %.6g $t] [format %.6g [expr {$baseline + $from}]] \
-                [format %.6g [expr {$t + $edge}]] [format %.6g [expr {$baseline + $to}]]
+    if {[llength $outage]} {
+        lassign $outage fall back
+        foreach {t from to} [list $fall $baseline 0 $back 0 $baseline] {
+            lappend points [format %.6g $t] [format %.6g $from] [format %.6g [expr {$t + $ramp}]] [format %.6g $to]
         }
     }
     set level 0
@@ -89,5 +89,7 @@ write_source startup_source.inc "supply and carrier-off level ramped in 10 us, 1
     [list vdet det [burst_points 10e-3 10e-6 $step]]
 write_source range_source.inc "3 ms idle" "10 mV (vdet10) and 50 mV (vdet50)" \
     [list vdet10 det10 [burst_points 3e-3 0 10e-3] vdet50 det50 [burst_points 3e-3 0 50e-3]]
-write_source overload_source.inc "3 ms idle, a 50 mV carrier from 3 ms to 13 ms, 10 ms idle" "1 mV" \
-    [list vdet det [burst_points 23e-3 0 $step {3e-3 13e-3 50e-3}]]
+write_source overload_source.inc "23 ms idle, on which the deck lays its carrier" "1 mV" \
+    [list vdet det [burst_points 23e-3 0 $step]]
+write_source brownout_source.inc "carrier-off level ramped with the supply in 10 us, down with it at 14.98 ms and back from 15.99 ms, idle to 26 ms" "1 mV" \
+    [list vdet det [burst_points 26e-3 10e-6 $step {14.98e-3 15.99e-3}]]

@@ -22,7 +22,7 @@ cload out 0 2p
 vpa pa cm dc 0
 vpb pm cm dc 0
 vstep pb pm dc -1m
-xpr pa pb ib1 gop vdd 0 cadbas_pr
+xpr pa pb ib1 gop vdd 0 0 cadbas_pr
 
 .control
 op

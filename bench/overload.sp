@@ -1,4 +1,4 @@
-CADBAS whole circuit after a 50 mV carrier, then the preamble and 32 Manchester chips at 1 mV
+CADBAS whole circuit after a 10 ms carrier, then the preamble and 32 Manchester chips at 1 mV
 
 .include $ROOT/spice/cadbas_ota_wells.spice
 .include $ROOT/spice/cadbas_stage.spice
@@ -12,9 +12,13 @@ vclk clkd 0 pulse(0 {vdd} 62.5u 200n 200n 62.3u 125u)
 rclk clkd clk 10k
 
 * DETECTOR SOURCE
-* Carrier from 3 ms to 13 ms, preamble from 23 ms
+* The carrier rides on the detector's level from 3 ms to 13 ms, and the preamble starts at 23 ms.
+* Its size and edge time are parameters, so that rows can run it stronger or switched faster.
+.param carrier = 50m
+.param carrier_edge = 20u
 .include $ROOT/bench/overload_source.inc
-rdet det in 100k
+vcar car det pwl(0 0 3m 0 {3m + carrier_edge} {carrier} 13m {carrier} {13m + carrier_edge} 0)
+rdet car in 100k
 cdet in 0 5p
 
 * RESET

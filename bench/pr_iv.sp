@@ -11,7 +11,7 @@ ecm a 0 vcm 0 1
 vsweep b a 0
 vstage b bstage 0
 vavg b bavg 0
-xpr a bstage ib1 gstage vdd 0 cadbas_pr
+xpr a bstage ib1 gstage vdd 0 0 cadbas_pr
 xavg vdd 0 bavg a ib3 0 cadbas_avg
 
 * SWEEP

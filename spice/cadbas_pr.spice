@@ -1,4 +1,4 @@
-.subckt cadbas_pr a b ib g vdd vss wp=4 lp=2 nfp=1 wr=60 lr=1 nfr=15 wellarea=25 wellperim=20
+.subckt cadbas_pr a b ib g vdd vss hold wp=4 lp=2 nfp=1 wr=60 lr=1 nfr=15 wellarea=25 wellperim=20
 
 * ELEMENT
 * Each side is two unit devices in series, and every well in the cell is on g. At ff and 70 C
@@ -36,8 +36,11 @@ xfeed2b x q vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 as=0.15 ad=0.15 ps=1.
 * Holds the replica source x on the shared source s. Its input at s is a gate, so the
 * element carries no bias current. The load is a current source rather than a mirror,
 * which keeps the input range clear of a diode drop from vdd at ss_cold.
+* While hold is high the load is cut off, so that a reset network that pulls g down does not
+* have to overcome it. Against the 0.2 nA load a weaker reset sink left g a diode drop above vss.
 xin1 vdd s t vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58 ; wide so the tail stays above 0.05 V at ss_cold
 xin2 g x t vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58 ; twin of xin1
-xload g q vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 as=0.15 ad=0.15 ps=1.58 pd=1.58 ; one feed unit, half the tail, so x settles on s
+xload g q lh vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 as=0.15 ad=0.15 ps=1.58 pd=1.58 ; one feed unit, half the tail, so x settles on s
+xhold lh hold vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 as=0.12 ad=0.12 ps=1.42 pd=1.42 ; low threshold, so it passes the load at 0.54 V; long for its leakage when off
 
 .ends cadbas_pr

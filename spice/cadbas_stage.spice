@@ -52,7 +52,7 @@ xcf1 fb inn sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 xcf2 fb inn sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 xcf3 fb inn sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 xcf4 fb inn sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-xrf inn fb ib g vdd vss cadbas_pr wp={first ? 8 : 4} lp={first ? 1 : 2} nfp={first ? 2 : 1} wr={first ? 240 : 60} nfr={first ? 30 : 15} wellarea={first ? 30 : 25} wellperim={first ? 22 : 20}
+xrf inn fb ib g vdd vss rd cadbas_pr wp={first ? 8 : 4} lp={first ? 1 : 2} nfp={first ? 2 : 1} wr={first ? 240 : 60} nfr={first ? 30 : 15} wellarea={first ? 30 : 25} wellperim={first ? 22 : 20}
 
 * REFERENCE
 * The + input sits on its own reference, held on vcm through a balanced element into 11 pF, so
@@ -61,7 +61,7 @@ xrf inn fb ib g vdd vss cadbas_pr wp={first ? 8 : 4} lp={first ? 1 : 2} nfp={fir
 * GOhm over the corners, and in reset the element carries 1 nA at ss_cold with
 * its gate on vss. Nothing else touches ref, whose only loads are the element and the + input's
 * wells.
-xrr vcm ref ibr gr vdd vss cadbas_pr wp=35 lp=1 nfp=7 wr=308 nfr=44 wellarea=80 wellperim=44
+xrr vcm ref ibr gr vdd vss vss cadbas_pr wp=35 lp=1 nfp=7 wr=308 nfr=44 wellarea=80 wellperim=44
 xcr1 ref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; six 1.8 pF units for the 11 pF of the 4 Hz corner
 xcr2 ref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcr3 ref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -75,30 +75,29 @@ xbr1 qr vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.12 l=5 nf=1 as=1.48 ad=1.48 
 xbr2 ibr vbp qr vdd sky130_fd_pr__pfet_01v8_lvt w=10.24 l=2.5 nf=2 as=2.97 ad=2.97 ps=21.6 pd=21.6 ; self-cascode top, 4x the squares of xbr1
 
 * RESET GATE
-* In reset the element's gate is pulled to vga, one source-gate voltage below fb of a twin of the
-* element at a current from ib. Near the operating point this holds the element where the loop
-* keeps its margins. With fb at the low rail vga reaches vss, so inn, which starts 0.27 V above
-* the reference, comes back at all the element can carry. Each stage also pulls to vgb, the same
-* below vcmr, through a diode, so vgb only pulls g down: with fb at either rail the element then
-* conducts all it can. byp shorts the diode, and the higher of the two levels then holds g, which
+* In reset the element amplifier's load is cut off (hold) and the element's gate is pulled to
+* vga, one source-gate voltage below fb of a twin of an element unit at a sink current from ib.
+* With fb at the low rail the twin carries nothing, the sink takes vga and g to vss, and the
+* element conducts all it can from inn. Each stage also pulls to vgb, the same below vcmr,
+* through a diode, so vgb only pulls g down and with fb at the high rail the element conducts all
+* it can from fb. byp shorts the diode, and the higher of the two levels then holds g, which
 * stage 1 needs in the clip detector's reset: there a carrier holds s1 at a rail, and an element
 * that conducts fully follows the carrier and sends s1 to the other rail when it ends. Stage 1
-* takes rstb as byp, stage 2 vss. Stage 2's twins are a quarter of an element unit's width, so
-* at their sink current the element's source-gate voltage is larger and it carries about four times
-* what a full copy would let it. With a large offset in stage 1 (a mismatch sample at ss_cold) s1
-* settles late, and out must then come back from the high side before the preamble, which with
-* full copies it did at about 25 mV/ms, too slowly.
-xgra fb vga vga fb sky130_fd_pr__pfet_01v8_lvt w={first ? 8 : 1} l={first ? 1 : 2} nf={first ? 2 : 1} as={first ? 2.32 : 0.29} ad={first ? 2.32 : 0.29} ps={first ? 17.2 : 2.58} pd={first ? 17.2 : 2.58} ; one element unit in stage 1, a quarter of its width in stage 2, its well on its source
-xgrb vcmr vgb vgb vcmr sky130_fd_pr__pfet_01v8_lvt w={first ? 8 : 1} l={first ? 1 : 2} nf={first ? 2 : 1} as={first ? 2.32 : 0.29} ad={first ? 2.32 : 0.29} ps={first ? 17.2 : 2.58} pd={first ? 17.2 : 2.58} ; as xgra, on vcmr, the copy of vcm that no reference uses
-xgrwa vss fb sky130_fd_pr__model__parasitic__diode_pd2nw area={first ? 30 : 12} perim={first ? 22 : 14} ; well of xgra, as the element's in stage 1, 4 um by 3 um in stage 2
-xgrwb vss vcmr sky130_fd_pr__model__parasitic__diode_pd2nw area={first ? 30 : 12} perim={first ? 22 : 14} ; well of xgrb
-xgsa vga ib gs vss sky130_fd_pr__nfet_01v8 w={first ? 2.4 : 0.84} l=2 as=0.7 ad=0.7 ps=5.4 pd=5.4 ; a fraction of the element mirror's 8 squares at 2 nA, 0.3 nA in stage 1 and 0.1 nA in stage 2
-xgsb vgb ib gs vss sky130_fd_pr__nfet_01v8 w={first ? 2.4 : 0.84} l=2 as=0.7 ad=0.7 ps=5.4 pd=5.4 ; as xgsa
+* takes rstb as byp, stage 2 vss. Stage 2's vga sink carries only about 7 pA and its vgb sink
+* 26 pA, so that near the operating point its element is held about as weakly as in use. With
+* 0.1 nA sinks it was held strongly there, and its release left out moving when the first
+* preamble chips arrived.
+xgra fb vga vga fb sky130_fd_pr__pfet_01v8_lvt w={first ? 8 : 4} l={first ? 1 : 2} nf={first ? 2 : 1} as={first ? 2.32 : 1.16} ad={first ? 2.32 : 1.16} ps={first ? 17.2 : 8.58} pd={first ? 17.2 : 8.58} ; one element unit, its well on its source
+xgrb vcmr vgb vgb vcmr sky130_fd_pr__pfet_01v8_lvt w={first ? 8 : 4} l={first ? 1 : 2} nf={first ? 2 : 1} as={first ? 2.32 : 1.16} ad={first ? 2.32 : 1.16} ps={first ? 17.2 : 8.58} pd={first ? 17.2 : 8.58} ; as xgra, on vcmr, the copy of vcm that no reference uses
+xgrwa vss fb sky130_fd_pr__model__parasitic__diode_pd2nw area={first ? 30 : 25} perim={first ? 22 : 20} ; well of xgra, as the element's
+xgrwb vss vcmr sky130_fd_pr__model__parasitic__diode_pd2nw area={first ? 30 : 25} perim={first ? 22 : 20} ; well of xgrb
+xgsa vga ib gs vss sky130_fd_pr__nfet_01v8 w={first ? 0.84 : 0.42} l={first ? 2 : 16} as={first ? 0.24 : 0.12} ad={first ? 0.24 : 0.12} ps={first ? 2.26 : 1.42} pd={first ? 2.26 : 1.42} ; of the element mirror's 8 squares at 2 nA, 0.1 nA in stage 1 and 7 pA in stage 2
+xgsb vgb ib gs vss sky130_fd_pr__nfet_01v8 w={first ? 2.4 : 0.42} l={first ? 2 : 4} as={first ? 0.7 : 0.12} ad={first ? 0.7 : 0.12} ps={first ? 5.4 : 1.42} pd={first ? 5.4 : 1.42} ; 0.3 nA in stage 1 and 26 pA in stage 2, so vgb lies below vga and pulls g down with fb at the high rail
 xgsw gs rd vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; reset switch of both sinks
-xswa g rd vga vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; low threshold and wide, so it pulls g against the element amplifier's load
+xswa g rd vga vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; low threshold and wide, so it passes vga within mV at ss_cold
 xswp g rdb vga vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; passes vga when it is high, where xswa has no drive; standard threshold for its leakage when off
 xswb g rd cb vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; as xswa
-xclb cb vgb vgb cb sky130_fd_pr__pfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; diode from g to vgb, small, as it carries the twin sink's 0.1 to 0.3 nA
+xclb cb vgb vgb cb sky130_fd_pr__pfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; diode from g to vgb, small, as it carries at most the twin sink's current
 xbyp cb byp vgb vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; shorts the diode, as xswb
 
 * RESET DELAY
