@@ -358,9 +358,10 @@ Review of the margins
 ---------------------
 
 A third review read the circuit that met every locked row, ran it beyond its rows and then read
-the changed plan (K1 to K5) with runs on a scratch copy. Figures in the failing cases are from
-the circuit before the fixes, as the review ran it. Each run named under "Covered by" is a bench
-of ``signoff/cadbas.toml`` at the three locked corners unless it says otherwise.
+the changed plan (K1 to K5) with runs on a scratch copy. K6 came later from runs beyond the
+rows. Figures in the failing cases are from the circuit before the fixes, as the review ran it.
+Each run named under "Covered by" is a bench of ``signoff/cadbas.toml`` at the three locked
+corners unless it says otherwise, and K6's rows run at ss_cold.
 
 .. list-table::
    :header-rows: 1
@@ -468,3 +469,10 @@ of ``signoff/cadbas.toml`` at the three locked corners unless it says otherwise.
      - medium
      - That option was not taken. The reference elements keep 3.0 to 4.6 GOhm.
      - ``leak``, row ``stage_leak_budget``.
+   * - K6
+     - The element amplifier's load holds stage 2's element gate 0.1 V above vss, so out stays at
+       vss for 35 to 60 ms at ss_cold.
+     - high
+     - The load is cut in reset, stage 2's sinks are 7 and 26 pA.
+     - Rows ``startup_high_supply``, ``overload_fast_carrier``, ``overload_strong_carrier``,
+       ``brownout_chips``.

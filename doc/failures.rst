@@ -920,6 +920,97 @@ preamble chip by 1.3 to 1.4 mV of out - avg and the slicer's own offset in that 
 decides it wrongly, so ``startup_mismatch`` stands in ``signoff/pending`` (CI run on commit
 ccfb3e5: one chip in sample 3, 6.5 to 31.1 mV in the others).
 
+Stage 2 held at its low rail
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With out at vss in stage 2's reset, the element's gate sat a diode drop above vss, not on it.
+The element amplifier of cadbas_pr sources 0.2 nA into g through its load whenever the reset
+holds g below its working level, and stage 2's twin sinks took only 0.1 nA each. The vga sink
+could not pull g down against the load, and the rest of the load's current ran through the
+diode into vgb, which then sat near vss. At ss_cold g sat at about 0.11 V whatever fb did, so
+with out at vss the element had about 0.15 V of source-gate voltage on its inn side and carried
+5 to 9 pA, and out climbed at 5 to 9 mV/ms. The clip detector holds rl while out lies 0.12 V or
+more below vcm, so stage 2 stayed in that reset. The benches had not shown it, because at the
+three corners out happened to come back from the high side in ``startup`` and the carrier of
+``overload`` switched in 20 us. Runs of the circuit of commit 8fbcf00 at ss_cold (``signoff sim``
+of development copies of the decks that also write the internal nodes):
+
+- ``startup`` at 0.66 V: 15 of 40 chips wrong, out at vss from 3 ms to the end.
+- ``overload`` with the carrier switched in 1 us, and with a 100 mV carrier: 60 of 120 judged
+  decisions wrong each time.
+- ``brownout`` (a 1 ms drop of the supply after a start-up): 20 of 40 chips wrong. At tt and
+  ff_hot none.
+
+Tries, each run through those four cases and ``startup`` at the three corners, the promising ones
+also through ``startup`` with five fixed-seed mismatch samples at ss_cold (smallest judged margin
+at tt, ss_cold and ff_hot in brackets):
+
+- Stage 2's sinks at 0.3 nA, so that they beat the load: every case without a chip error but one
+  of 3 wrong decisions after the 100 mV carrier, and ``startup`` at 0.7, -0.7 and 34.1 mV. With its
+  element now held strongly near the operating point, stage 2 followed s1's release step in its
+  reset and left out moving up while avg lagged when the preamble started.
+- The load cut off in reset by a switch on a new hold pin of cadbas_pr, sinks as they were: the
+  carrier cases passed (11.4 and 11.6 mV) but ``brownout`` and ``startup`` at ss_cold lost a chip
+  each, tt 1.5 mV.
+- Either of these with the clip detector's timers held clear while rst is high: ss_cold lost one
+  and two chips.
+- The load cut, stage 1's sinks set so that its twins carry what they did against the load, and
+  stage 2's quarter or full twins at 26 pA or 0.1 nA: tt fell to -0.8 to 4.7 mV in every setting,
+  and in one the 100 mV carrier cost 45 decisions. There the clip reset had ended during the
+  carrier, its end threw stage 1 to its rail, and stage 2's fading reset took in s1's step, so
+  out stayed inside the clip window with s1 at vss.
+- The averager held in reset by stage 2's own reset ramp in place of rl, the 40 fF release
+  compensation removed, and stage 1's ramp 2.5 times faster: the first setting with no chip error
+  in any case (5.5, 8.6 and 13.0 mV, 18.5 mV at 0.66 V), but three of the five mismatch samples
+  lost a chip.
+- Stage 2's twins as full element units with sinks of only 7 pA, so that near the operating point
+  the element is held about as weakly as before while fb at the low rail still takes g to vss:
+  32.4, 37.6 and 31.6 mV, and every new case passed. Sinks 12 um long in place of 16 um lost a
+  chip at ss_cold. A 0.1 nA vgb sink lost a chip at tt; 26 pA kept every case.
+
+Fix: the load of cadbas_pr goes through a switch that its hold pin opens, which the stages drive
+from their reset ramp. Stage 1's sinks are 0.1 nA on vga and 0.3 nA on vgb, so its twins carry
+what they did. Stage 2's twins are full element units on sinks of 7 pA (vga) and 26 pA (vgb).
+``signoff sim`` of each bench on the working tree before the commit of this fix: ``startup``
+gives 33.0, 37.8 and 31.8 mV with no chip error, ``startup_high_supply`` 13.7 mV, ``brownout``
+37.0 mV, and the three ``overload`` cases at ss_cold 15.7, 16.7 (1 us edges) and 18.4 mV (100 mV),
+with no wrong decision. The short benches (``op``, ``leak``, ``pr_iv``, ``stb1`` and ``stb2``
+with and without ``reset = 1``, ``clip``, ``psrr``, ``avg_sq``, ``chan_ac``) met every row at the
+three corners with stage 2's sinks at 7 pA on both twins, before the vgb sink was raised to
+26 pA; the CI run covers the circuit as it stands.
+
+The first CI run of that circuit, on a fresh clone of commit 15d2cc3, failed
+``overload_fast_carrier``: at 16.64 ms the run jumped within 0.1 us to a false solution with avg
+at 15 V and a slicer node at 1.9 MV, and the judge then found the latch not reset. The same deck
+and netlist run here gave 16.7 mV, because Magic wrote the extracted OTA's capacitors in another
+order in the CI clone, which changes the time steps. With the CI clone's netlist the jump came
+back every time, and went away with 0.3 fF or more on lh, the node between the new load switch
+and the load, which floats in reset, and with trtol=1 or reltol=1e-4 on the whole deck (40 to 50 %
+more time points). The same 2 fF elsewhere in the cell left it. The cell now has 1 fF of wire load
+on lh.
+
+What is still open:
+
+- Under mismatch at ss_cold samples 1 and 4 lose 2 and 1 of their first low preamble chips
+  (-13.0 and -0.4 mV), the other three none. Before the fix only sample 3 lost one. In sample 1
+  vcm sits 14 mV low, which weakens stage 2's element further. s1's rise at 4 ms throws stage 2
+  to its low rail, and out is still about 60 mV low when the reset ends at 8 ms. In sample 4 out
+  dips 57 mV after the release and avg lags it. On ``signoff/pending``.
+- At ss, 70 C, 0.54 V (crossing ``ss_hot``) start-up loses 9 chips, against 7 before the fix. vcm
+  rises by 33 mV when rst falls there, stage 2 goes to its high rail, and at 70 C its twins leak
+  more than their 7 and 26 pA sinks, so the reset gate cannot pull g below 0.45 V. The cause is
+  not the low rail of this entry. On ``signoff/pending``.
+- With the channel settled before the preamble, the first low preamble chip's margin is what
+  the averager rises during the first high chip. In ``chips``, which starts from an operating
+  point, it is 15.9 mV at ss_cold and 21.2 mV at tt, so ``startup_margin`` at ss_cold is met only
+  when out is steady and avg no lower than out when the preamble starts.
+
+Brown-out from an operating point
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The first brown-out deck started from an operating point with the supply up. At ss_cold source
+stepping found one with vcm at 9 mV, the references at 2 mV and rl high, and the run then showed
+a start-up, not a brown-out. The deck now ramps the supply from 0 V, holds rst for 7.5 ms as the
+``startup`` deck does, and drops the supply at 15 ms.
+
 Crossings with vcm from iref
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 ``make crossings`` on commit b4f7bad ran every bench at the four crossings (Crossing runs). At
