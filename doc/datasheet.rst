@@ -46,7 +46,7 @@ Pins
      - 8 kHz slicer clock at vdd level. Low is evaluate.
    * - rst
      - input
-     - Start-up reset at vdd level, high from the supply ramp for 7.5 ms, low in use; the first packet may start 2.5 ms after it falls
+     - Start-up reset at vdd level, high from the supply ramp for 7.5 ms, low in use; the first packet may start 2.5 ms after it falls. After a brown-out, high from the fall of the supply until 7.5 ms after its return
    * - chip
      - output
      - Sliced chip, held by the SR latch. It changes after the falling clock edge, within the
@@ -122,15 +122,17 @@ second. While rst is high the elements are made to conduct nA:
 
 - Each reference element has its gate on vss, so the 11 pF reference charges from vcm at 1 nA or
   more at ss_cold.
-- Each feedback element has its gate held one source-gate voltage of a twin device below its
-  output, at 0.3 nA (stage 1) or 0.1 nA (stage 2) from ib. Stage 1's twins are copies of one
-  element unit and stage 2's a quarter of its width, so that stage 2's element carries more and
-  out comes back sooner when stage 1 settles late. A second twin below vcmr pulls the
-  gate lower through a diode where that level is the lower one, so with the output at either
-  rail the element conducts all it can. In the clip detector's reset stage 1 shorts that diode,
-  so that its element does not follow a carrier. Near the operating point both loops keep their
-  margins with rst high (rows ``stage1_pm_reset`` to ``stage2_gm_reset``, at least 45 degrees
-  and 10 dB).
+- The load of each feedback element's gate amplifier is cut off, and the gate is held one
+  source-gate voltage of a twin device below the stage output. The twins are copies of one
+  element unit, on sinks from ib of 0.1 nA in stage 1 and 7 pA in stage 2, so that near the
+  operating point stage 2's twins drop only about 0.1 V at tt and 0.2 V at ss_cold and hold its
+  element weakly (just before rst falls, in a development copy of the ``startup`` deck on commit
+  8db9e20). With the output at the low rail the twin carries nothing and the gate goes to vss. A second twin below vcmr, on
+  0.3 nA in stage 1 and 26 pA in stage 2, pulls the gate lower through a diode where that level
+  is the lower one, so with the output at either rail the element conducts all it can. In the
+  clip detector's reset stage 1 shorts that diode, so that its element does not follow a
+  carrier. Near the operating point both loops keep their margins with rst high (rows
+  ``stage1_pm_reset`` to ``stage2_gm_reset``, at least 45 degrees and 10 dB).
 - The averager element's gate is held below in by a twin at a tenth of its size.
 
 The stages hold their own reset for a while after rst falls, on a ramp of 5.5 pF (stage 1 lets
@@ -146,22 +148,31 @@ The sequence is:
    (row ``reference_at_release``).
 3. The first packet may start 2.5 ms after rst falls, 10 ms after the supply, which is what the
    bench ``startup`` runs. It judges the eight preamble chips and the 32 chips after them
-   (rows ``startup_chips`` and ``startup_margin``).
-4. Hold rst of ``cadbas_chiprx`` high over at least one rising clock edge once its supply is
+   (rows ``startup_chips`` and ``startup_margin``, and ``startup_high_supply`` at ss_cold with
+   the supply at 0.66 V).
+4. After a brown-out, raise rst as the supply falls and hold it for 7.5 ms after the supply is
+   back. The first packet may then start 10 ms after the supply is back (bench ``brownout``, a
+   1 ms drop to 0 V, row ``brownout_chips`` at ss_cold).
+5. Hold rst of ``cadbas_chiprx`` high over at least one rising clock edge once its supply is
    up. Every register is reset on that edge, and the reset test (four edges, bench ``logic``)
    finds no unknown output after it.
 
 In the run named under Results the references were within 0.05 mV of vcm at release at every
-corner. Over the 40 chips no chip was wrong at any corner, and the smallest margin was 13.4 mV at
-tt, 26.7 mV at ss_cold and 32.1 mV at ff_hot. The tt margin misses the 15 mV of
-``startup_margin``: when rst falls, vcm and the references step and then settle further, stage 1
-passes that on at 11, and out falls and comes back while avg follows it, so the first low
-preamble chips set the margin. Out moves by -77, -26 and +31 mV between the
-fall of rst and the preamble (tt, ss_cold, ff_hot, ``release_step_mv``). Of five fixed-seed
-mismatch samples at ss_cold four lose no chip (6.5 to 31.1 mV) and one loses its first low
-preamble chip: in that sample stage 1 settles late, out is still coming back from the high side
-when the preamble starts, and that chip's margin of 1.3 mV is within the slicer's own offset in
-the sample. Both stand in ``signoff/pending``.
+corner. Over the 40 chips no chip was wrong at any corner, and the smallest margin was 33.0 mV at
+tt, 37.8 mV at ss_cold and 31.8 mV at ff_hot, and 13.7 mV at ss_cold with the supply at 0.66 V.
+Out moves by -60, +13 and +36 mV between the fall of rst and the preamble (tt, ss_cold, ff_hot,
+``release_step_mv``). After a 1 ms brown-out at ss_cold no chip was wrong (37.0 mV).
+
+Start-up fails in two cases, both on ``signoff/pending``:
+
+- Under mismatch at ss_cold, two of five fixed-seed samples lose their first low preamble chips
+  (2 and 1 chips, -13.1 and -0.5 mV), the other three none (3.3 to 29.0 mV). In one, vcm sits
+  14 mV low and stage 2 is still coming back from its low rail when the preamble starts. In the
+  other, out moves after the release and the averager lags it.
+- At the slow corner at 70 C and 0.54 V, vcm rises by 33 mV when rst falls, stage 2 goes to its
+  high rail, and its twins' leakage there outweighs their sinks, so the reset cannot bring it
+  back before the preamble. 9 of 40 chips are wrong (``signoff sim`` of the crossing
+  configuration on commit 8db9e20, outside CI).
 
 Reference and supply rejection
 ------------------------------
@@ -245,7 +256,7 @@ No vdd/2 divider is left, so the current no longer grows with the divider's expo
      - 1.80
      - 2.24
    * - With rst high, 2 to 7.4 ms after the supply, uA (``startup``)
-     - 2.01
+     - 2.00
      - 1.76
      - 2.23
    * - Larger of the vcm and vcmr sources, nA (``op``, row ``vcm_current``, at most 50)
@@ -290,25 +301,27 @@ reach, so a packet never resets the channel. A carrier resets it twice, once aft
 and once after it ends. The chip recovery logic votes over every decision of a chip, so the
 benches ``range_10mv``, ``range_50mv`` and ``overload`` judge every slicer decision except the
 one taken at a chip edge. ``range_10mv`` and ``range_50mv`` run the preamble and the 32 chips at
-10 mV and at 50 mV. ``overload`` applies a 50 mV carrier for 10 ms and starts the 1 mV preamble
-10 ms after it ends. It prints the time that out needs to come back within 10 mV of its level
-before the carrier (``recovery_ms``, 10 when it is not back by the preamble).
+10 mV and at 50 mV. ``overload`` applies a 50 mV carrier for 10 ms, switched in 20 us, and
+starts the 1 mV preamble 10 ms after it ends. Its parameters ``carrier`` and ``carrier_edge`` set
+the carrier's size and edge time. It prints the time that out needs to come back within 10 mV of
+its level before the carrier (``recovery_ms``, 10 when it is not back by the preamble).
 
 In the run named under Results every judged decision was right at 10 mV and at 50 mV at every
-corner (``range_10mv`` and ``range_50mv``), with margins of at least 86 mV at 10 mV and 195 mV at
+corner (``range_10mv`` and ``range_50mv``), with margins of at least 85 mV at 10 mV and 194 mV at
 50 mV. After the carrier, 0 of the 120 judged decisions were wrong at every corner, with margins
-of 25.6, 14.1 and 27.5 mV (tt, ss_cold, ff_hot). Out came back within 10 mV of its level 7.1 ms
-after the carrier at ff_hot. At tt and ss_cold it was not yet within 10 mV when the packet
-started (``recovery_ms`` 10), and the averager followed its last drift. A packet may therefore
-start 10 ms after a carrier ends.
+of 24.3, 15.7 and 27.6 mV (tt, ss_cold, ff_hot). At ss_cold the same held with the carrier
+switched in 1 us (16.8 mV, row ``overload_fast_carrier``) and with a 100 mV carrier (22.0 mV, row
+``overload_strong_carrier``). Out came back within 10 mV of its level 7.1 ms after the carrier
+at ff_hot and 7.4 ms after the 100 mV carrier at ss_cold. In the other cases it was not yet
+within 10 mV when the packet started (``recovery_ms`` 10), and the averager followed its last
+drift. A packet may therefore start 10 ms after a carrier ends.
 
 Results
 -------
 
 The table is spec/table.md of ``signoff run signoff/cadbas.toml`` in the CI run on a fresh clone of
-commit ccfb3e5 on 2026-12-26, at the three corners. Its verdict was SIGNOFF OPEN, because the two
-failed rows, ``startup_margin`` at tt and one sample of ``startup_mismatch`` at ss_cold, are on
-``signoff/pending``.
+commit 8db9e20 on 2026-12-27, at the three corners. Its verdict was SIGNOFF OPEN, because the one
+failed row, two samples of ``startup_mismatch`` at ss_cold, is on ``signoff/pending``.
 "extracted" marks a bench that simulates the OTA as extracted from its drawn layout in both
 stages, with every other block as its schematic with estimated junctions and wire loads.
 "schematic" marks a bench with no OTA in it, "model" the real-number model in Icarus with
@@ -340,7 +353,7 @@ Every figure in the sections below comes from the same run unless another run is
      - extracted
    * - Stage 1 phase margin, extracted
      - at least 50
-     - 80.615
+     - 80.618
      - deg
      - ff_hot
      - extracted
@@ -352,7 +365,7 @@ Every figure in the sections below comes from the same run unless another run is
      - extracted
    * - Stage 2 phase margin, extracted
      - at least 50
-     - 90.48
+     - 90.473
      - deg
      - ff_hot
      - extracted
@@ -364,13 +377,13 @@ Every figure in the sections below comes from the same run unless another run is
      - extracted
    * - Channel lower -3 dB point
      - at most 200
-     - 28.655
+     - 28.869
      - Hz
      - ff_hot
      - extracted
    * - Channel upper -3 dB point
      - at least 4000
-     - 11131
+     - 11122
      - Hz
      - ss_cold
      - extracted
@@ -400,7 +413,7 @@ Every figure in the sections below comes from the same run unless another run is
      - extracted
    * - Model channel gain at 1 kHz against the transistors, magnitude of the difference
      - at most 1
-     - 0.00874
+     - 0.00883
      - dB
      - tt
      - model
@@ -442,49 +455,49 @@ Every figure in the sections below comes from the same run unless another run is
      - extracted
    * - Chip error rate at 0.5 mV, slicer offset at 3 sigma, on the model
      - at most 0.001
-     - 0.0229
+     - 0.02296
      -
      - ff_hot
      - model
    * - Stage 1 gain margin, least over the phase crossings of -180 degrees
      - at least 10
-     - 21.62
+     - 21.614
      - dB
      - ff_hot
      - extracted
    * - Stage 2 gain margin, least over the phase crossings of -180 degrees
      - at least 10
-     - 15.286
+     - 15.289
      - dB
      - tt
      - extracted
    * - Stage 1 phase margin with rst held high
      - at least 45
-     - 69.983
+     - 70.233
      - deg
      - ff_hot reset=1
      - extracted
    * - Stage 1 gain margin with rst held high
      - at least 10
-     - 21.901
+     - 21.893
      - dB
      - tt reset=1
      - extracted
    * - Stage 2 phase margin with rst held high
      - at least 45
-     - 84.443
+     - 84.397
      - deg
      - ff_hot reset=1
      - extracted
    * - Stage 2 gain margin with rst held high
      - at least 10
-     - 15.592
+     - 15.611
      - dB
-     - ss_cold reset=1
+     - tt reset=1
      - extracted
    * - Supply rejection at 1 kHz, referred to the input: gain from in to out over gain from vdd to out
      - at least 40
-     - 58.268
+     - 57.716
      - dB
      - ss_cold
      - extracted
@@ -538,13 +551,13 @@ Every figure in the sections below comes from the same run unless another run is
      - extracted
    * - Net input well current over 0.3 kT/q / R of the feedback pseudo-resistor
      - at most 1
-     - 0.84098
+     - 0.83497
      -
      - ff_hot
      - extracted
    * - Stage pseudo-resistor, larger over smaller current at +/-100 mV
      - at most 1.5
-     - 1.3683
+     - 1.3676
      -
      - ss_cold
      - schematic
@@ -556,13 +569,13 @@ Every figure in the sections below comes from the same run unless another run is
      - schematic
    * - Stage pseudo-resistor incremental resistance at zero bias
      - at least 16, at most 200
-     - 20.888
+     - 20.658
      - GOhm
-     - ff_hot
+     - tt
      - schematic
    * - Stage pseudo-resistor voltage at zero current, magnitude
      - at most 7
-     - 4.5823
+     - 4.549
      - mV
      - ff_hot
      - schematic
@@ -586,13 +599,13 @@ Every figure in the sections below comes from the same run unless another run is
      - schematic
    * - Smallest judged margin \|out - avg\| at the slicer, 1 mV input
      - at least 15
-     - 32.291
+     - 32.282
      - mV
      - ff_hot
      - extracted
    * - Change of out - avg from the evaluate edge to the decision, 1 mV input
      - at most 3
-     - 1.6531
+     - 1.6467
      - mV
      - ff_hot
      - extracted
@@ -616,15 +629,27 @@ Every figure in the sections below comes from the same run unless another run is
      - extracted
    * - Smallest judged margin at the slicer from a cold supply, preamble and 32 chips at 1 mV
      - at least 15
-     - 13.425
+     - 31.77
      - mV
-     - tt
+     - ff_hot
      - extracted
    * - Chip errors over the preamble and 32 chips at 1 mV from a cold supply, every one of 5 fixed-seed mismatch samples
      - at most 0
-     - 1
+     - 2
      -
-     - ss_cold sample 3
+     - ss_cold sample 1
+     - extracted
+   * - Chip errors over the preamble and 32 chips at 1 mV from a cold supply, as startup_chips, slow and cold at 0.66 V
+     - at most 0
+     - 0
+     -
+     - ss_cold vdd=0.66
+     - extracted
+   * - Chip errors over the preamble and 32 chips at 1 mV, 10 ms after a 1 ms brown-out of the supply, rst from the fall to 7.5 ms after the return
+     - at most 0
+     - 0
+     -
+     - ss_cold
      - extracted
    * - Wrong decisions over the preamble and 32 chips at 10 mV, every decision but those at chip boundaries
      - at most 0
@@ -643,6 +668,18 @@ Every figure in the sections below comes from the same run unless another run is
      - 0
      -
      - tt
+     - extracted
+   * - Wrong decisions over the preamble and 32 chips at 1 mV, 10 ms after a 10 ms carrier of 50 mV switched in 1 us, every decision but those at chip boundaries
+     - at most 0
+     - 0
+     -
+     - ss_cold carrier_edge=1e-06
+     - extracted
+   * - Wrong decisions over the preamble and 32 chips at 1 mV, 10 ms after a 10 ms carrier of 100 mV, every decision but those at chip boundaries
+     - at most 0
+     - 0
+     -
+     - ss_cold carrier=0.1
      - extracted
    * - Wrong decisions over the preamble and 32 chips at 1 mV through a 30 mV supply step in 10 us at 12 ms, every decision but those at chip boundaries
      - at most 0
@@ -682,7 +719,7 @@ Every figure in the sections below comes from the same run unless another run is
      - schematic
    * - Net junction current into each summing node and each reference over 0.3 kT/q / R of its pseudo-resistor, in place
      - at most 1
-     - 0.52933
+     - 0.52558
      -
      - ff_hot
      - extracted
@@ -694,13 +731,13 @@ Every figure in the sections below comes from the same run unless another run is
      - extracted
    * - Smallest judged margin at the slicer, 1 mV input, every one of 5 fixed-seed mismatch samples
      - at least 15
-     - 32.292
+     - 31.925
      - mV
-     - tt sample 5
+     - tt sample 1
      - extracted
    * - Model channel gain at 1 kHz, from the stage gains of the transistors at the corner
      - at least 38, at most 42
-     - 40.086
+     - 40.085
      - dB
      - tt
      - model
@@ -712,8 +749,8 @@ Channel gain and bandwidth
 --------------------------
 
 Each stage is a 40-unit MIM input capacitor over a 4-unit feedback capacitor, 20 dB, with a
-pseudo-resistor across the feedback capacitor for the high-pass corner. The channel gives 40.06
-to 40.09 dB at 1 kHz, with its lower -3 dB point at 16 to 29 Hz and its upper one at 11.1 to 14.2
+pseudo-resistor across the feedback capacitor for the high-pass corner. The channel gives 40.07
+to 40.09 dB at 1 kHz, with its lower -3 dB point at 18 to 29 Hz and its upper one at 11.1 to 14.2
 kHz over the three corners. Both stages are stable by Tian's method on the extracted OTA, with at
 least 80 degrees of phase margin and 15 dB of gain margin, and with rst held high at least 70
 degrees and 15 dB.
@@ -750,7 +787,7 @@ The slicer decides on the falling clock edge. With 1 mV of overdrive at the chan
 it decides within 0.18 us at ff_hot, 0.36 us at tt and 3.92 us at ss_cold (``slicer_dt``,
 schematic). Its input offset with no trim has a sigma of 1.61 mV over 30 fixed-seed samples at
 tt with the inputs on vcm's tt level (``slicer_os``, schematic). In the whole circuit at 1 mV the
-smallest margin at the decision is 32.6 mV and out - avg moves by at most 1.71 mV between the
+smallest margin at the decision is 32.3 mV and out - avg moves by at most 1.65 mV between the
 edge and the decision (``chips``).
 
 .. figure:: plot_chips.png
@@ -925,8 +962,8 @@ The drawn OTA gives 76.4 to 81.6 dB of DC gain into 2 pF on its extraction
 Open items
 ----------
 
-``signoff/pending`` lists what is not met. In short: the start-up margin at tt, one start-up
-mismatch sample at ss_cold, the drift of avg on long strong packets, start-up and overload at
-ss_hot, the passives crossings, where vcm leaves its window because it rests on poly, vcm's
-temperature coefficient, which no run covers, the level shifter and address correlator, and
-both stretch rows.
+``signoff/pending`` lists what is not met. In short: two start-up mismatch samples at ss_cold,
+the drift of avg on long strong packets, start-up at ss, 70 C, 0.54 V and overload there, the
+passives crossings, where vcm leaves its window because it rests on poly, vcm's temperature
+coefficient, which no run covers, the level shifter and address correlator, and both stretch
+rows.

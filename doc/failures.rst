@@ -941,8 +941,9 @@ of development copies of the decks that also write the internal nodes):
   ff_hot none.
 
 Tries, each run through those four cases and ``startup`` at the three corners, the promising ones
-also through ``startup`` with five fixed-seed mismatch samples at ss_cold (smallest judged margin
-at tt, ss_cold and ff_hot in brackets):
+also through ``startup`` with five fixed-seed mismatch samples at ss_cold, all ``signoff sim`` of
+the development copies on copies of the working tree (smallest judged margins at tt, ss_cold and
+ff_hot in brackets):
 
 - Stage 2's sinks at 0.3 nA, so that they beat the load: every case without a chip error but one
   of 3 wrong decisions after the 100 mV carrier, and ``startup`` at 0.7, -0.7 and 34.1 mV. With its
@@ -963,20 +964,21 @@ at tt, ss_cold and ff_hot in brackets):
   in any case (5.5, 8.6 and 13.0 mV, 18.5 mV at 0.66 V), but three of the five mismatch samples
   lost a chip.
 - Stage 2's twins as full element units with sinks of only 7 pA, so that near the operating point
-  the element is held about as weakly as before while fb at the low rail still takes g to vss:
+  they drop only about 0.1 V at tt and 0.2 V at ss_cold and hold the element weakly, while fb at
+  the low rail still takes g to vss:
   32.4, 37.6 and 31.6 mV, and every new case passed. Sinks 12 um long in place of 16 um lost a
   chip at ss_cold. A 0.1 nA vgb sink lost a chip at tt; 26 pA kept every case.
 
 Fix: the load of cadbas_pr goes through a switch that its hold pin opens, which the stages drive
 from their reset ramp. Stage 1's sinks are 0.1 nA on vga and 0.3 nA on vgb, so its twins carry
 what they did. Stage 2's twins are full element units on sinks of 7 pA (vga) and 26 pA (vgb).
-``signoff sim`` of each bench on the working tree before the commit of this fix: ``startup``
-gives 33.0, 37.8 and 31.8 mV with no chip error, ``startup_high_supply`` 13.7 mV, ``brownout``
-37.0 mV, and the three ``overload`` cases at ss_cold 15.7, 16.7 (1 us edges) and 18.4 mV (100 mV),
-with no wrong decision. The short benches (``op``, ``leak``, ``pr_iv``, ``stb1`` and ``stb2``
-with and without ``reset = 1``, ``clip``, ``psrr``, ``avg_sq``, ``chan_ac``) met every row at the
-three corners with stage 2's sinks at 7 pA on both twins, before the vgb sink was raised to
-26 pA; the CI run covers the circuit as it stands.
+In the CI run on a fresh clone of commit 8db9e20 (which adds the wire load below) ``startup``
+gives 33.0, 37.8 and 31.8 mV with no chip error, so ``startup_margin`` is met at tt for the first
+time, ``startup_high_supply`` 13.7 mV, ``brownout_chips`` 37.0 mV, and ``overload`` at ss_cold
+15.7 mV, with the carrier switched in 1 us 16.8 mV and with 100 mV 22.0 mV, with no wrong decision.
+Hand runs of the start-up deck at ss_cold and 0.66 V with the supply and iref ramped in 0.1 and
+0.5 ms gave no chip error (13.9 and 26.8 mV, ``signoff sim`` of a development copy of the deck
+with a ramp parameter, working tree of that commit).
 
 The first CI run of that circuit, on a fresh clone of commit 15d2cc3, failed
 ``overload_fast_carrier``: at 16.64 ms the run jumped within 0.1 us to a false solution with avg
@@ -991,14 +993,17 @@ on lh.
 What is still open:
 
 - Under mismatch at ss_cold samples 1 and 4 lose 2 and 1 of their first low preamble chips
-  (-13.0 and -0.4 mV), the other three none. Before the fix only sample 3 lost one. In sample 1
-  vcm sits 14 mV low, which weakens stage 2's element further. s1's rise at 4 ms throws stage 2
-  to its low rail, and out is still about 60 mV low when the reset ends at 8 ms. In sample 4 out
-  dips 57 mV after the release and avg lags it. On ``signoff/pending``.
-- At ss, 70 C, 0.54 V (crossing ``ss_hot``) start-up loses 9 chips, against 7 before the fix. vcm
-  rises by 33 mV when rst falls there, stage 2 goes to its high rail, and at 70 C its twins leak
-  more than their 7 and 26 pA sinks, so the reset gate cannot pull g below 0.45 V. The cause is
-  not the low rail of this entry. On ``signoff/pending``.
+  (-13.1 and -0.5 mV in the CI run), the other three none (3.3 to 29.0 mV). Before the fix only
+  sample 3 lost one. In sample 1 vcm sits 14 mV low, which weakens stage 2's element further.
+  s1's rise at 4 ms throws stage 2 to its low rail, and out is still 150 mV low when rst falls
+  and 55 mV low when the preamble starts, with avg 26 mV below it. In sample 4 out dips 57 mV
+  after the release and is 17 mV above avg when the preamble starts. These node figures are from
+  the development copy of the deck on the same commit. On ``signoff/pending``.
+- At ss, 70 C, 0.54 V (crossing ``ss_hot``) start-up loses 9 chips, against 7 with the circuit
+  before the fix (``signoff sim`` of the crossing configuration on both). vcm rises by 33 mV when
+  rst falls there, stage 2 goes to its high rail, and at 70 C its twins leak more than their 7
+  and 26 pA sinks, so the reset gate cannot pull g below 0.45 V. The low rail of this entry is
+  not the cause. On ``signoff/pending``.
 - With the channel settled before the preamble, the first low preamble chip's margin is what
   the averager rises during the first high chip. In ``chips``, which starts from an operating
   point, it is 15.9 mV at ss_cold and 21.2 mV at tt, so ``startup_margin`` at ss_cold is met only

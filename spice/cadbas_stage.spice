@@ -84,9 +84,9 @@ xbr2 ibr vbp qr vdd sky130_fd_pr__pfet_01v8_lvt w=10.24 l=2.5 nf=2 as=2.97 ad=2.
 * stage 1 needs in the clip detector's reset: there a carrier holds s1 at a rail, and an element
 * that conducts fully follows the carrier and sends s1 to the other rail when it ends. Stage 1
 * takes rstb as byp, stage 2 vss. Stage 2's vga sink carries only about 7 pA and its vgb sink
-* 26 pA, so that near the operating point its element is held about as weakly as in use. With
-* 0.1 nA sinks it was held strongly there, and its release left out moving when the first
-* preamble chips arrived.
+* 26 pA, so that near the operating point its twins drop only about 0.1 V at tt and 0.2 V at
+* ss_cold and hold the element weakly. With 0.1 nA sinks it was held strongly there, and its
+* release left out moving when the first preamble chips arrived.
 xgra fb vga vga fb sky130_fd_pr__pfet_01v8_lvt w={first ? 8 : 4} l={first ? 1 : 2} nf={first ? 2 : 1} as={first ? 2.32 : 1.16} ad={first ? 2.32 : 1.16} ps={first ? 17.2 : 8.58} pd={first ? 17.2 : 8.58} ; one element unit, its well on its source
 xgrb vcmr vgb vgb vcmr sky130_fd_pr__pfet_01v8_lvt w={first ? 8 : 4} l={first ? 1 : 2} nf={first ? 2 : 1} as={first ? 2.32 : 1.16} ad={first ? 2.32 : 1.16} ps={first ? 17.2 : 8.58} pd={first ? 17.2 : 8.58} ; as xgra, on vcmr, the copy of vcm that no reference uses
 xgrwa vss fb sky130_fd_pr__model__parasitic__diode_pd2nw area={first ? 30 : 25} perim={first ? 22 : 20} ; well of xgra, as the element's
