@@ -5,7 +5,7 @@ CADBAS whole circuit from a cold supply through a 1 ms brown-out, then the pream
 .include $ROOT/spice/cadbas.spice
 
 * SUPPLY
-* Up from 0 V in 10 us as in the startup deck, settled by 15 ms, then down to 0 V in 10 us at
+* Up from 0 V in 10 us as in the startup deck, in use from 10 ms, then down to 0 V in 10 us at
 * 14.98 ms, off for 1 ms and back by 16 ms. iref comes from the same supply. The brown-out
 * follows a start-up rather than an operating point, because source stepping found a false
 * operating point at ss_cold for this deck, with vcm at 9 mV.

@@ -471,7 +471,7 @@ corners unless it says otherwise, and K6's rows run at ss_cold.
      - ``leak``, row ``stage_leak_budget``.
    * - K6
      - The element amplifier's load holds stage 2's element gate 0.1 V above vss, so out stays at
-       vss for 35 to 60 ms at ss_cold.
+       vss through the packet at ss_cold (runs of commit 8fbcf00, Design failures).
      - high
      - The load is cut in reset, stage 2's sinks are 7 and 26 pA.
      - Rows ``startup_high_supply``, ``overload_fast_carrier``, ``overload_strong_carrier``,

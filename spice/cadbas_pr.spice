@@ -44,9 +44,9 @@ xload g q lh vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 as=0.15 ad=0.15 ps=1.58 
 xhold lh hold vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 as=0.12 ad=0.12 ps=1.42 pd=1.42 ; low threshold, so it passes the load at 0.54 V; long for its leakage when off
 
 * WIRE ESTIMATE
-* lh floats in reset, between the open switch and the load. Without a wire load there an overload run
-* at ss_cold jumped to a false solution with avg at 15 V (Design failures, "Stage 2 held at its low
-* rail").
+* lh floats in reset, between the open switch and the load. Without a wire load there an
+* overload run at ss_cold jumped to a false solution with avg at 15 V (Design failures, "Stage 2
+* held at its low rail").
 cwlh lh vdd 1f
 
 .ends cadbas_pr

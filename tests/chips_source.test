@@ -327,6 +327,42 @@ test source-5.9 {brown-out: preamble and chips at 1 mV from 26 ms, 10 ms after t
          [chip_levels [pwl_block $brownout vdet] 24e-3 1e-3 4]
 } -result {ok 0000}
 
+# OVERLOAD CARRIER
+# The overload deck lays its carrier on the detector's level in series with the source, so a
+# deck that leaves it out of the path to the 100 kOhm, or sets other defaults, is reported.
+proc carrier_fault {path} {
+    set text [read_file $path]
+    foreach {name value} {carrier 50m carrier_edge 20u} {
+        if {![regexp -line "^\\.param $name = (\\S+)\$" $text -> found]} {
+            return "no $name parameter"
+        }
+        if {$found ne $value} {
+            return "$name is $found"
+        }
+    }
+    set points {0 0 3m 0 {3m + carrier_edge} {carrier} 13m {carrier} {13m + carrier_edge} 0}
+    if {![regexp -line {^vcar (\S+) (\S+) pwl\((.*)\)$} $text -> plus minus found] || $found ne $points} {
+        return "no carrier from 3 ms to 13 ms"
+    }
+    if {$minus ne "det" || ![regexp -line "^rdet $plus in 100k\$" $text]} {
+        return "carrier not between the detector and its 100 kOhm"
+    }
+    return {}
+}
+
+test source-6.1 {the overload deck puts its carrier between the detector and its 100 kOhm} -body {
+    carrier_fault [file join $root bench overload.sp]
+} -result {}
+
+test source-6.2 {a deck that bypasses, stretches or weakens the carrier is caught} -body {
+    set deck [read_file [file join $root bench overload.sp]]
+    set bypass [makeFile [string map {"rdet car in 100k" "rdet det in 100k"} $deck] bypass.sp]
+    set late [makeFile [string map {"13m {carrier}" "23m {carrier}"} $deck] late.sp]
+    set weak [makeFile [string map {".param carrier = 50m" ".param carrier = 5m"} $deck] weak.sp]
+    set none [makeFile [string map {".param carrier_edge = 20u" ""} $deck] none.sp]
+    list [carrier_fault $bypass] [carrier_fault $late] [carrier_fault $weak] [carrier_fault $none]
+} -result {{carrier not between the detector and its 100 kOhm} {no carrier from 3 ms to 13 ms} {carrier is 5m} {no carrier_edge parameter}}
+
 test source-5.7 {a device that is not in the file has no points} -body {
     pwl_block $range vdet
 } -result {}
