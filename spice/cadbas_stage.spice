@@ -58,9 +58,8 @@ xrf inn fb ib g vdd vss rd cadbas_pr wp={first ? 8 : 4} lp={first ? 1 : 2} nfp={
 * The + input sits on its own reference, held on vcm through a balanced element into 11 pF, so
 * the noise of vcm's source is filtered above about 4 Hz. vcm comes from iref and poly to vss,
 * so the + inputs take little of a supply step. W/L 35 on a replica of W/L 308 gives 3.0 to 4.6
-* GOhm over the corners, and in reset the element carries 1 nA at ss_cold with
-* its gate on vss. Nothing else touches ref, whose only loads are the element and the + input's
-* wells.
+* GOhm over the corners. In reset a switch holds ref on vcm (REFERENCE START-UP). Besides these
+* two, ref's only load is the + input's wells.
 xrr vcm ref ibr gr vdd vss vss cadbas_pr wp=35 lp=1 nfp=7 wr=308 nfr=44 wellarea=80 wellperim=44
 xcr1 ref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; six 1.8 pF units for the 11 pF of the 4 Hz corner
 xcr2 ref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -79,20 +78,19 @@ xbr2 ibr vbp qr vdd sky130_fd_pr__pfet_01v8_lvt w=10.24 l=2.5 nf=2 as=2.97 ad=2.
 * vga, one source-gate voltage below fb of a twin of an element unit at a sink current from ib.
 * With fb at the low rail the twin carries nothing, the sink takes vga and g to vss, and the
 * element conducts all it can from inn. Each stage also pulls to vgb, the same below vcmr,
-* through a diode, so vgb only pulls g down and with fb at the high rail the element conducts all
-* it can from fb. byp shorts the diode, and the higher of the two levels then holds g, which
-* stage 1 needs in the clip detector's reset: there a carrier holds s1 at a rail, and an element
-* that conducts fully follows the carrier and sends s1 to the other rail when it ends. Stage 1
-* takes rstb as byp, stage 2 vss. Stage 2's vga sink carries only about 7 pA and its vgb sink
-* 26 pA, so that near the operating point its twins drop only about 0.1 V at tt and 0.2 V at
-* ss_cold and hold the element weakly. With 0.1 nA sinks it was held strongly there, and its
-* release left out moving when the first preamble chips arrived.
+* through a diode, so that vgb only pulls g down. byp shorts the diode, and the higher of the two
+* levels then holds g, which stage 1 needs in the clip detector's reset: there a carrier holds s1
+* at a rail, and an element that conducts fully follows the carrier and sends s1 to the other
+* rail when it ends. Stage 1 takes rstb as byp, stage 2 vss. Stage 2's vga sink carries only
+* about 7 pA and its vgb sink 26 pA, so that near the operating point its twins drop only about
+* 0.1 V at tt and 0.2 V at ss_cold and hold the element weakly. With 0.1 nA sinks it was held
+* strongly there, and its release left out moving when the first preamble chips arrived.
 xgra fb vga vga fb sky130_fd_pr__pfet_01v8_lvt w={first ? 8 : 4} l={first ? 1 : 2} nf={first ? 2 : 1} as={first ? 2.32 : 1.16} ad={first ? 2.32 : 1.16} ps={first ? 17.2 : 8.58} pd={first ? 17.2 : 8.58} ; one element unit, its well on its source
 xgrb vcmr vgb vgb vcmr sky130_fd_pr__pfet_01v8_lvt w={first ? 8 : 4} l={first ? 1 : 2} nf={first ? 2 : 1} as={first ? 2.32 : 1.16} ad={first ? 2.32 : 1.16} ps={first ? 17.2 : 8.58} pd={first ? 17.2 : 8.58} ; as xgra, on vcmr, the copy of vcm that no reference uses
 xgrwa vss fb sky130_fd_pr__model__parasitic__diode_pd2nw area={first ? 30 : 25} perim={first ? 22 : 20} ; well of xgra, as the element's
 xgrwb vss vcmr sky130_fd_pr__model__parasitic__diode_pd2nw area={first ? 30 : 25} perim={first ? 22 : 20} ; well of xgrb
 xgsa vga ib gs vss sky130_fd_pr__nfet_01v8 w={first ? 0.84 : 0.42} l={first ? 2 : 16} as={first ? 0.24 : 0.12} ad={first ? 0.24 : 0.12} ps={first ? 2.26 : 1.42} pd={first ? 2.26 : 1.42} ; of the element mirror's 8 squares at 2 nA, 0.1 nA in stage 1 and 7 pA in stage 2
-xgsb vgb ib gs vss sky130_fd_pr__nfet_01v8 w={first ? 2.4 : 0.42} l={first ? 2 : 4} as={first ? 0.7 : 0.12} ad={first ? 0.7 : 0.12} ps={first ? 5.4 : 1.42} pd={first ? 5.4 : 1.42} ; 0.3 nA in stage 1 and 26 pA in stage 2, so vgb lies below vga and pulls g down with fb at the high rail
+xgsb vgb ib gs vss sky130_fd_pr__nfet_01v8 w={first ? 2.4 : 0.42} l={first ? 2 : 4} as={first ? 0.7 : 0.12} ad={first ? 0.7 : 0.12} ps={first ? 5.4 : 1.42} pd={first ? 5.4 : 1.42} ; 0.3 nA in stage 1 and 26 pA in stage 2, so vgb lies below vga
 xgsw gs rd vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; reset switch of both sinks
 xswa g rd vga vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; low threshold and wide, so it passes vga within mV at ss_cold
 xswp g rdb vga vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; passes vga when it is high, where xswa has no drive; standard threshold for its leakage when off
@@ -100,11 +98,23 @@ xswb g rd cb vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 p
 xclb cb vgb vgb cb sky130_fd_pr__pfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; diode from g to vgb, small, as it carries at most the twin sink's current
 xbyp cb byp vgb vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; shorts the diode, as xswb
 
+* HIGH-RAIL PULL
+* With fb at the high rail the twin from fb carries no more than the sinks take, so it holds g
+* only one small source-gate drop below fb (50 to 80 mV at 70 C in stage 2), and the element then
+* carries no more than the sinks either. A detector from fb with its gate on vgb carries a few pA
+* near the operating point and e-fold more for each n kT/q that fb lies above vcmr, and a mirror
+* sinks that current from vga. With fb at the high rail it takes nA, so g falls well below fb
+* and the element conducts from fb, as it does from inn with fb at the low rail. byp turns the
+* detector off, as stage 1 needs in the clip detector's reset.
+xhe he byp fb fb sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42 ; enable, off with byp high; low threshold, as it passes fb at 0.45 V with byp on vss
+xhd hd vgb he fb sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42 ; detector, a fifth of the W/L of stage 2's vgb twin; it shares xgra's well
+xhm hd hd gs vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 as=0.12 ad=0.12 ps=1.42 pd=1.42 ; mirror input, on the switched sink node, so it acts only in reset
+xhc vga hd gs vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 as=0.12 ad=0.12 ps=1.42 pd=1.42 ; 1:1 copy on vga; standard threshold and long, for little leakage when the detector is off
+
 * RESET DELAY
 * The stage's own reset follows rl, which is rst or the clip detector's reset, and ends after rl
 * falls, as rd ramps down on 5.5 pF (stage 1 lets go about 0.8 ms later at tt). The reference
-* elements are released by rst itself, so the first part of their gates' step of up to 2 mV on
-* the references comes while both loops still follow their + inputs, and the stages take it in.
+* switches open with rst itself, while both loops still follow their + inputs.
 xdup rd rlb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 as=0.12 ad=0.12 ps=1.42 pd=1.42 ; narrow and long, so its leakage at ff_hot is a fifth of the sink
 xdsink rd vbn0 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=3.5 as=0.12 ad=0.12 ps=1.42 pd=1.42 ; 0.12 of the reference's 8 squares at 50 nA
 xcd1 rd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; three 1.8 pF units set the ramp with the sink
@@ -118,15 +128,12 @@ xidp rdb rd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 as=0.12 ad=0.12 ps=1.
 xidn rdb rd vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42 ; as xidp
 
 * REFERENCE START-UP
-* While rst is high the reference element's gate is pulled to vss, so the reference charges from
-* vcm at 1 nA at ss_cold.
-xstr gr rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42 ; minimum width, long for leakage
-
-* RELEASE COMPENSATION
-* When rst falls the element's gate rises from vss to its working level and lifts the reference by
-* about 2 mV, which stage 1 passes on at 11 and which then decays through its high-pass while the
-* first packet arrives. A small capacitor from rst takes back part of that charge as rst falls.
-xccr ref rst sky130_fd_pr__cap_mim_m3_1 w=4.4 l=4.4 ; about 40 fF
+* While rst is high a switch holds ref on vcm, so that the 11 pF reference is charged from a cold
+* supply. A switch, not the element: with the element's gate pulled to vss its junctions on its
+* well took vcm's current at 70 C and drew vcm 25 mV low, and its gate's rise at release lifted
+* the reference by mV. The element now stays biased throughout, and opening the switch puts
+* only its overlap charge on ref, 0.1 to 0.3 mV down over the three corners.
+xrs ref rst vcm vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58 ; low threshold and W/L 16, so it settles ref within 0.1 mV at ss_cold with 0.28 V of drive; off, it has no voltage across it
 
 * AMPLIFIER
 * out and fb are one net in use; the stability benches break the loop between them.
