@@ -118,28 +118,35 @@ Start-up
 
 The operating points of the summing nodes, the two references and the threshold are set through
 pseudo-resistors that carry a few pA once balanced, so from a cold supply they would need about a
-second. While rst is high the elements are made to conduct nA:
+second. While rst is high:
 
-- Each reference element has its gate on vss, so the 11 pF reference charges from vcm at 1 nA or
-  more at ss_cold.
+- A switch holds each 11 pF reference on vcm. It is a low-threshold nFET of W/L 16, so that it
+  settles the reference within 0.1 mV at ss_cold with 0.28 V of gate drive. The reference element
+  keeps its bias through the reset, so nothing moves its gate when rst falls, and opening the
+  switch puts only its overlap charge on the reference, 0.1 to 0.3 mV down at the three corners.
 - The load of each feedback element's gate amplifier is cut off, and the gate is held one
   source-gate voltage of a twin device below the stage output. The twins are copies of one
   element unit, on sinks from ib of 0.1 nA in stage 1 and 7 pA in stage 2, so that near the
   operating point stage 2's twins drop only about 0.1 V at tt and 0.2 V at ss_cold and hold its
-  element weakly (just before rst falls, in a development copy of the ``startup`` deck on commit
-  8db9e20). With the output at the low rail the twin carries nothing and the gate goes to vss. A second twin below vcmr, on
-  0.3 nA in stage 1 and 26 pA in stage 2, pulls the gate lower through a diode where that level
-  is the lower one, so with the output at either rail the element conducts all it can. In the
-  clip detector's reset stage 1 shorts that diode, so that its element does not follow a
-  carrier. Near the operating point both loops keep their margins with rst high (rows
-  ``stage1_pm_reset`` to ``stage2_gm_reset``, at least 45 degrees and 10 dB).
+  element weakly. With the output at the low rail the twin carries nothing, the gate goes to vss
+  and the element conducts all it can from the summing node. A second twin below vcmr, on 0.3 nA
+  in stage 1 and 26 pA in stage 2, pulls the gate lower through a diode where that level is the
+  lower one.
+- With the output at the high rail the twin alone would hold the gate only as far below it as
+  its sinks allow, 50 to 80 mV at 70 C in stage 2 (circuit of commit b7baeef). A detector from the output, with its gate on
+  the lower twin level, carries a few pA near the operating point and e-fold more for each
+  n kT/q that the output lies above vcmr, and a mirror sinks that current from the gate. At the
+  high rail it takes the gate well below the output (0.15 V at tt and 70 C, with out at 0.53 V),
+  so that the element conducts from the output.
+- In the clip detector's reset stage 1 shorts the diode and turns its detector off, so that its
+  element does not follow a carrier. Near the operating point both loops keep their margins with
+  rst high (rows ``stage1_pm_reset`` to ``stage2_gm_reset``, at least 45 degrees and 10 dB).
 - The averager element's gate is held below in by a twin at a tenth of its size.
 
-The stages hold their own reset for a while after rst falls, on a ramp of 5.5 pF (stage 1 lets
-go about 0.8 ms after rst at tt). The references are released by rst itself. Their gates rise by
-about 0.25 V from vss and would lift each reference by about 2 mV, which stage 1 passes on at 11.
-A 40 fF capacitor from rst to each reference takes back part of that charge as rst falls, and
-the first part of what is left comes while both loops still follow their + inputs.
+The stage figures in this list are from development copies of the ``startup`` deck that also
+write the internal nodes, on the circuit of commit 19ecd10. The stages hold their own reset for a
+while after rst falls, on a ramp of 5.5 pF (stage 1 lets go about 0.8 ms after rst at tt). The
+reference switches open with rst itself, while both loops still follow their + inputs.
 
 The sequence is:
 
@@ -148,8 +155,8 @@ The sequence is:
    (row ``reference_at_release``).
 3. The first packet may start 2.5 ms after rst falls, 10 ms after the supply, which is what the
    bench ``startup`` runs. It judges the eight preamble chips and the 32 chips after them
-   (rows ``startup_chips`` and ``startup_margin``, and ``startup_high_supply`` at ss_cold with
-   the supply at 0.66 V).
+   (rows ``startup_chips`` and ``startup_margin``, ``startup_high_supply`` at ss_cold with the
+   supply at 0.66 V, and ``startup_hot`` with typical transistors at 70 C, 0.6 and 0.66 V).
 4. After a brown-out, raise rst as the supply falls and hold it for 7.5 ms after the supply is
    back. The first packet may then start 10 ms after the supply is back (bench ``brownout``, a
    1 ms drop to 0 V, row ``brownout_chips`` at ss_cold).
@@ -158,21 +165,19 @@ The sequence is:
    finds no unknown output after it.
 
 In the run named under Results the references were within 0.05 mV of vcm at release at every
-corner. Over the 40 chips no chip was wrong at any corner, and the smallest margin was 33.0 mV at
-tt, 37.8 mV at ss_cold and 31.8 mV at ff_hot, and 13.7 mV at ss_cold with the supply at 0.66 V.
-Out moves by -60, +13 and +36 mV between the fall of rst and the preamble (tt, ss_cold, ff_hot,
-``release_step_mv``). After a 1 ms brown-out at ss_cold no chip was wrong (37.0 mV).
+corner. Over the 40 chips no chip was wrong at any corner, and the smallest margin was 23.4 mV at
+tt, 35.7 mV at ss_cold and 27.8 mV at ff_hot, 8.2 mV at ss_cold with the supply at 0.66 V, and
+29.0 and 27.6 mV with typical transistors at 70 C, 0.6 and 0.66 V. Out moves by +8.0, +13.2 and
++10.1 mV between the fall of rst and the preamble (tt, ss_cold, ff_hot, ``release_step_mv``).
+After a 1 ms brown-out at ss_cold no chip was wrong (34.8 mV). At the slow corner at 70 C no chip
+was wrong either, at 0.54 V (26.2 mV) or 0.66 V (27.5 mV) (``signoff sim`` of the crossing
+configuration on commit 19ecd10, outside CI).
 
-Start-up fails in two cases, both on ``signoff/pending``:
-
-- Under mismatch at ss_cold, two of five fixed-seed samples lose their first low preamble chips
-  (2 and 1 chips, -13.1 and -0.5 mV), the other three none (3.3 to 29.0 mV). In one, vcm sits
-  14 mV low and stage 2 is still coming back from its low rail when the preamble starts. In the
-  other, out moves after the release and the averager lags it.
-- At the slow corner at 70 C and 0.54 V, vcm rises by 33 mV when rst falls, stage 2 goes to its
-  high rail, and its twins' leakage there outweighs their sinks, so the reset cannot bring it
-  back before the preamble. 9 of 40 chips are wrong (``signoff sim`` of the crossing
-  configuration on commit 8db9e20, outside CI).
+Start-up fails under mismatch at ss_cold, on ``signoff/pending``: one of five fixed-seed samples
+loses 5 chips (-45.6 mV), the other four none (5.7 to 27.1 mV). In that sample s1's rise at 2 to
+3 ms throws stage 2 to its low rail, its OTA's offset needs the summing node 12 mV below the
+reference, and the element brings it there only 10 ms after the supply, so the clip detector
+holds the reset into the packet.
 
 Reference and supply rejection
 ------------------------------
@@ -192,7 +197,8 @@ current from vdd is gone. The bench ``psrr`` applies AC to vdd and to in in turn
 rejection referred to the input. The bench ``supply_step`` runs the chips bench's packet at 1 mV
 and steps vdd by 30 mV in 10 us at 12 ms, in the middle of the data (down from 0.6 and 0.66 V,
 up from 0.54 V), with the clock on the same supply. It judges every decision but those at chip
-edges and prints the largest move of out's 1 ms mean after the step.
+edges and prints the largest move of out's 1 ms mean after the step. The table is from the run
+named under Results.
 
 .. list-table::
    :header-rows: 1
@@ -207,21 +213,21 @@ edges and prints the largest move of out's 1 ms mean after the step.
      - 260
      - 258
    * - Rejection at 1 kHz referred to the input, dB (row ``psrr_1k``, at least 40)
-     - 68.2
-     - 58.3
-     - 68.6
+     - 68.0
+     - 57.7
+     - 68.7
    * - Wrong decisions through the 30 mV step (row ``supply_step_decisions``)
      - 0
      - 0
      - 0
    * - Smallest margin over every judged decision with the step, mV
-     - 19.9
-     - 14.9
-     - 23.9
+     - 20.0
+     - 15.4
+     - 24.0
    * - Largest move of out's 1 ms mean after the step, mV
-     - 6.3
-     - 49.1
-     - 4.3
+     - 6.1
+     - 49.0
+     - 4.8
 
 In runs made while designing, the smallest margin through the step equalled that of the same
 packet without the step within 0.3 mV at every corner (Design failures, "Supply step and the
@@ -256,8 +262,8 @@ No vdd/2 divider is left, so the current no longer grows with the divider's expo
      - 1.80
      - 2.24
    * - With rst high, 2 to 7.4 ms after the supply, uA (``startup``)
-     - 2.00
-     - 1.76
+     - 2.01
+     - 1.78
      - 2.23
    * - Larger of the vcm and vcmr sources, nA (``op``, row ``vcm_current``, at most 50)
      - 33.9
@@ -307,12 +313,12 @@ the carrier's size and edge time. It prints the time that out needs to come back
 its level before the carrier (``recovery_ms``, 10 when it is not back by the preamble).
 
 In the run named under Results every judged decision was right at 10 mV and at 50 mV at every
-corner (``range_10mv`` and ``range_50mv``), with margins of at least 85 mV at 10 mV and 194 mV at
+corner (``range_10mv`` and ``range_50mv``), with margins of at least 83 mV at 10 mV and 193 mV at
 50 mV. After the carrier, 0 of the 120 judged decisions were wrong at every corner, with margins
-of 24.3, 15.7 and 27.6 mV (tt, ss_cold, ff_hot). At ss_cold the same held with the carrier
-switched in 1 us (16.8 mV, row ``overload_fast_carrier``) and with a 100 mV carrier (22.0 mV, row
-``overload_strong_carrier``). Out came back within 10 mV of its level 7.1 ms after the carrier
-at ff_hot and 7.4 ms after the 100 mV carrier at ss_cold. In the other cases it was not yet
+of 25.5, 20.9 and 27.5 mV (tt, ss_cold, ff_hot). At ss_cold the same held with the carrier
+switched in 1 us (20.8 mV, row ``overload_fast_carrier``) and with a 100 mV carrier (20.5 mV, row
+``overload_strong_carrier``). Out came back within 10 mV of its level 7.4 ms after the carrier
+at ff_hot. In the other cases it was not yet
 within 10 mV when the packet started (``recovery_ms`` 10), and the averager followed its last
 drift. A packet may therefore start 10 ms after a carrier ends.
 
@@ -320,8 +326,8 @@ Results
 -------
 
 The table is spec/table.md of ``signoff run signoff/cadbas.toml`` in the CI run on a fresh clone of
-commit 8db9e20 on 2026-12-27, at the three corners. Its verdict was SIGNOFF OPEN, because the one
-failed row, two samples of ``startup_mismatch`` at ss_cold, is on ``signoff/pending``.
+commit 19ecd10 on 2026-12-27, at the three corners. Its verdict was SIGNOFF OPEN, because the one
+failed row, one sample of ``startup_mismatch`` at ss_cold, is on ``signoff/pending``.
 "extracted" marks a bench that simulates the OTA as extracted from its drawn layout in both
 stages, with every other block as its schematic with estimated junctions and wire loads.
 "schematic" marks a bench with no OTA in it, "model" the real-number model in Icarus with
@@ -353,7 +359,7 @@ Every figure in the sections below comes from the same run unless another run is
      - extracted
    * - Stage 1 phase margin, extracted
      - at least 50
-     - 80.618
+     - 80.609
      - deg
      - ff_hot
      - extracted
@@ -365,19 +371,19 @@ Every figure in the sections below comes from the same run unless another run is
      - extracted
    * - Stage 2 phase margin, extracted
      - at least 50
-     - 90.473
+     - 90.445
      - deg
      - ff_hot
      - extracted
    * - Channel gain at 1 kHz
      - at least 38, at most 42
-     - 40.094
+     - 40.095
      - dB
-     - tt
+     - ff_hot
      - extracted
    * - Channel lower -3 dB point
      - at most 200
-     - 28.869
+     - 28.835
      - Hz
      - ff_hot
      - extracted
@@ -449,63 +455,63 @@ Every figure in the sections below comes from the same run unless another run is
      - routed
    * - Input-referred noise, 200 Hz to 4 kHz, .noise estimate
      - at most 25
-     - 41.89
+     - 41.842
      - uV
      - ff_hot
      - extracted
    * - Chip error rate at 0.5 mV, slicer offset at 3 sigma, on the model
      - at most 0.001
-     - 0.02296
+     - 0.02293
      -
      - ff_hot
      - model
    * - Stage 1 gain margin, least over the phase crossings of -180 degrees
      - at least 10
-     - 21.614
+     - 21.608
      - dB
      - ff_hot
      - extracted
    * - Stage 2 gain margin, least over the phase crossings of -180 degrees
      - at least 10
-     - 15.289
+     - 15.291
      - dB
      - tt
      - extracted
    * - Stage 1 phase margin with rst held high
      - at least 45
-     - 70.233
+     - 68.601
      - deg
      - ff_hot reset=1
      - extracted
    * - Stage 1 gain margin with rst held high
      - at least 10
-     - 21.893
+     - 21.897
      - dB
      - tt reset=1
      - extracted
    * - Stage 2 phase margin with rst held high
      - at least 45
-     - 84.397
+     - 82.974
      - deg
      - ff_hot reset=1
      - extracted
    * - Stage 2 gain margin with rst held high
      - at least 10
-     - 15.611
+     - 15.617
      - dB
      - tt reset=1
      - extracted
    * - Supply rejection at 1 kHz, referred to the input: gain from in to out over gain from vdd to out
      - at least 40
-     - 57.716
+     - 57.71
      - dB
      - ss_cold
      - extracted
    * - Larger distance of the two stage references from vcm when rst falls, from a cold supply
      - at most 2
-     - 0.048639
+     - 0.041179
      - mV
-     - ff_hot
+     - ss_cold
      - extracted
    * - Smallest source-drain voltage of the OTA's pMOS current sources, pair and the pseudo-resistor bias
      - at least 100
@@ -599,19 +605,19 @@ Every figure in the sections below comes from the same run unless another run is
      - schematic
    * - Smallest judged margin \|out - avg\| at the slicer, 1 mV input
      - at least 15
-     - 32.282
+     - 32.269
      - mV
      - ff_hot
      - extracted
    * - Change of out - avg from the evaluate edge to the decision, 1 mV input
      - at most 3
-     - 1.6467
+     - 1.6654
      - mV
      - ff_hot
      - extracted
    * - Supply current over the 32 chips after the preamble at 1 mV, every corner
      - at most 4
-     - 2.2413
+     - 2.2414
      - uA
      - ff_hot
      - extracted
@@ -629,21 +635,27 @@ Every figure in the sections below comes from the same run unless another run is
      - extracted
    * - Smallest judged margin at the slicer from a cold supply, preamble and 32 chips at 1 mV
      - at least 15
-     - 31.77
+     - 23.379
      - mV
-     - ff_hot
+     - tt
      - extracted
    * - Chip errors over the preamble and 32 chips at 1 mV from a cold supply, every one of 5 fixed-seed mismatch samples
      - at most 0
-     - 2
+     - 5
      -
-     - ss_cold sample 1
+     - ss_cold sample 3
      - extracted
    * - Chip errors over the preamble and 32 chips at 1 mV from a cold supply, as startup_chips, slow and cold at 0.66 V
      - at most 0
      - 0
      -
      - ss_cold vdd=0.66
+     - extracted
+   * - Chip errors over the preamble and 32 chips at 1 mV from a cold supply, as startup_chips, typical transistors at 70 C and 0.6 and 0.66 V
+     - at most 0
+     - 0
+     -
+     - tt temp=70 vdd=0.6
      - extracted
    * - Chip errors over the preamble and 32 chips at 1 mV, 10 ms after a 1 ms brown-out of the supply, rst from the fall to 7.5 ms after the return
      - at most 0
@@ -719,7 +731,7 @@ Every figure in the sections below comes from the same run unless another run is
      - schematic
    * - Net junction current into each summing node and each reference over 0.3 kT/q / R of its pseudo-resistor, in place
      - at most 1
-     - 0.52558
+     - 0.36225
      -
      - ff_hot
      - extracted
@@ -731,9 +743,9 @@ Every figure in the sections below comes from the same run unless another run is
      - extracted
    * - Smallest judged margin at the slicer, 1 mV input, every one of 5 fixed-seed mismatch samples
      - at least 15
-     - 31.925
+     - 32.833
      - mV
-     - tt sample 1
+     - tt sample 5
      - extracted
    * - Model channel gain at 1 kHz, from the stage gains of the transistors at the corner
      - at least 38, at most 42
@@ -750,9 +762,9 @@ Channel gain and bandwidth
 
 Each stage is a 40-unit MIM input capacitor over a 4-unit feedback capacitor, 20 dB, with a
 pseudo-resistor across the feedback capacitor for the high-pass corner. The channel gives 40.07
-to 40.09 dB at 1 kHz, with its lower -3 dB point at 18 to 29 Hz and its upper one at 11.1 to 14.2
+to 40.10 dB at 1 kHz, with its lower -3 dB point at 18 to 29 Hz and its upper one at 11.1 to 14.2
 kHz over the three corners. Both stages are stable by Tian's method on the extracted OTA, with at
-least 80 degrees of phase margin and 15 dB of gain margin, and with rst held high at least 70
+least 80 degrees of phase margin and 15 dB of gain margin, and with rst held high at least 68
 degrees and 15 dB.
 
 .. figure:: plot_channel_gain.png
@@ -769,7 +781,7 @@ Noise
 
 ngspice has no periodic noise analysis, so the noise is a .noise estimate of the channel with the
 slicer held in reset, and the slicer's own clocked noise is left out. Integrated from 200 Hz to
-4 kHz, the input-referred noise is 38.6 uV at tt, 35.6 uV at ss_cold and 41.9 uV at ff_hot
+4 kHz, the input-referred noise is 38.6 uV at tt, 35.6 uV at ss_cold and 41.8 uV at ff_hot
 (``signoff run`` above), against the specification's stretch row of 25 uV. The references filter
 vcm's source, so nearly all of it is stage 1's OTA. The body of the kit's xhigh_po model makes no noise in
 ngspice (a direct .noise run of one segment gave 1/66 of an ideal resistor's noise, which is its
@@ -787,7 +799,7 @@ The slicer decides on the falling clock edge. With 1 mV of overdrive at the chan
 it decides within 0.18 us at ff_hot, 0.36 us at tt and 3.92 us at ss_cold (``slicer_dt``,
 schematic). Its input offset with no trim has a sigma of 1.61 mV over 30 fixed-seed samples at
 tt with the inputs on vcm's tt level (``slicer_os``, schematic). In the whole circuit at 1 mV the
-smallest margin at the decision is 32.3 mV and out - avg moves by at most 1.65 mV between the
+smallest margin at the decision is 32.3 mV and out - avg moves by at most 1.67 mV between the
 edge and the decision (``chips``).
 
 .. figure:: plot_chips.png
@@ -962,8 +974,7 @@ The drawn OTA gives 76.4 to 81.6 dB of DC gain into 2 pF on its extraction
 Open items
 ----------
 
-``signoff/pending`` lists what is not met. In short: two start-up mismatch samples at ss_cold,
-the drift of avg on long strong packets, start-up at ss, 70 C, 0.54 V and overload there, the
-passives crossings, where vcm leaves its window because it rests on poly, vcm's temperature
-coefficient, which no run covers, the level shifter and address correlator, and both stretch
-rows.
+``signoff/pending`` lists what is not met. In short: one start-up mismatch sample at ss_cold, the
+drift of avg on long strong packets, the passives crossings, where vcm leaves its window because it
+rests on poly, vcm's temperature coefficient, which no run covers, the level shifter and address
+correlator, and both stretch rows.

@@ -310,8 +310,8 @@ failing cases are from the circuit before the fixes, as the review ran it. The r
        divider gives half the input noise power at ss_cold.
      - high
      - Each stage's + input sits on its own reference, a balanced element from vcm (W/L 35, 3.0
-       to 4.6 GOhm) into 11 pF to vss. rst pulls its gate to vss, so it charges at 1 nA or more at
-       ss_cold. Nothing else touches the reference. Since H2 vcm comes from iref and poly.
+       to 4.6 GOhm) into 11 pF to vss. While rst is high a switch holds it on vcm (K7). Nothing
+       else touches the reference. Since H2 vcm comes from iref and poly.
      - ``startup`` prints each reference's distance from vcm at release (row
        ``reference_at_release``, at most 2 mV); ``leak`` holds each reference's junction current
        in its budget (row ``stage_leak_budget``).
@@ -358,10 +358,10 @@ Review of the margins
 ---------------------
 
 A third review read the circuit that met every locked row, ran it beyond its rows and then read
-the changed plan (K1 to K5) with runs on a scratch copy. K6 came later from runs beyond the
+the changed plan (K1 to K5) with runs on a scratch copy. K6 and K7 came later from runs beyond the
 rows. Figures in the failing cases are from the circuit before the fixes, as the review ran it.
 Each run named under "Covered by" is a bench of ``signoff/cadbas.toml`` at the three locked
-corners unless it says otherwise, and K6's rows run at ss_cold.
+corners unless it says otherwise, K6's rows run at ss_cold and K7's at tt, 70 C.
 
 .. list-table::
    :header-rows: 1
@@ -476,3 +476,10 @@ corners unless it says otherwise, and K6's rows run at ss_cold.
      - The load is cut in reset, stage 2's sinks are 7 and 26 pA.
      - Rows ``startup_high_supply``, ``overload_fast_carrier``, ``overload_strong_carrier``,
        ``brownout_chips``.
+   * - K7
+     - tt, 70 C: stage 2 holds its high rail in reset, vcm steps 25 mV at release; 2 to 3 chips
+       lost (b7baeef).
+     - high
+     - High-rail detector on the element gate; a switch charges each reference, replacing H4's
+       capacitor.
+     - Row ``startup_hot``.

@@ -990,7 +990,7 @@ and the load, which floats in reset, and with trtol=1 or reltol=1e-4 on the whol
 more time points). The same 2 fF elsewhere in the cell left it. The cell now has 1 fF of wire load
 on lh.
 
-What is still open:
+What was still open after this fix (the first two are taken up in "Start-up at 70 C"):
 
 - Under mismatch at ss_cold samples 1 and 4 lose 2 and 1 of their first low preamble chips
   (-13.1 and -0.5 mV in the CI run), the other three none (3.3 to 29.0 mV). Before the fix only
@@ -1016,6 +1016,56 @@ stepping found one with vcm at 9 mV, the references at 2 mV and rl high, and the
 a start-up, not a brown-out. The deck now ramps the supply from 0 V, holds rst for 7.5 ms as the
 ``startup`` deck does, and drops the supply at 15 ms.
 
+Start-up at 70 C
+~~~~~~~~~~~~~~~~
+With typical transistors at 70 C the first packet after a start-up lost 2 chips at 0.6 V and 3
+at 0.66 V, and at ss, 70 C it lost 9 to 16, on the circuit of commit b7baeef. The locked corners
+passed, and no row ran typical transistors hot. Two causes, seen in development copies of the
+``startup`` deck that also write the internal nodes (``signoff sim`` at tt with the temperature
+set to 70 C, working tree of that commit):
+
+- Stage 2 stayed at its high rail through the reset. With fb at the high rail the twin from fb
+  carries no more than its 7 and 26 pA sinks take, so it held vga, and the element's gate with
+  it, only 53 mV below fb. The element then carried about as little, and inn came back at about 13 mV/ms.
+- vcm sat 25 mV low while rst was high (0.246 against 0.271 V) and stepped up when it fell. The
+  reference elements had their gates, and so their wells, pulled to vss, so their junctions
+  from vcm and ref were forward biased by about 0.25 V, which at 70 C draws nA from vcm's
+  poly. Stage 1 took the references' step at its gain of 11, and stage 2 went from rail to
+  rail, long enough for the clip detector to reset the channel again into the packet.
+
+Attempts, each run through the ``startup`` copy at tt, 70 C (0.6 and 0.66 V) and at the three
+corners (chips lost, or smallest margin where none was lost):
+
+1. A detector in each stage that sinks from the element's gate a current that grows e-fold for
+   each n kT/q that fb lies above vcmr: stage 2 left the high rail by 3 ms, but with vcm's
+   step at release 70 C still lost 5 and 6 chips, and tt and ss_cold fell to 11.2 and 0.8 mV.
+   A run with the reference gates held 0.12 V above vss in reset by an ideal source, as a probe
+   only, cut vcm's droop to 2.3 mV, which showed the junctions as its cause.
+2. The reference gates pulled in reset to a twin level below vcmr in place of vss (a W/L 0.17
+   twin on 0.3 nA, 0.14 V below vcmr at 70 C), with their load cut in reset: 70 C lost no chip
+   (18.9 and 15.4 mV), but tt gave 9.6 mV and ss_cold 10.2 mV against ``startup_margin``'s 15 mV,
+   because the gates' rise at release still moved the references, by 0.9 mV down and then
+   1.5 mV up at tt.
+3. A switch from vcm to each reference under rst, the reference element left biased and the
+   40 fF capacitor that took back part of its gate's charge removed. At W/L 4 the switch left
+   the references 5.2 mV from vcm at ss_cold, at W = 4 um, L = 0.15 um (a higher threshold at
+   minimum length) 15.9 mV, and a pFET switch of W/L 16 from rst's inverse 0.41 mV, with 8.9 mV
+   of margin at ss_cold. An nFET of W = 8 um, L = 0.5 um settles them within 0.05 mV.
+
+The same circuit without the detector lost 4 and 5 chips at 70 C, so both parts stay.
+
+Fix: the switch of attempt 3 (W = 8 um, L = 0.5 um, low threshold) and the detector of attempt
+1, at a fifth of the W/L of stage 2's vgb twin, turned off by byp. vcm now moves by 0.01 mV at
+release and the references by 0.1 to 0.3 mV. The development copies gave no chip error at tt
+(23.4 mV), ss_cold (35.7 mV), ff_hot (27.8 mV), tt at 70 C (29.0 and 27.6 mV), ss_cold at 0.66 V
+(8.2 mV) and at ss, 70 C (26.2 mV at 0.54 V, 27.5 mV at 0.66 V), and ``overload`` none wrong at
+the three corners, with the carrier switched in 1 us and with 100 mV, and at ss, 70 C with 50 and
+100 mV. Row ``startup_hot`` holds the case at tt, 70 C. Under mismatch at ss_cold one of the five
+samples lost 5 chips, where two had lost 2 and 1 before; the new devices change every sample's
+draw. In that sample s1's rise at 2 to 3 ms throws stage 2 to its low rail, its OTA's offset
+needs inn 12 mV below ref, and its element brings inn there only at 10 ms, so the clip detector
+holds the reset into the packet.
+
 Crossings with vcm from iref
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 ``make crossings`` on commit b4f7bad ran every bench at the four crossings (Crossing runs). At
@@ -1033,6 +1083,13 @@ symmetry, now passes every row.
 
 A level that holds against both the poly and the transistors would take vcm from a MOS voltage
 and a ratio of two poly resistors. It is not built. The misses stand in ``signoff/pending``.
+
+``make crossings`` on commit 19ecd10, after the start-up change of "Start-up at 70 C", met every
+row at ss_hot and ff_low_supply, and at ff_passives_high every row but vcm's level (start-up there
+0 chip errors, 27.1 mV). At ss_passives_low start-up lost 16 chips and overload 27 decisions, and
+the ``chips`` run gave no figure: on the way to the operating point ngspice's source stepping
+drove a poly resistor's body model out of range, which voids the run. That run's table, with its
+rows not measured, was joined into Crossing runs by hand, since ``make crossings`` stops at it.
 
 Averager time constant with vcm at 0.26 V
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

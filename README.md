@@ -35,12 +35,13 @@ datasheet is doc/datasheet.rst.
 | rst | input | Start-up reset at vdd level. It must be high from the supply ramp for 7.5 ms, and low in use. The first packet may start 2.5 ms after it falls. After a brown-out it must be high from the fall of the supply until 7.5 ms after its return. |
 | chip | output | Sliced chip, held by the SR latch, changes after the falling clock edge |
 
-The reset pulls the gates of the pseudo-resistors toward vss, so the elements conduct tens of pA
-to nA instead of a few pA and bring the summing nodes, stage outputs and the threshold to their
-operating points. No start-up device sits on a summing node, out or avg. A clip detector on out
-raises the same local reset of both stages and the averager after a strong carrier has held out
-at a rail for 1.5 to 3.5 ms, so the channel is back for the next packet 10 ms after the carrier.
-Packets up to 50 mV do not trip it, because their runs of two chips hold out at a rail for 1 ms.
+The reset switches each stage reference onto vcm and pulls the gates of the other pseudo-resistors
+down, so the elements conduct tens of pA to nA instead of a few pA and bring the summing nodes,
+stage outputs and the threshold to their operating points. No start-up device sits on a summing
+node, out or avg. A clip detector on out raises the same local reset of both stages and the
+averager after a strong carrier has held out at a rail for 1.5 to 3.5 ms, so the channel is back
+for the next packet 10 ms after the carrier. Packets up to 50 mV do not trip it, because their runs
+of two chips hold out at a rail for 1 ms.
 
 The chip recovery block `cadbas_chiprx` (rtl/cadbas_chiprx.sv) has these ports:
 
