@@ -132,12 +132,12 @@ second. While rst is high:
   and the element conducts all it can from the summing node. A second twin below vcmr, on 0.3 nA
   in stage 1 and 26 pA in stage 2, pulls the gate lower through a diode where that level is the
   lower one.
-- With the output at the high rail the twin alone would hold the gate only as far below it as
-  its sinks allow, 50 to 80 mV at 70 C in stage 2 (circuit of commit b7baeef). A detector from the output, with its gate on
-  the lower twin level, carries a few pA near the operating point and e-fold more for each
-  n kT/q that the output lies above vcmr, and a mirror sinks that current from the gate. At the
-  high rail it takes the gate well below the output (0.15 V at tt and 70 C, with out at 0.53 V),
-  so that the element conducts from the output.
+- With the output at the high rail the twin alone would hold the gate only as far below it as its
+  sinks allow, 50 to 80 mV at 70 C in stage 2 (circuit of commit b7baeef). A detector from the
+  output, with its gate on the lower twin level, carries a few pA near the operating point and
+  e-fold more for each n kT/q that the output lies above vcmr, and a mirror sinks that current from
+  the gate. At the high rail it takes the gate well below the output (0.15 V at tt and 70 C, with
+  out at 0.53 V), so that the element conducts from the output.
 - In the clip detector's reset stage 1 shorts the diode and turns its detector off, so that its
   element does not follow a carrier. Near the operating point both loops keep their margins with
   rst high (rows ``stage1_pm_reset`` to ``stage2_gm_reset``, at least 45 degrees and 10 dB).

@@ -1018,15 +1018,17 @@ a start-up, not a brown-out. The deck now ramps the supply from 0 V, holds rst f
 
 Start-up at 70 C
 ~~~~~~~~~~~~~~~~
-With typical transistors at 70 C the first packet after a start-up lost 2 chips at 0.6 V and 3
-at 0.66 V, and at ss, 70 C it lost 9 to 16, on the circuit of commit b7baeef. The locked corners
-passed, and no row ran typical transistors hot. Two causes, seen in development copies of the
-``startup`` deck that also write the internal nodes (``signoff sim`` at tt with the temperature
-set to 70 C, working tree of that commit):
+With typical transistors at 70 C the start-up deck's judge found 7 of its 40 chips wrong at
+0.6 V and 8 at 0.66 V on the circuit of commit b7baeef, and at ss, 70 C the crossing
+configuration gave 9 at 0.54 V and 14 at 0.66 V on the same circuit (commit 8db9e20). The locked
+corners passed, and no row ran typical transistors hot. Two causes, seen in development copies of
+the ``startup`` deck that also write the internal nodes (``signoff sim`` at tt with the
+temperature set to 70 C, working tree of commit b7baeef):
 
 - Stage 2 stayed at its high rail through the reset. With fb at the high rail the twin from fb
   carries no more than its 7 and 26 pA sinks take, so it held vga, and the element's gate with
-  it, only 53 mV below fb. The element then carried about as little, and inn came back at about 13 mV/ms.
+  it, only 53 mV below fb. The element then carried about as little, and inn came back at
+  about 13 mV/ms.
 - vcm sat 25 mV low while rst was high (0.246 against 0.271 V) and stepped up when it fell. The
   reference elements had their gates, and so their wells, pulled to vss, so their junctions
   from vcm and ref were forward biased by about 0.25 V, which at 70 C draws nA from vcm's
@@ -1060,7 +1062,8 @@ release and the references by 0.1 to 0.3 mV. The development copies gave no chip
 (23.4 mV), ss_cold (35.7 mV), ff_hot (27.8 mV), tt at 70 C (29.0 and 27.6 mV), ss_cold at 0.66 V
 (8.2 mV) and at ss, 70 C (26.2 mV at 0.54 V, 27.5 mV at 0.66 V), and ``overload`` none wrong at
 the three corners, with the carrier switched in 1 us and with 100 mV, and at ss, 70 C with 50 and
-100 mV. Row ``startup_hot`` holds the case at tt, 70 C. Under mismatch at ss_cold one of the five
+100 mV. The CI run on a fresh clone of commit 19ecd10 gave the same figures for every row that
+holds these cases. Row ``startup_hot`` holds the case at tt, 70 C. Under mismatch at ss_cold one of the five
 samples lost 5 chips, where two had lost 2 and 1 before; the new devices change every sample's
 draw. In that sample s1's rise at 2 to 3 ms throws stage 2 to its low rail, its OTA's offset
 needs inn 12 mV below ref, and its element brings inn there only at 10 ms, so the clip detector
