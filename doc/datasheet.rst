@@ -326,7 +326,7 @@ Results
 -------
 
 The table is spec/table.md of ``signoff run signoff/cadbas.toml`` in the CI run on a fresh clone of
-commit 19ecd10 on 2026-12-27, at the three corners. Its verdict was SIGNOFF OPEN, because the one
+commit 75ad85a on 2026-12-27, at the three corners. Its verdict was SIGNOFF OPEN, because the one
 failed row, one sample of ``startup_mismatch`` at ss_cold, is on ``signoff/pending``.
 "extracted" marks a bench that simulates the OTA as extracted from its drawn layout in both
 stages, with every other block as its schematic with estimated junctions and wire loads.
@@ -465,6 +465,96 @@ Every figure in the sections below comes from the same run unless another run is
      -
      - ff_hot
      - model
+   * - Wrong decisions over the preamble and 32 chips at 1 mV, 10 ms after a 10 ms carrier of 50 mV, every decision but those at chip boundaries
+     - at most 0
+     - 0
+     -
+     - tt
+     - extracted
+   * - Wrong decisions over the preamble and 32 chips at 1 mV, 10 ms after a 10 ms carrier of 50 mV switched in 1 us, every decision but those at chip boundaries
+     - at most 0
+     - 0
+     -
+     - ss_cold carrier_edge=1e-06
+     - extracted
+   * - Wrong decisions over the preamble and 32 chips at 1 mV, 10 ms after a 10 ms carrier of 100 mV, every decision but those at chip boundaries
+     - at most 0
+     - 0
+     -
+     - ss_cold carrier=0.1
+     - extracted
+   * - Wrong decisions over the preamble and 32 chips at 1 mV through a 30 mV supply step in 10 us at 12 ms, every decision but those at chip boundaries
+     - at most 0
+     - 0
+     -
+     - tt
+     - extracted
+   * - Wrong decisions over the preamble and 32 chips at 10 mV, every decision but those at chip boundaries
+     - at most 0
+     - 0
+     -
+     - tt
+     - extracted
+   * - Wrong decisions over the preamble and 32 chips at 50 mV, every decision but those at chip boundaries
+     - at most 0
+     - 0
+     -
+     - tt
+     - extracted
+   * - Chip errors over the preamble and 32 chips at 1 mV, from a cold supply, rst for 7.5 ms, preamble 10 ms after the supply
+     - at most 0
+     - 0
+     -
+     - tt
+     - extracted
+   * - Smallest judged margin at the slicer from a cold supply, preamble and 32 chips at 1 mV
+     - at least 15
+     - 23.379
+     - mV
+     - tt
+     - extracted
+   * - Chip errors over the preamble and 32 chips at 1 mV from a cold supply, every one of 5 fixed-seed mismatch samples
+     - at most 0
+     - 5
+     -
+     - ss_cold sample 3
+     - extracted
+   * - Chip errors over the preamble and 32 chips at 1 mV from a cold supply, as startup_chips, slow and cold at 0.66 V
+     - at most 0
+     - 0
+     -
+     - ss_cold vdd=0.66
+     - extracted
+   * - Chip errors over the preamble and 32 chips at 1 mV from a cold supply, as startup_chips, typical transistors at 70 C and 0.6 and 0.66 V
+     - at most 0
+     - 0
+     -
+     - tt temp=70 vdd=0.6
+     - extracted
+   * - Chip errors over the preamble and 32 chips at 1 mV, 10 ms after a 1 ms brown-out of the supply, rst from the fall to 7.5 ms after the return
+     - at most 0
+     - 0
+     -
+     - ss_cold
+     - extracted
+   * - Chip errors in 32 chips at 1 mV, every one of 5 fixed-seed mismatch samples
+     - at most 0
+     - 0
+     -
+     - tt sample 1
+     - extracted
+   * - Smallest judged margin at the slicer, 1 mV input, every one of 5 fixed-seed mismatch samples
+     - at least 15
+     - 32.834
+     - mV
+     - tt sample 5
+     - extracted
+   * - Slicer decision time with 1 mV overdrive at the channel's common mode
+     - at most 20
+     - 3.9217
+     - us
+     - ss_cold
+     - schematic
    * - Stage 1 gain margin, least over the phase crossings of -180 degrees
      - at least 10
      - 21.608
@@ -605,7 +695,7 @@ Every figure in the sections below comes from the same run unless another run is
      - schematic
    * - Smallest judged margin \|out - avg\| at the slicer, 1 mV input
      - at least 15
-     - 32.269
+     - 32.27
      - mV
      - ff_hot
      - extracted
@@ -620,84 +710,6 @@ Every figure in the sections below comes from the same run unless another run is
      - 2.2414
      - uA
      - ff_hot
-     - extracted
-   * - Slicer decision time with 1 mV overdrive at the channel's common mode
-     - at most 20
-     - 3.9217
-     - us
-     - ss_cold
-     - schematic
-   * - Chip errors over the preamble and 32 chips at 1 mV, from a cold supply, rst for 7.5 ms, preamble 10 ms after the supply
-     - at most 0
-     - 0
-     -
-     - tt
-     - extracted
-   * - Smallest judged margin at the slicer from a cold supply, preamble and 32 chips at 1 mV
-     - at least 15
-     - 23.379
-     - mV
-     - tt
-     - extracted
-   * - Chip errors over the preamble and 32 chips at 1 mV from a cold supply, every one of 5 fixed-seed mismatch samples
-     - at most 0
-     - 5
-     -
-     - ss_cold sample 3
-     - extracted
-   * - Chip errors over the preamble and 32 chips at 1 mV from a cold supply, as startup_chips, slow and cold at 0.66 V
-     - at most 0
-     - 0
-     -
-     - ss_cold vdd=0.66
-     - extracted
-   * - Chip errors over the preamble and 32 chips at 1 mV from a cold supply, as startup_chips, typical transistors at 70 C and 0.6 and 0.66 V
-     - at most 0
-     - 0
-     -
-     - tt temp=70 vdd=0.6
-     - extracted
-   * - Chip errors over the preamble and 32 chips at 1 mV, 10 ms after a 1 ms brown-out of the supply, rst from the fall to 7.5 ms after the return
-     - at most 0
-     - 0
-     -
-     - ss_cold
-     - extracted
-   * - Wrong decisions over the preamble and 32 chips at 10 mV, every decision but those at chip boundaries
-     - at most 0
-     - 0
-     -
-     - tt
-     - extracted
-   * - Wrong decisions over the preamble and 32 chips at 50 mV, every decision but those at chip boundaries
-     - at most 0
-     - 0
-     -
-     - tt
-     - extracted
-   * - Wrong decisions over the preamble and 32 chips at 1 mV, 10 ms after a 10 ms carrier of 50 mV, every decision but those at chip boundaries
-     - at most 0
-     - 0
-     -
-     - tt
-     - extracted
-   * - Wrong decisions over the preamble and 32 chips at 1 mV, 10 ms after a 10 ms carrier of 50 mV switched in 1 us, every decision but those at chip boundaries
-     - at most 0
-     - 0
-     -
-     - ss_cold carrier_edge=1e-06
-     - extracted
-   * - Wrong decisions over the preamble and 32 chips at 1 mV, 10 ms after a 10 ms carrier of 100 mV, every decision but those at chip boundaries
-     - at most 0
-     - 0
-     -
-     - ss_cold carrier=0.1
-     - extracted
-   * - Wrong decisions over the preamble and 32 chips at 1 mV through a 30 mV supply step in 10 us at 12 ms, every decision but those at chip boundaries
-     - at most 0
-     - 0
-     -
-     - tt
      - extracted
    * - Local reset over the supply during rail-to-rail runs of 1 ms, as a 50 mV packet drives out
      - at most 0.1
@@ -734,18 +746,6 @@ Every figure in the sections below comes from the same run unless another run is
      - 0.36225
      -
      - ff_hot
-     - extracted
-   * - Chip errors in 32 chips at 1 mV, every one of 5 fixed-seed mismatch samples
-     - at most 0
-     - 0
-     -
-     - tt sample 1
-     - extracted
-   * - Smallest judged margin at the slicer, 1 mV input, every one of 5 fixed-seed mismatch samples
-     - at least 15
-     - 32.833
-     - mV
-     - tt sample 5
      - extracted
    * - Model channel gain at 1 kHz, from the stage gains of the transistors at the corner
      - at least 38, at most 42

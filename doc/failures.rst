@@ -1069,6 +1069,20 @@ draw. In that sample s1's rise at 2 to 3 ms throws stage 2 to its low rail, its 
 needs inn 12 mV below ref, and its element brings inn there only at 10 ms, so the clip detector
 holds the reset into the packet.
 
+CI time with the start-up rows
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With the two runs of ``startup_hot`` the CI run on a fresh clone of commit 19ecd10 took 959 s,
+against the budget of 900 s. The same day a fresh clone of commit b7baeef, before the change,
+took 855 s (754 s in an earlier session), so the machine was slower that day, and the two runs
+add about 230 core-seconds. signoff starts its runs in row order, and in the run on 418ff5f
+(996 s) the three slicer decision runs, 83 s each, started last, after the chip mismatch
+samples. With the overload, start-up, mismatch and slicer row groups first, the run on 75ad85a
+kept eight runs going until the end of the rows, which took 738 s against 763 s, and took 968 s
+in all. Its faults took 171 s, nearly all of it the model bench under ``cf_three_units``, which
+like ``slicer_dt`` runs the slicer decision deck with its 5 ns step (96 s of the 170 s). That
+step is held near the latch's regeneration time constant for the trapezoidal rule and was not
+changed here. The overrun stands in ``signoff/pending``.
+
 Crossings with vcm from iref
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 ``make crossings`` on commit b4f7bad ran every bench at the four crossings (Crossing runs). At
