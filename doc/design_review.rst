@@ -477,8 +477,8 @@ corners unless it says otherwise, K6's rows run at ss_cold and K7's at tt, 70 C.
      - Rows ``startup_high_supply``, ``overload_fast_carrier``, ``overload_strong_carrier``,
        ``brownout_chips``.
    * - K7
-     - tt, 70 C: stage 2 holds its high rail in reset, vcm steps 25 mV at release; 2 to 3 chips
-       lost (b7baeef).
+     - tt, 70 C: stage 2 holds its high rail in reset, vcm steps 25 mV at release; 7 and 8 of 40
+       judged chips wrong (b7baeef).
      - high
      - High-rail detector on the element gate; a switch charges each reference, replacing H4's
        capacitor.

@@ -129,10 +129,10 @@ xidn rdb rd vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 as=0.12 ad=0.12 ps=1.
 
 * REFERENCE START-UP
 * While rst is high a switch holds ref on vcm, so that the 11 pF reference is charged from a cold
-* supply. A switch, not the element: with the element's gate pulled to vss its junctions on its
-* well took vcm's current at 70 C and drew vcm 25 mV low, and its gate's rise at release lifted
-* the reference by mV. The element now stays biased throughout, and opening the switch puts
-* only its overlap charge on ref, 0.1 to 0.3 mV down over the three corners.
+* supply. The element's gate is not pulled down for this: its junctions on its well would then
+* draw vcm 25 mV low at 70 C, and the gate's rise at release would lift the reference by mV. The
+* element stays biased throughout, and opening the switch puts only its overlap charge on ref,
+* 0.1 to 0.3 mV down over the three corners.
 xrs ref rst vcm vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58 ; low threshold and W/L 16, so it settles ref within 0.1 mV at ss_cold with 0.28 V of drive; off, it has no voltage across it
 
 * AMPLIFIER
