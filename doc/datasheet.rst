@@ -133,20 +133,24 @@ second. While rst is high:
   in stage 1 and 26 pA in stage 2, pulls the gate lower through a diode where that level is the
   lower one.
 - With the output at the high rail the twin alone would hold the gate only as far below it as its
-  sinks allow, 50 to 80 mV at 70 C in stage 2 (circuit of commit b7baeef). A detector from the
-  output, with its gate on the lower twin level, carries a few pA near the operating point and
-  e-fold more for each n kT/q that the output lies above vcmr, and a mirror sinks that current from
-  the gate. At the high rail it takes the gate well below the output (0.15 V at tt and 70 C, with
-  out at 0.53 V), so that the element conducts from the output.
+  sinks allow, about 55 mV at tt and 70 C in stage 2 (circuit of commit b7baeef). A detector from
+  the output, with its gate on the lower twin level, carries a current that grows e-fold for each n
+  kT/q that the output lies above vcmr, and a mirror sinks that current from the gate. At the high
+  rail it took 1.9 to 6.6 nA and took the gate well below the output (0.15 V at tt and 70 C, with
+  out at 0.53 V), so that the element conducts from the output. Near the operating point stage 2's
+  takes 1.3 pA at ss_cold, 13 pA at tt, 49 pA at tt and 70 C and 225 pA at ff_hot, its own leakage
+  there, where the twin's leakage keeps the gate only 4 mV below the output anyway.
 - In the clip detector's reset stage 1 shorts the diode and turns its detector off, so that its
   element does not follow a carrier. Near the operating point both loops keep their margins with
   rst high (rows ``stage1_pm_reset`` to ``stage2_gm_reset``, at least 45 degrees and 10 dB).
 - The averager element's gate is held below in by a twin at a tenth of its size.
 
-The stage figures in this list are from development copies of the ``startup`` deck that also
-write the internal nodes, on the circuit of commit 19ecd10. The stages hold their own reset for a
-while after rst falls, on a ramp of 5.5 pF (stage 1 lets go about 0.8 ms after rst at tt). The
-reference switches open with rst itself, while both loops still follow their + inputs.
+The stage figures in this list are from development copies of the ``startup`` deck that also write
+the internal nodes, on the circuit of commit 19ecd10, and the detector's currents from one with a
+probe on its mirror, on the circuit of commit 4e06c4c, with rst high (at 7.45 ms near the operating
+point). The stages hold their own reset for a while after rst falls, on a ramp of 5.5 pF (stage 1
+lets go about 0.8 ms after rst at tt). The reference switches open with rst itself, while both
+loops still follow their + inputs.
 
 The sequence is:
 
@@ -174,10 +178,11 @@ was wrong either, at 0.54 V (26.2 mV) or 0.66 V (27.5 mV) (``signoff sim`` of th
 configuration on commit 19ecd10, outside CI).
 
 Start-up fails under mismatch at ss_cold, on ``signoff/pending``: one of five fixed-seed samples
-loses 5 chips (-45.6 mV), the other four none (5.7 to 27.1 mV). In that sample s1's rise at 2 to
-3 ms throws stage 2 to its low rail, its OTA's offset needs the summing node 12 mV below the
-reference, and the element brings it there only 10 ms after the supply, so the clip detector
-holds the reset into the packet.
+loses its first low preamble chip (-4.4 mV), the other four none (5.4 to 36.3 mV). In that sample
+s1's rise at 2 to 3 ms throws stage 2 to its low rail, its OTA's offset needs the summing node 4 mV
+below the reference, and the element brings it there only about 7.6 ms after the supply, so out is
+still rising and the clip detector still holds the reset when the preamble starts (development copy
+of the ``startup`` deck that writes the internal nodes, circuit of commit 4e06c4c).
 
 Reference and supply rejection
 ------------------------------
@@ -326,7 +331,7 @@ Results
 -------
 
 The table is spec/table.md of ``signoff run signoff/cadbas.toml`` in the CI run on a fresh clone of
-commit 75ad85a on 2026-12-27, at the three corners. Its verdict was SIGNOFF OPEN, because the one
+commit 4e06c4c on 2026-12-27, at the three corners. Its verdict was SIGNOFF OPEN, because the one
 failed row, one sample of ``startup_mismatch`` at ss_cold, is on ``signoff/pending``.
 "extracted" marks a bench that simulates the OTA as extracted from its drawn layout in both
 stages, with every other block as its schematic with estimated junctions and wire loads.
@@ -353,25 +358,25 @@ Every figure in the sections below comes from the same run unless another run is
      - extracted
    * - Stage 1 loop-gain crossover, extracted
      - at least 10000
-     - 13449
+     - 13448
      - Hz
      - ss_cold
      - extracted
    * - Stage 1 phase margin, extracted
      - at least 50
-     - 80.609
+     - 80.603
      - deg
      - ff_hot
      - extracted
    * - Stage 2 loop-gain crossover, extracted
      - at least 10000
-     - 13770
+     - 13769
      - Hz
      - ss_cold
      - extracted
    * - Stage 2 phase margin, extracted
      - at least 50
-     - 90.445
+     - 90.437
      - deg
      - ff_hot
      - extracted
@@ -389,7 +394,7 @@ Every figure in the sections below comes from the same run unless another run is
      - extracted
    * - Channel upper -3 dB point
      - at least 4000
-     - 11122
+     - 11124
      - Hz
      - ss_cold
      - extracted
@@ -419,7 +424,7 @@ Every figure in the sections below comes from the same run unless another run is
      - extracted
    * - Model channel gain at 1 kHz against the transistors, magnitude of the difference
      - at most 1
-     - 0.00883
+     - 0.00884
      - dB
      - tt
      - model
@@ -461,7 +466,7 @@ Every figure in the sections below comes from the same run unless another run is
      - extracted
    * - Chip error rate at 0.5 mV, slicer offset at 3 sigma, on the model
      - at most 0.001
-     - 0.02293
+     - 0.02291
      -
      - ff_hot
      - model
@@ -515,9 +520,9 @@ Every figure in the sections below comes from the same run unless another run is
      - extracted
    * - Chip errors over the preamble and 32 chips at 1 mV from a cold supply, every one of 5 fixed-seed mismatch samples
      - at most 0
-     - 5
+     - 1
      -
-     - ss_cold sample 3
+     - ss_cold sample 1
      - extracted
    * - Chip errors over the preamble and 32 chips at 1 mV from a cold supply, as startup_chips, slow and cold at 0.66 V
      - at most 0
@@ -545,9 +550,9 @@ Every figure in the sections below comes from the same run unless another run is
      - extracted
    * - Smallest judged margin at the slicer, 1 mV input, every one of 5 fixed-seed mismatch samples
      - at least 15
-     - 32.834
+     - 33.506
      - mV
-     - tt sample 5
+     - tt sample 4
      - extracted
    * - Slicer decision time with 1 mV overdrive at the channel's common mode
      - at most 20
@@ -563,31 +568,31 @@ Every figure in the sections below comes from the same run unless another run is
      - extracted
    * - Stage 2 gain margin, least over the phase crossings of -180 degrees
      - at least 10
-     - 15.291
+     - 15.297
      - dB
      - tt
      - extracted
    * - Stage 1 phase margin with rst held high
      - at least 45
-     - 68.601
+     - 68.594
      - deg
      - ff_hot reset=1
      - extracted
    * - Stage 1 gain margin with rst held high
      - at least 10
-     - 21.897
+     - 21.898
      - dB
      - tt reset=1
      - extracted
    * - Stage 2 phase margin with rst held high
      - at least 45
-     - 82.974
+     - 82.968
      - deg
      - ff_hot reset=1
      - extracted
    * - Stage 2 gain margin with rst held high
      - at least 10
-     - 15.617
+     - 15.623
      - dB
      - tt reset=1
      - extracted
@@ -599,7 +604,7 @@ Every figure in the sections below comes from the same run unless another run is
      - extracted
    * - Larger distance of the two stage references from vcm when rst falls, from a cold supply
      - at most 2
-     - 0.041179
+     - 0.041174
      - mV
      - ss_cold
      - extracted
@@ -695,13 +700,13 @@ Every figure in the sections below comes from the same run unless another run is
      - schematic
    * - Smallest judged margin \|out - avg\| at the slicer, 1 mV input
      - at least 15
-     - 32.27
+     - 32.276
      - mV
      - ff_hot
      - extracted
    * - Change of out - avg from the evaluate edge to the decision, 1 mV input
      - at most 3
-     - 1.6654
+     - 1.6599
      - mV
      - ff_hot
      - extracted
@@ -743,7 +748,7 @@ Every figure in the sections below comes from the same run unless another run is
      - schematic
    * - Net junction current into each summing node and each reference over 0.3 kT/q / R of its pseudo-resistor, in place
      - at most 1
-     - 0.36225
+     - 0.36226
      -
      - ff_hot
      - extracted
@@ -762,7 +767,7 @@ Channel gain and bandwidth
 
 Each stage is a 40-unit MIM input capacitor over a 4-unit feedback capacitor, 20 dB, with a
 pseudo-resistor across the feedback capacitor for the high-pass corner. The channel gives 40.07
-to 40.10 dB at 1 kHz, with its lower -3 dB point at 18 to 29 Hz and its upper one at 11.1 to 14.2
+to 40.09 dB at 1 kHz, with its lower -3 dB point at 18 to 29 Hz and its upper one at 11.1 to 14.2
 kHz over the three corners. Both stages are stable by Tian's method on the extracted OTA, with at
 least 80 degrees of phase margin and 15 dB of gain margin, and with rst held high at least 68
 degrees and 15 dB.
@@ -799,7 +804,7 @@ The slicer decides on the falling clock edge. With 1 mV of overdrive at the chan
 it decides within 0.18 us at ff_hot, 0.36 us at tt and 3.92 us at ss_cold (``slicer_dt``,
 schematic). Its input offset with no trim has a sigma of 1.61 mV over 30 fixed-seed samples at
 tt with the inputs on vcm's tt level (``slicer_os``, schematic). In the whole circuit at 1 mV the
-smallest margin at the decision is 32.3 mV and out - avg moves by at most 1.67 mV between the
+smallest margin at the decision is 32.3 mV and out - avg moves by at most 1.66 mV between the
 edge and the decision (``chips``).
 
 .. figure:: plot_chips.png
@@ -975,6 +980,6 @@ Open items
 ----------
 
 ``signoff/pending`` lists what is not met. In short: one start-up mismatch sample at ss_cold, the
-drift of avg on long strong packets, the passives crossings, where vcm leaves its window because it
-rests on poly, vcm's temperature coefficient, which no run covers, the level shifter and address
-correlator, and both stretch rows.
+CI time, which lies about its budget of 15 minutes, the drift of avg on long strong packets, the
+passives crossings, where vcm leaves its window because it rests on poly, vcm's temperature
+coefficient, which no run covers, the level shifter and address correlator, and both stretch rows.

@@ -1038,16 +1038,18 @@ temperature set to 70 C, working tree of commit b7baeef):
 Attempts, each run through the ``startup`` copy at tt, 70 C (0.6 and 0.66 V) and at the three
 corners (chips lost, or smallest margin where none was lost):
 
-1. A detector in each stage that sinks from the element's gate a current that grows e-fold for
-   each n kT/q that fb lies above vcmr: stage 2 left the high rail by 3 ms, but with vcm's
-   step at release 70 C still lost 5 and 6 chips, and tt and ss_cold fell to 11.2 and 0.8 mV.
-   A run with the reference gates held 0.12 V above vss in reset by an ideal source, as a probe
-   only, cut vcm's droop to 2.3 mV, which showed the junctions as its cause.
-2. The reference gates pulled in reset to a twin level below vcmr in place of vss (a W/L 0.17
-   twin on 0.3 nA, 0.14 V below vcmr at 70 C), with their load cut in reset: 70 C lost no chip
-   (18.9 and 15.4 mV), but tt gave 9.6 mV and ss_cold 10.2 mV against ``startup_margin``'s 15 mV,
-   because the gates' rise at release still moved the references, by 0.9 mV down and then
-   1.5 mV up at tt.
+1. A detector in each stage, at 1/14 of the W/L of stage 2's vgb twin, that sinks from the
+   element's gate a current that grows e-fold for each n kT/q that fb lies above vcmr: stage 2 left
+   the high rail by 3 ms, but with vcm's step at release 70 C still lost 5 and 6 chips, and tt and
+   ss_cold fell to 11.2 and 0.8 mV. A run with the reference gates held 0.12 V above vss in reset
+   by an ideal source, as a probe only, cut vcm's droop to 2.3 mV, which showed the junctions as
+   its cause.
+2. With that detector, the reference gates pulled in reset to a twin level below vcmr in place of
+   vss (a W/L 0.17 twin on 0.3 nA, 0.14 V below vcmr at 70 C in a run of the twin alone), with
+   their load cut in reset. With the detector at 1/14 of the vgb twin's W/L tt lost a chip; at a
+   fifth 70 C lost no chip (18.9 and 15.4 mV), but tt gave 9.6 mV and ss_cold 10.2 mV against
+   ``startup_margin``'s 15 mV, because the gates' rise at release still moved the references, by
+   0.9 mV down and then 1.5 mV up at tt.
 3. A switch from vcm to each reference under rst, the reference element left biased and the
    40 fF capacitor that took back part of its gate's charge removed. At W/L 4 the switch left
    the references 5.2 mV from vcm at ss_cold, at W = 4 um, L = 0.15 um (a higher threshold at
@@ -1063,11 +1065,22 @@ release and the references by 0.1 to 0.3 mV. The development copies gave no chip
 (8.2 mV) and at ss, 70 C (26.2 mV at 0.54 V, 27.5 mV at 0.66 V), and ``overload`` none wrong at
 the three corners, with the carrier switched in 1 us and with 100 mV, and at ss, 70 C with 50 and
 100 mV. The CI run on a fresh clone of commit 19ecd10 gave the same figures for every row that
-holds these cases. Row ``startup_hot`` holds the case at tt, 70 C. Under mismatch at ss_cold one of the five
-samples lost 5 chips, where two had lost 2 and 1 before; the new devices change every sample's
-draw. In that sample s1's rise at 2 to 3 ms throws stage 2 to its low rail, its OTA's offset
-needs inn 12 mV below ref, and its element brings inn there only at 10 ms, so the clip detector
-holds the reset into the packet.
+holds these cases. Row ``startup_hot`` holds the case at tt, 70 C. Under mismatch at ss_cold one of the five samples
+lost 5 chips, where two had lost 2 and 1 before; the new devices change every sample's draw. In
+that sample s1's rise at 2 to 3 ms throws stage 2 to its low rail, its OTA's offset needs inn 12 mV
+below ref, and its element brings inn there only at 10 ms, so the clip detector holds the reset
+into the packet. With the well diode of commit 4e06c4c the draws changed again: sample 1 lost its
+first low preamble chip (-4.4 mV) by the same mechanism, with 4 mV of offset, and the other four
+none.
+
+The detector was sized at a fifth of the W/L of stage 2's vgb twin for about 5 pA near the
+operating point. A development copy of the start-up deck with a probe on its mirror (circuit of
+commit 4e06c4c, rst high, 7.45 ms) gave 1.3 pA at ss_cold, 13 pA at tt, 49 pA at tt and 70 C and
+225 pA at ff_hot, its leakage there, and 1.9 to 6.6 nA with out at the high rail. The start-up
+rows held with it at every corner, and at ff_hot the twin's own leakage already keeps g within
+4 mV of fb, so the size stays; the stage's comment gives the measured currents. The same review
+found the well that the detector pair adds to xgra's left out of the netlist; commit 4e06c4c
+counts it.
 
 CI time with the start-up rows
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1081,7 +1094,9 @@ kept eight runs going until the end of the rows, which took 738 s against 763 s,
 in all. Its faults took 171 s, nearly all of it the model bench under ``cf_three_units``, which
 like ``slicer_dt`` runs the slicer decision deck with its 5 ns step (96 s of the 170 s). That
 step is held near the latch's regeneration time constant for the trapezoidal rule and was not
-changed here. The overrun stands in ``signoff/pending``.
+changed here. Runs on fresh clones of f0893a3 and 4e06c4c, with the same benches, took 914,
+938 and 826 s, so the time now lies about the budget and moves with the machine from run to run.
+The overrun stands in ``signoff/pending``.
 
 Crossings with vcm from iref
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -57,45 +57,45 @@ The chip recovery block `cadbas_chiprx` (rtl/cadbas_chiprx.sv) has these ports:
 ## Results
 
 The first table is spec/table.md of `signoff run signoff/cadbas.toml` in the CI run on a fresh
-clone of commit 75ad85a on 2026-12-27, at the three locked corners. Its verdict was SIGNOFF OPEN:
+clone of commit 4e06c4c on 2026-12-27, at the three locked corners. Its verdict was SIGNOFF OPEN:
 the one failed row, one of the five start-up mismatch samples at ss_cold, is on `signoff/pending`.
 In that run the OTA in both stages, in `op` and in `ota_ac` is its extraction from the drawn
 layout, with the input-well diodes sized from the drawn wells, and every other block is its
 schematic with estimated junctions and wire loads. signoff words every row of this kind of
 configuration "on the schematic", also where the extracted OTA was simulated. The model rows come
 from the real-number model in Icarus with that corner's block simulations, the logic rows from
-Icarus and the flow rows from the routed block. Both stretch rows are missed. That CI run took 16
-minutes 8 seconds on eight cores and ended with exit 0, over the 15-minute budget. Its models
-configuration spent 738 s on its rows and 171 s on its faults. The same day a CI run on a fresh
-clone of commit b7baeef, before the two runs of `startup_hot` and the start-up change, took 14
-minutes 15 seconds, against 12 minutes 34 seconds in an earlier session, so the time depends on the
-machine a run gets as much as on the benches (Design failures, "Gear's rule in place of step
-marks"). The overrun is on `signoff/pending` (`ci_time`). Magic writes the extracted OTA's elements
-in an order that can differ between clones, and the order changes the time steps of the
-whole-circuit runs (Design failures, "Stage 2 held at its low rail").
+Icarus and the flow rows from the routed block. Both stretch rows are missed. That CI run took 13
+minutes 46 seconds on eight cores and ended with exit 0. Its models configuration spent 604 s on
+its rows and 163 s on its faults. CI runs of the same benches on fresh clones of the commits before
+it that day took 15 minutes 14 seconds to 16 minutes 36 seconds, and one of commit b7baeef, before
+the start-up change, 14 minutes 15 seconds against 12 minutes 34 seconds in an earlier session, so
+the time depends on the machine a run gets as much as on the benches (Design failures, "Gear's rule
+in place of step marks" and "CI time with the start-up rows"); on `signoff/pending` (`ci_time`).
+Magic writes the extracted OTA's elements in an order that can differ between clones, and the order
+changes the time steps of the whole-circuit runs (Design failures, "Stage 2 held at its low rail").
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | OTA DC gain into 2 pF, extracted | at least 60 | 76.542 | dB | ss_cold | 76.542 | 81.269 | met on the schematic |
-| Stage 1 loop-gain crossover, extracted | at least 10000 | 13449 | Hz | ss_cold | 13449 | 16107 | met on the schematic |
-| Stage 1 phase margin, extracted | at least 50 | 80.609 | deg | ff_hot | 80.609 | 83.081 | met on the schematic |
-| Stage 2 loop-gain crossover, extracted | at least 10000 | 13770 | Hz | ss_cold | 13770 | 16032 | met on the schematic |
-| Stage 2 phase margin, extracted | at least 50 | 90.445 | deg | ff_hot | 90.445 | 92.296 | met on the schematic |
+| Stage 1 loop-gain crossover, extracted | at least 10000 | 13448 | Hz | ss_cold | 13448 | 16106 | met on the schematic |
+| Stage 1 phase margin, extracted | at least 50 | 80.603 | deg | ff_hot | 80.603 | 83.076 | met on the schematic |
+| Stage 2 loop-gain crossover, extracted | at least 10000 | 13769 | Hz | ss_cold | 13769 | 16031 | met on the schematic |
+| Stage 2 phase margin, extracted | at least 50 | 90.437 | deg | ff_hot | 90.437 | 92.29 | met on the schematic |
 | Channel gain at 1 kHz | at least 38, at most 42 | 40.095 | dB | ff_hot | 40.069 | 40.095 | met on the schematic |
 | Channel lower -3 dB point | at most 200 | 28.835 | Hz | ff_hot | 17.549 | 28.835 | met on the schematic |
-| Channel upper -3 dB point | at least 4000 | 11122 | Hz | ss_cold | 11122 | 14167 | met on the schematic |
+| Channel upper -3 dB point | at least 4000 | 11124 | Hz | ss_cold | 11124 | 14169 | met on the schematic |
 | Slicer offset sigma, no trim, schematic | at most 6 | 1.6089 | mV | tt, sigma of 30 samples | 1.6089 | 1.6089 | met on the schematic |
 | Chip errors in 32 chips after the preamble at 1 mV, typical | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Chip errors in 32 chips after the preamble at 1 mV, every corner | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Supply current at 0.6 V, 27 C | at most 4 | 2.0058 | uA | tt | 2.0058 | 2.0058 | met on the schematic |
-| Model channel gain at 1 kHz against the transistors, magnitude of the difference | at most 1 | 0.00883 | dB | tt | 0.00883 | 0.00883 | met on the schematic |
+| Model channel gain at 1 kHz against the transistors, magnitude of the difference | at most 1 | 0.00884 | dB | tt | 0.00884 | 0.00884 | met on the schematic |
 | Chip recovery self-checking bench failures | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Routing and DRC violations of the chip recovery block | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Worst setup slack, slow corner, 5% derate | at least 0 | 42500 | ns | tt | 42500 | 42500 | met |
 | Worst hold slack, fast corner, 5% derate | at least 0 | 0.1714 | ns | tt | 0.1714 | 0.1714 | met |
 | Input-referred noise, 200 Hz to 4 kHz, .noise estimate | at most 25 | 41.842 | uV | ff_hot | 35.599 | 41.842 | missed on the schematic (stretch) |
-| Chip error rate at 0.5 mV, slicer offset at 3 sigma, on the model | at most 0.001 | 0.02293 |  | ff_hot | 0.00234 | 0.02293 | missed on the schematic (stretch) |
+| Chip error rate at 0.5 mV, slicer offset at 3 sigma, on the model | at most 0.001 | 0.02291 |  | ff_hot | 0.00234 | 0.02291 | missed on the schematic (stretch) |
 | Wrong decisions over the preamble and 32 chips at 1 mV, 10 ms after a 10 ms carrier of 50 mV, every decision but those at chip boundaries | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Wrong decisions over the preamble and 32 chips at 1 mV, 10 ms after a 10 ms carrier of 50 mV switched in 1 us, every decision but those at chip boundaries | at most 0 | 0 |  | ss_cold carrier_edge=1e-06 | 0 | 0 | met on the schematic |
 | Wrong decisions over the preamble and 32 chips at 1 mV, 10 ms after a 10 ms carrier of 100 mV, every decision but those at chip boundaries | at most 0 | 0 |  | ss_cold carrier=0.1 | 0 | 0 | met on the schematic |
@@ -103,22 +103,22 @@ whole-circuit runs (Design failures, "Stage 2 held at its low rail").
 | Wrong decisions over the preamble and 32 chips at 10 mV, every decision but those at chip boundaries | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Wrong decisions over the preamble and 32 chips at 50 mV, every decision but those at chip boundaries | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Chip errors over the preamble and 32 chips at 1 mV, from a cold supply, rst for 7.5 ms, preamble 10 ms after the supply | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Smallest judged margin at the slicer from a cold supply, preamble and 32 chips at 1 mV | at least 15 | 23.379 | mV | tt | 23.379 | 35.748 | met on the schematic |
-| Chip errors over the preamble and 32 chips at 1 mV from a cold supply, every one of 5 fixed-seed mismatch samples | at most 0 | 5 |  | ss_cold sample 3 | 0 | 5 | missed on the schematic |
+| Smallest judged margin at the slicer from a cold supply, preamble and 32 chips at 1 mV | at least 15 | 23.379 | mV | tt | 23.379 | 35.743 | met on the schematic |
+| Chip errors over the preamble and 32 chips at 1 mV from a cold supply, every one of 5 fixed-seed mismatch samples | at most 0 | 1 |  | ss_cold sample 1 | 0 | 1 | missed on the schematic |
 | Chip errors over the preamble and 32 chips at 1 mV from a cold supply, as startup_chips, slow and cold at 0.66 V | at most 0 | 0 |  | ss_cold vdd=0.66 | 0 | 0 | met on the schematic |
 | Chip errors over the preamble and 32 chips at 1 mV from a cold supply, as startup_chips, typical transistors at 70 C and 0.6 and 0.66 V | at most 0 | 0 |  | tt temp=70 vdd=0.6 | 0 | 0 | met on the schematic |
 | Chip errors over the preamble and 32 chips at 1 mV, 10 ms after a 1 ms brown-out of the supply, rst from the fall to 7.5 ms after the return | at most 0 | 0 |  | ss_cold | 0 | 0 | met on the schematic |
 | Chip errors in 32 chips at 1 mV, every one of 5 fixed-seed mismatch samples | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met on the schematic |
-| Smallest judged margin at the slicer, 1 mV input, every one of 5 fixed-seed mismatch samples | at least 15 | 32.834 | mV | tt sample 5 | 32.834 | 35.372 | met on the schematic |
+| Smallest judged margin at the slicer, 1 mV input, every one of 5 fixed-seed mismatch samples | at least 15 | 33.506 | mV | tt sample 4 | 33.506 | 35.317 | met on the schematic |
 | Slicer decision time with 1 mV overdrive at the channel's common mode | at most 20 | 3.9217 | us | ss_cold | 0.18383 | 3.9217 | met on the schematic |
 | Stage 1 gain margin, least over the phase crossings of -180 degrees | at least 10 | 21.608 | dB | ff_hot | 21.608 | 22.259 | met on the schematic |
-| Stage 2 gain margin, least over the phase crossings of -180 degrees | at least 10 | 15.291 | dB | tt | 15.291 | 15.539 | met on the schematic |
-| Stage 1 phase margin with rst held high | at least 45 | 68.601 | deg | ff_hot reset=1 | 68.601 | 81.857 | met on the schematic |
-| Stage 1 gain margin with rst held high | at least 10 | 21.897 | dB | tt reset=1 | 21.897 | 22.316 | met on the schematic |
-| Stage 2 phase margin with rst held high | at least 45 | 82.974 | deg | ff_hot reset=1 | 82.974 | 91.79 | met on the schematic |
-| Stage 2 gain margin with rst held high | at least 10 | 15.617 | dB | tt reset=1 | 15.617 | 16.761 | met on the schematic |
+| Stage 2 gain margin, least over the phase crossings of -180 degrees | at least 10 | 15.297 | dB | tt | 15.297 | 15.545 | met on the schematic |
+| Stage 1 phase margin with rst held high | at least 45 | 68.594 | deg | ff_hot reset=1 | 68.594 | 81.852 | met on the schematic |
+| Stage 1 gain margin with rst held high | at least 10 | 21.898 | dB | tt reset=1 | 21.898 | 22.315 | met on the schematic |
+| Stage 2 phase margin with rst held high | at least 45 | 82.968 | deg | ff_hot reset=1 | 82.968 | 91.784 | met on the schematic |
+| Stage 2 gain margin with rst held high | at least 10 | 15.623 | dB | tt reset=1 | 15.623 | 16.764 | met on the schematic |
 | Supply rejection at 1 kHz, referred to the input: gain from in to out over gain from vdd to out | at least 40 | 57.71 | dB | ss_cold | 57.71 | 68.664 | met on the schematic |
-| Larger distance of the two stage references from vcm when rst falls, from a cold supply | at most 2 | 0.041179 | mV | ss_cold | 1.5074e-06 | 0.041179 | met on the schematic |
+| Larger distance of the two stage references from vcm when rst falls, from a cold supply | at most 2 | 0.041174 | mV | ss_cold | 1.5064e-06 | 0.041174 | met on the schematic |
 | Smallest source-drain voltage of the OTA's pMOS current sources, pair and the pseudo-resistor bias | at least 100 | 179.02 | mV | ff_hot | 179.02 | 202.03 | met on the schematic |
 | Drain-source voltage of the nMOS copy under the pMOS master (vbp) | at least 100 | 117.95 | mV | ss_cold | 117.95 | 555.45 | met on the schematic |
 | Source-drain voltage of the pair's tail | at least 100 | 198.68 | mV | ss_cold | 198.68 | 408.51 | met on the schematic |
@@ -134,15 +134,15 @@ whole-circuit runs (Design failures, "Stage 2 held at its low rail").
 | Averager threshold shift under the 0/100 mV square | at least -5, at most 5 | 2.0851 | mV | ss_cold | 0.77869 | 2.0851 | met on the schematic |
 | Averager small-signal time constant | at least 1, at most 4 | 1.1442 | ms | ff_hot | 1.1442 | 3.7854 | met on the schematic |
 | Averager threshold shift under the 0/100 mV square, 3 sigma of 30 fixed-seed samples | at most 8 | 3.7004 | mV | tt, 3sigma of 30 samples | -1.2904 | 3.7004 | met on the schematic |
-| Smallest judged margin \|out - avg\| at the slicer, 1 mV input | at least 15 | 32.27 | mV | ff_hot | 32.27 | 34.472 | met on the schematic |
-| Change of out - avg from the evaluate edge to the decision, 1 mV input | at most 3 | 1.6654 | mV | ff_hot | 0.26964 | 1.6654 | met on the schematic |
+| Smallest judged margin \|out - avg\| at the slicer, 1 mV input | at least 15 | 32.276 | mV | ff_hot | 32.276 | 34.472 | met on the schematic |
+| Change of out - avg from the evaluate edge to the decision, 1 mV input | at most 3 | 1.6599 | mV | ff_hot | 0.26926 | 1.6599 | met on the schematic |
 | Supply current over the 32 chips after the preamble at 1 mV, every corner | at most 4 | 2.2414 | uA | ff_hot | 1.8044 | 2.2414 | met on the schematic |
 | Local reset over the supply during rail-to-rail runs of 1 ms, as a 50 mV packet drives out | at most 0.1 | 0.00072706 |  | ff_hot | 1.3974e-07 | 0.00072706 | met on the schematic |
 | Time from out clipping at vss to the local reset | at least 1.3, at most 4 | 1.5725 | ms | ff_hot | 1.5725 | 3.3925 | met on the schematic |
 | Time from out clipping at vdd to the local reset | at least 1.3, at most 4 | 1.5623 | ms | ff_hot | 1.5623 | 3.2157 | met on the schematic |
 | Time from out leaving vss to the end of the local reset | at least 0.8, at most 3 | 1.1811 | ms | ff_hot | 1.1811 | 2.4401 | met on the schematic |
 | Time from out leaving vdd to the end of the local reset | at least 0.8, at most 3 | 1.1818 | ms | ff_hot | 1.1818 | 2.4549 | met on the schematic |
-| Net junction current into each summing node and each reference over 0.3 kT/q / R of its pseudo-resistor, in place | at most 1 | 0.36225 |  | ff_hot | 0.0018352 | 0.36225 | met on the schematic |
+| Net junction current into each summing node and each reference over 0.3 kT/q / R of its pseudo-resistor, in place | at most 1 | 0.36226 |  | ff_hot | 0.0018349 | 0.36226 | met on the schematic |
 | Model channel gain at 1 kHz, from the stage gains of the transistors at the corner | at least 38, at most 42 | 40.085 | dB | tt | 40.085 | 40.085 | met on the schematic |
 
 The drawn OTA alone passed `signoff run signoff/cadbas_ota.toml` in the same CI run, with DRC, LVS
