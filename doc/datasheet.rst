@@ -308,14 +308,15 @@ only rst resets the references.
      - ``clip``
 
 The runs of two chips of a strong packet hold out at a rail for 1 ms, which the timers do not
-reach, so a packet never resets the channel. A carrier resets it twice, once after it starts
-and once after it ends. The chip recovery logic votes over every decision of a chip, so the
-benches ``range_10mv``, ``range_50mv`` and ``overload`` judge every slicer decision except the
-one taken at a chip edge. ``range_10mv`` and ``range_50mv`` run the preamble and the 32 chips at
-10 mV and at 50 mV. ``overload`` applies a 50 mV carrier for 10 ms, switched in 20 us, and
-starts the 1 mV preamble 10 ms after it ends. Its parameters ``carrier`` and ``carrier_edge`` set
-the carrier's size and edge time. It prints the time that out needs to come back within 10 mV of
-its level before the carrier (``recovery_ms``, 10 when it is not back by the preamble).
+reach, so a packet never resets the channel. A carrier resets it twice, once after it starts and
+once after it ends. The chip recovery logic votes over every decision of a chip, so the benches
+``range_10mv``, ``range_50mv`` and ``overload`` judge every slicer decision except the first
+decision after each chip boundary. ``range_10mv`` and ``range_50mv`` run the preamble and the 32
+chips at 10 mV and at 50 mV. ``overload`` applies a 50 mV carrier for 10 ms, switched in 20 us,
+and starts the 1 mV preamble 10 ms after it ends. Its parameters ``carrier`` and
+``carrier_edge`` set the carrier's size and edge time. It prints the time that out needs to come
+back within 10 mV of its level before the carrier (``recovery_ms``, 10 when it is not back by
+the preamble).
 
 In the run named under Results every judged decision was right at 10 mV and at 50 mV at every
 corner (``range_10mv`` and ``range_50mv``), with margins of at least 83 mV at 10 mV and 193 mV at
@@ -923,11 +924,13 @@ Chip recovery logic
 ``rtl/cadbas_chiprx.sv`` takes chip_in on the rising clock edge, 62.5 us after the slicer's
 decision. The slicer's chip has settled within its 20 us limit by then, so at least 42 us are
 left. Four samples fall in each 0.5 ms chip. A chip edge is a change between two pairs of equal
-samples, so a single wrong decision never moves the alignment, and the vote takes the majority
-of the first three samples after the edge. chip_strobe marks each new chip. The preamble flag
-needs the chips 10101010 with all three votes agreeing in the last seven of them. With the
-carrier off the slicer decides on noise, and without that condition about one window in 256
-would raise the flag. It can still rise two chips early when the last idle decisions read 10.
+samples. A single wrong decision costs no chip, but one just before a chip edge moves the
+alignment by one sample, and a second wrong decision two chips later can then flip a chip. The
+vote takes the majority of the first three samples after the edge. chip_strobe marks each new
+chip. The preamble flag needs the chips 10101010 with all three votes agreeing in the last seven
+of them. With the carrier off the slicer decides on noise, and without that condition about one
+window in 256 would raise the flag. It can still rise two chips early when the last idle
+decisions read 10.
 
 The testbench runs the logic around the model with decision times of 0.2 and 20 us, with the
 clock's falling edges on the chip centres and half a period off them, on a pattern with runs of
@@ -937,12 +940,12 @@ two, and with one decision inverted in every third data chip. It also holds the 
 Through the stock OpenROAD flow on sky130hd (slow corner ss, 100 C, 1.60 V and fast corner ff,
 -40 C, 1.95 V, 5 % derate), the block is 115 cells with taps, 993 um2 of cells in a 60 um by
 60 um die, routed with no violation. chip_in is constrained from the falling edge, at most 20 us
-and at least 0.19 us after it. The worst setup slack is 42,500 ns at ss, which is the chip_in
-window, and the worst hold slack 0.17 ns at ff (``flow``). In that run the violations were the
-router's own DRC and antenna counts. The flow bench now also runs the kit's KLayout DRC deck on
-the final GDS through the flow's ``drc`` step, which found no error (``signoff sim`` of the flow
-bench at tt, with the change that added the step). LVS of the routed block is not run, because
-the flow's ``make lvs`` fails as installed.
+after it, and it can change right after it. The worst setup slack is 42,500 ns at ss, which is
+the chip_in window, and the worst hold slack 0.17 ns at ff (``flow``). In that run the
+violations were the router's own DRC and antenna counts. The flow bench now also runs the kit's
+KLayout DRC deck on the final GDS through the flow's ``drc`` step, which found no error
+(``signoff sim`` of the flow bench at tt, with the change that added the step). LVS of the
+routed block is not run, because the flow's ``make lvs`` fails as installed.
 
 Changes from the published OTA
 ------------------------------

@@ -199,15 +199,15 @@ or the logic in the same way.
      - ``model`` rows ``model_agreement``, ``model_gain`` and the stretch row ``sensitivity`` at
        every corner; ``tests/model.test``.
    * - N5
-     - Sampling chip on the falling clock edge races the slicer. chip changes 0.19 us after the
-       edge at ff_hot and several us after it at ss_cold, so a register on that edge takes the
+     - Sampling chip on the falling clock edge races the slicer. chip changes within 0.19 us of
+       the edge at ff_hot and several us after it at ss_cold, so a register on that edge takes the
        new decision at one corner and the old one at another, and Icarus hides the race when the
        model changes chip at the edge.
      - medium
      - The chip recovery logic samples chip on the rising edge, 62.5 us after the decision, which
        leaves at least 42 us once the 20 us decision limit has passed. The model delays chip by
        its corner's decision time. The flow constrains chip from the falling edge (20 us latest,
-       0.19 us earliest).
+       0 earliest).
      - ``logic`` row ``logic_bench`` with decision times of 0.2 and 20 us; ``flow`` rows
        ``flow_setup_slack`` and ``flow_hold_slack``.
 
@@ -390,8 +390,8 @@ corners unless it says otherwise, K6's rows run at ss_cold and K7's at tt, 70 C.
        poly to vss. The references stay filtered at 4 Hz for vcm's noise. The decade-below
        option was run and rejected (Design failures, "Supply step and the references").
      - ``supply_step``, row ``supply_step_decisions`` (no wrong decision, every decision but
-       those at chip edges), ``out_move_mv`` printed; ``psrr``, row ``psrr_1k``; ``startup``,
-       row ``reference_at_release``.
+       the first after each chip boundary), ``out_move_mv`` printed; ``psrr``, row ``psrr_1k``;
+       ``startup``, row ``reference_at_release``.
    * - H3
      - Step marks after every clock edge make the models configuration take 1949 s, CI 36
        minutes.

@@ -6,9 +6,11 @@ create_clock -name clk -period $period [get_ports clk]
 
 # SLICER CHIP
 # The slicer decides after the falling edge, so chip_in counts from that edge. It has settled
-# 20 us after the edge at the slowest decision, and holds until 0.19 us after the next one.
+# 20 us after the edge at the slowest decision. With a large input and a fast clock edge it can
+# change right after the edge, so its earliest change is taken as the edge itself; the logic
+# samples it on the rising edge half a period later.
 set_input_delay -clock clk -clock_fall -max 20000 [get_ports chip_in]
-set_input_delay -clock clk -clock_fall -min 190 [get_ports chip_in]
+set_input_delay -clock clk -clock_fall -min 0 [get_ports chip_in]
 
 # DIGITAL PORTS
 # rst and the outputs stay in the 1.8 V domain on the rising edge, with a fifth of the period

@@ -28,8 +28,10 @@ module cadbas_chiprx (
     end
 
     // ALIGNMENT
-    // A chip edge is a change between two pairs of equal samples, so a single wrong decision
-    // never moves the alignment. It is seen one sample late, with the chip's second sample newest.
+    // A chip edge is a change between two pairs of equal samples. A single wrong decision costs
+    // no chip, but one just before a chip edge moves the alignment by one sample, and a second
+    // wrong decision two chips later can then flip a chip. The edge is seen one sample late, with
+    // the chip's second sample newest.
     logic edge_seen;
     assign edge_seen = taps[3] == taps[2] && taps[2] != taps[1] && taps[1] == taps[0];
 
