@@ -480,6 +480,6 @@ corners unless it says otherwise, K6's rows run at ss_cold and K7's at tt, 70 C.
      - tt, 70 C: stage 2 holds its high rail in reset, vcm steps 25 mV at release; 7 and 8 of 40
        judged chips wrong (b7baeef).
      - high
-     - High-rail detector on the element gate; a switch charges each reference, replacing H4's
-       capacitor.
+     - High-rail detector on the element gate, its well counted (4e06c4c); a switch charges each
+       reference, replacing H4's capacitor.
      - Row ``startup_hot``.

@@ -1065,8 +1065,8 @@ release and the references by 0.1 to 0.3 mV. The development copies gave no chip
 (8.2 mV) and at ss, 70 C (26.2 mV at 0.54 V, 27.5 mV at 0.66 V), and ``overload`` none wrong at
 the three corners, with the carrier switched in 1 us and with 100 mV, and at ss, 70 C with 50 and
 100 mV. The CI run on a fresh clone of commit 19ecd10 gave the same figures for every row that
-holds these cases. Row ``startup_hot`` holds the case at tt, 70 C. Under mismatch at ss_cold one of the five samples
-lost 5 chips, where two had lost 2 and 1 before; the new devices change every sample's draw. In
+holds these cases. Row ``startup_hot`` holds the case at tt, 70 C. Under mismatch at ss_cold one
+of the five samples lost 5 chips, where two had lost 2 and 1 before; the new devices change every sample's draw. In
 that sample s1's rise at 2 to 3 ms throws stage 2 to its low rail, its OTA's offset needs inn 12 mV
 below ref, and its element brings inn there only at 10 ms, so the clip detector holds the reset
 into the packet. With the well diode of commit 4e06c4c the draws changed again: sample 1 lost its

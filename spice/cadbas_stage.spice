@@ -100,18 +100,20 @@ xbyp cb byp vgb vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 as=1.16 ad=1.16 ps=8.5
 
 * HIGH-RAIL PULL
 * With fb at the high rail the twin from fb carries no more than the sinks take, so it holds g only
-* one small source-gate drop below fb (about 55 mV at tt and 70 C in stage 2 without what follows),
-* and the element then carries no more than the sinks either. A detector from fb with its gate on
-* vgb carries a current that grows e-fold for each n kT/q that fb lies above vcmr, and a mirror
-* sinks that current from vga. With fb at the high rail it took 1.9 to 6.6 nA in the start-up runs,
-* so g falls well below fb and the element conducts from fb, as it does from inn with fb at the low
-* rail. Near the operating point stage 2's takes 1.3 pA at ss_cold, 13 pA at tt and 225 pA at ff_hot, more
-* than its W/L ratio to the vgb twin alone would give (a fifth of 26 pA); at ff_hot that is its
-* leakage, and the twin's own leakage keeps g only 4 mV below fb there. byp turns the detector off,
+* one small source-gate drop below fb (about 55 mV at tt and 70 C in stage 2 on the circuit of
+* commit b7baeef, before what follows), and the element then carries no more than the sinks either.
+* A detector from fb with its gate on vgb carries a current that grows e-fold for each n kT/q that
+* fb lies above vcmr, and a mirror sinks that current from vga. With fb at the high rail it took 1.9
+* to 6.6 nA, so g falls well below fb and the element conducts from fb, as it does from inn with fb
+* at the low rail. Near the operating point stage 2's took 1.3 pA at ss_cold, 13 pA at tt and 225 pA
+* at ff_hot; at tt and ff_hot that is more than its W/L ratio to the vgb twin alone would give (a
+* fifth of 26 pA), and at ff_hot it is its leakage, while the twin's own leakage keeps g only 4 mV
+* below fb there. These currents are from a copy of the start-up deck with a probe on the mirror, on
+* the circuit of commit 4e06c4c (Design failures, "Start-up at 70 C"). byp turns the detector off,
 * as stage 1 needs in the clip detector's reset.
 xhe he byp fb fb sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42 ; enable, off with byp high; low threshold, as it passes fb at 0.45 V with byp on vss
 xhd hd vgb he fb sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42 ; detector, a fifth of the W/L of stage 2's vgb twin; it shares xgra's well
-xhw vss fb sky130_fd_pr__model__parasitic__diode_pd2nw area=3 perim=7 ; the well that xhe and xhd add to xgra's: their 2.4 by 0.42 um strip with 0.18 um of enclosure, 2.8 by 0.8 um, rounded up
+xhw vss fb sky130_fd_pr__model__parasitic__diode_pd2nw area=3 perim=7 ; the well that xhe and xhd add to xgra's: their 2.4 by 0.42 um strip with 0.18 um of enclosure, 2.76 by 0.78 um, so 2.2 um2 rounded up and 7.1 um to the nearest um
 xhm hd hd gs vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 as=0.12 ad=0.12 ps=1.42 pd=1.42 ; mirror input, on the switched sink node, so it acts only in reset
 xhc vga hd gs vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 as=0.12 ad=0.12 ps=1.42 pd=1.42 ; 1:1 copy on vga; standard threshold and long, for little leakage when the detector is off
 
