@@ -1095,7 +1095,8 @@ in all. Its faults took 171 s, nearly all of it the model bench under ``cf_three
 like ``slicer_dt`` runs the slicer decision deck with its 5 ns step (96 s of the 170 s). That
 step is held near the latch's regeneration time constant for the trapezoidal rule and was not
 changed here. Runs on fresh clones of f0893a3 and 4e06c4c, with the same benches, took 914,
-938 and 826 s, so the time now lies about the budget and moves with the machine from run to run.
+938 and 826 s, and two of e259db5 and 89fa35f, which changed documents alone, 896 and 810 s, so
+the time now lies about the budget and moves with the machine from run to run.
 The overrun stands in ``signoff/pending``.
 
 Crossings with vcm from iref
