@@ -821,7 +821,7 @@ The copy keeps the reference's lengths. The move stays as found and is printed b
 ``supply_step`` (``out_move_mv``).
 
 Start-up with vcm from iref
-~~~~~~~~~~~~~~~~~~~~~~~~~~
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
 With vcm from iref ``startup`` gave no chip error at any corner and none in five fixed-seed
 mismatch samples at ss_cold (row ``startup_mismatch``), but the smallest margin fell to 2.4 mV at
 tt (21.9 mV before), 5.7 mV at ss_cold and 35.4 mV at ff_hot. At tt vcm (0.252 V) now sits below
